@@ -23,9 +23,9 @@ xsrc  cp cn inp inn cds_source
 * ------------------------------------------------------------------------------
 * Driver, as in the top cell, with the core outputs on coutp and coutn
 * ------------------------------------------------------------------------------
-xbias  vdd 0 ib1 ib2 ib3 ib4 bias
+xbias  vdd 0 vbn vbnp vcn vbnc bias
 xshift vdd 0 vddd speed spd spdb shifter
-xcore  vdd 0 sump sumn coutp coutn outp outn spd spdb ib1 ib2 ib3 ib4 core
+xcore  vdd 0 sump sumn coutp coutn outp outn spd spdb vbn vbnp vcn vbnc core
 xfb    inp inn sump sumn outp outn 0 feedback
 cwsp   sump 0 15f
 cwsn   sumn 0 15f
@@ -33,10 +33,10 @@ cwop   outp 0 30f
 cwon   outn 0 30f
 cwspd  spd  0 20f
 cwspdb spdb 0 20f
-cwib1  ib1  0 20f
-cwib2  ib2  0 20f
-cwib3  ib3  0 20f
-cwib4  ib4  0 20f
+cwvbn  vbn  0 20f
+cwvbnp  vbnp  0 20f
+cwvcn  vcn  0 20f
+cwvbnc  vbnc  0 20f
 
 * operating-point hint: the shifter latch, the speed switches it drives,
 * the bias start-up, the reference lines and the outputs converge poorly
@@ -44,7 +44,7 @@ cwib4  ib4  0 20f
 .nodeset v(spd)={spd*vdd} v(spdb)={(1-spd)*vdd}
 + v(xshift.slow)={(1-spd)*vdd} v(xshift.fast)={spd*vdd} v(xbias.sense)={vdd}
 + v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(ib1)=0.8 v(ib2)=0.8 v(ib3)=1.1 v(ib4)=0.8
++ v(vbn)=0.8 v(vbnp)=0.8 v(vcn)=1.1 v(vbnc)=0.8
 
 * ------------------------------------------------------------------------------
 * Probes

@@ -26,13 +26,8 @@ vcn   cn 0 pwl(0 1.2 200n 1.2 201n 1.6 400n 1.6 401n 0.8 600n 0.8 601n 1.48571 8
 xsrc  cp cn inp inn cds_source
 
 xdut  vdd 0 vddd speed inp inn outp outn mysardrive
-* operating-point hint: the shifter latch, the speed switches it drives,
-* the bias start-up, the reference lines and the outputs converge poorly
-* together from a cold start
-.nodeset v(xdut.spd)={vdd} v(xdut.spdb)=0
-+ v(xdut.xshift.slow)=0 v(xdut.xshift.fast)={vdd} v(xdut.xbias.sense)={vdd}
-+ v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.ib1)=0.8 v(xdut.ib2)=0.8 v(xdut.ib3)=1.1 v(xdut.ib4)=0.8
+.param spd=1
+.include benches/common/nodeset.spice
 
 * ------------------------------------------------------------------------------
 * Sampling array: 80 ns track from each CDS edge, bottom opens 2 ns early

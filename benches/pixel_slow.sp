@@ -26,13 +26,8 @@ vcn   cn 0 pwl(0 1.2 440n 1.2 441n 1.6 880n 1.6 881n 0.8 1320n 0.8 1321n 1.48571
 xsrc  cp cn inp inn cds_source
 
 xdut  vdd 0 vddd speed inp inn outp outn mysardrive
-* operating-point hint: the shifter latch, the speed switches it drives,
-* the bias start-up, the reference lines and the outputs converge poorly
-* together from a cold start
-.nodeset v(xdut.spd)=0 v(xdut.spdb)={vdd}
-+ v(xdut.xshift.slow)={vdd} v(xdut.xshift.fast)=0 v(xdut.xbias.sense)={vdd}
-+ v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.ib1)=0.8 v(xdut.ib2)=0.8 v(xdut.ib3)=1.1 v(xdut.ib4)=0.8
+.param spd=0
+.include benches/common/nodeset.spice
 
 * ------------------------------------------------------------------------------
 * Sampling array: 320 ns track and 120 ns hold, bottom opens 2 ns early

@@ -20,13 +20,7 @@ vcn   cn 0 1.2
 xsrc  cp cn inp inn cds_source
 
 xdut  vdd vss vddd speed inp inn outp outn mysardrive
-* operating-point hint: the shifter latch, the speed switches it drives,
-* the bias start-up, the reference lines and the outputs converge poorly
-* together from a cold start
-.nodeset v(xdut.spd)={spd*vdd} v(xdut.spdb)={(1-spd)*vdd}
-+ v(xdut.xshift.slow)={(1-spd)*vdd} v(xdut.xshift.fast)={spd*vdd} v(xdut.xbias.sense)={vdd}
-+ v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.ib1)=0.8 v(xdut.ib2)=0.8 v(xdut.ib3)=1.1 v(xdut.ib4)=0.8
+.include benches/common/nodeset.spice
 
 * array switches closed; the array shares the driver's ground
 xlp   outp tp bp vdd vss vdd vss vdd sar_load

@@ -18,13 +18,8 @@ vcn   cn 0 sin(1.2 -0.4 1meg 0 0 0)
 xsrc  cp cn inp inn cds_source
 
 xdut  vdd 0 vddd speed inp inn outp outn mysardrive
-* operating-point hint: the shifter latch, the speed switches it drives,
-* the bias start-up, the reference lines and the outputs converge poorly
-* together from a cold start
-.nodeset v(xdut.spd)={vdd} v(xdut.spdb)=0
-+ v(xdut.xshift.slow)=0 v(xdut.xshift.fast)={vdd} v(xdut.xbias.sense)={vdd}
-+ v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.ib1)=0.8 v(xdut.ib2)=0.8 v(xdut.ib3)=1.1 v(xdut.ib4)=0.8
+.param spd=1
+.include benches/common/nodeset.spice
 
 * array switches closed
 xlp   outp tp bp vdd 0 vdd 0 vdd sar_load

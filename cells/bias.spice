@@ -1,7 +1,7 @@
 * ==============================================================================
 * bias.spice    beta-multiplier bias with self-disabling start-up
 * ==============================================================================
-.subckt bias VDD VSS IB1 IB2 IB3 IB4
+.subckt bias VDD VSS VBN VBNP VCN VBNC
 
 * ------------------------------------------------------------------------------
 * PMOS mirror, 2.5 uA per loop branch
@@ -54,12 +54,12 @@ xmbleed sense  VSS    VSS  VSS  sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 * outputs, 10 uA each
 * ------------------------------------------------------------------------------
 xmo1    xo1  y    VDD  VDD  sg13_hv_pmos  w=40u  l=2u  ng=8
-xmc1    IB1  z    xo1  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
+xmc1    VBN  z    xo1  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
 xmo2    xo2  y    VDD  VDD  sg13_hv_pmos  w=40u  l=2u  ng=8
-xmc2    IB2  z    xo2  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
+xmc2    VBNP  z    xo2  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
 xmo3    xo3  y    VDD  VDD  sg13_hv_pmos  w=40u  l=2u  ng=8
-xmc3    IB3  z    xo3  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
+xmc3    VCN  z    xo3  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
 xmo4    xo4  y    VDD  VDD  sg13_hv_pmos  w=40u  l=2u  ng=8
-xmc4    IB4  z    xo4  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
+xmc4    VBNC  z    xo4  VDD  sg13_hv_pmos  w=20u  l=1u  ng=4
 
 .ends bias

@@ -1,81 +1,147 @@
 * ==============================================================================
-* core.spice    amplifier core: stages, CMFB, compensation, speed switches
+* core.spice    amplifier core, the drawn cell
 * ==============================================================================
-* Speed scaling is done at the bias diodes: in slow mode SPDB closes three
-* more diode units in parallel with each reference, so every mirror in the
-* stages carries a quarter of its fast-mode current at a quarter density.
+* Fast-mode currents are given. Speed is switched at the bias diodes: in
+* slow mode SPDB closes three more diode units beside each master, so every
+* mirror of the core carries a quarter of its fast-mode current. SUMP steers
+* the branch that drives OUTN, so the core inverts from SUMP to OUTP.
 
-.subckt core VDD VSS SUMP SUMN OUTP OUTN SENSEP SENSEN SPD SPDB IB1 IB2 IB3 IB4
-
-* IB1 is the VBN line and IB3 the VCN line
-xin  VDD VSS SUMP SUMN GPP GNP GPN GNN VBP VCP IB3 IB1 VBC VSP VSN input_stage
-xout VDD VSS GPP GNP GPN GNN OUTP OUTN VSP VSN VBP IB1 output_stage
-xcm  VDD VSS SENSEP SENSEN VBC IB1 cmfb
+.subckt core VDD VSS SUMP SUMN OUTP OUTN SENSEP SENSEN SPD SPDB VBN VBNP VCN VBNC
 
 * ------------------------------------------------------------------------------
 * Bias distribution
 * ------------------------------------------------------------------------------
-
-* VBN master, 10 uA into one unit (fast) or four (slow)
-xdn1  IB1 IB1 VSS VSS sg13_hv_nmos w=2.6u l=2u ng=1
-xdn1x dn1x IB1 VSS VSS sg13_hv_nmos w=7.8u l=2u ng=3
-xsw1  IB1 SPDB dn1x VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* VBN master, 10 uA into one unit or four
+xdn1   VBN   VBN   VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
+xdn1x  dn1x  VBN   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xsw1   VBN   SPDB  dn1x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
 * VBP master, 20 uA into the PMOS diode
-xdn2  IB2 IB2 VSS VSS sg13_hv_nmos w=2.6u l=2u ng=1
-xdn2x dn2x IB2 VSS VSS sg13_hv_nmos w=7.8u l=2u ng=3
-xsw2  IB2 SPDB dn2x VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xmn2  VBP IB2 VSS VSS sg13_hv_nmos w=5.2u l=2u ng=2
-xdp2  VBP VBP VDD VDD sg13_hv_pmos w=7.8u l=1u ng=1
+xdn2   VBNP  VBNP  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
+xdn2x  dn2x  VBNP  VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xsw2   VBNP  SPDB  dn2x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xmn2   vbp   VBNP  VSS   VSS  sg13_hv_nmos  w=5.2u   l=2u     ng=2
+xdp2   vbp   vbp   VDD   VDD  sg13_hv_pmos  w=7.8u   l=1u     ng=1
 
-* VCN, replica of the NMOS cascode over a triode device; three more
-* copies join in slow mode
-xcnt1 IB3 IB3 cny1 VSS sg13_hv_nmos w=1.65u l=0.5u ng=1
-xcnb1 cny1 IB3 VSS VSS sg13_hv_nmos w=1.6u l=7u ng=1
-xcnt2 cnx IB3 cny2 VSS sg13_hv_nmos w=4.95u l=0.5u ng=1
-xcnb2 cny2 IB3 VSS VSS sg13_hv_nmos w=4.8u l=7u ng=1
-xsw3  IB3 SPDB cnx VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* VCN, cascode replica over a triode device; three more copies in slow mode
+xcnt1  VCN   VCN   cny1  VSS  sg13_hv_nmos  w=1.65u  l=0.5u   ng=1
+xcnb1  cny1  VCN   VSS   VSS  sg13_hv_nmos  w=1.6u   l=7u     ng=1
+xcnt2  cnx   VCN   cny2  VSS  sg13_hv_nmos  w=4.95u  l=0.5u   ng=1
+xcnb2  cny2  VCN   VSS   VSS  sg13_hv_nmos  w=4.8u   l=7u     ng=1
+xsw3   VCN   SPDB  cnx   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
 * VCP, 10 uA pulled from a PMOS replica stack
-xdn4  IB4 IB4 VSS VSS sg13_hv_nmos w=2.6u l=2u ng=1
-xdn4x dn4x IB4 VSS VSS sg13_hv_nmos w=7.8u l=2u ng=3
-xsw4  IB4 SPDB dn4x VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xmn4  VCP IB4 VSS VSS sg13_hv_nmos w=2.6u l=2u ng=1
-xcpt  VCP VCP cpy VDD sg13_hv_pmos w=2.5u l=0.5u ng=1
-xcpb  cpy VCP VDD VDD sg13_hv_pmos w=3.2u l=2u ng=1
+xdn4   VBNC  VBNC  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
+xdn4x  dn4x  VBNC  VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xsw4   VBNC  SPDB  dn4x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xmn4   vcp   VBNC  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
+xcpt   vcp   vcp   cpy   VDD  sg13_hv_pmos  w=2.5u   l=0.5u   ng=1
+xcpb   cpy   vcp   VDD   VDD  sg13_hv_pmos  w=3.2u   l=2u     ng=1
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+* tail, 200 uA, 10x the VBP diode
+xmt    tail  vbp   VDD   VDD  sg13_hv_pmos  w=78u    l=1u     ng=10
+
+* input pair, 100 uA each, gm/Id near 12, body on the tail
+xm1    foldn SUMP  tail  tail sg13_hv_pmos  w=150u   l=0.45u  ng=10
+xm2    foldp SUMN  tail  tail sg13_hv_pmos  w=150u   l=0.45u  ng=10
+
+* folded sinks, 80 uA fixed below the branch source, 120 uA from the CMFB
+xmsfn  foldn VBN   VSS   VSS  sg13_hv_nmos  w=20.8u  l=2u     ng=8
+xmscn  foldn vbc   VSS   VSS  sg13_hv_nmos  w=31.2u  l=2u     ng=12
+xmsfp  foldp VBN   VSS   VSS  sg13_hv_nmos  w=20.8u  l=2u     ng=8
+xmscp  foldp vbc   VSS   VSS  sg13_hv_nmos  w=31.2u  l=2u     ng=12
+
+* NMOS cascodes, 100 uA
+xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=16.5u  l=0.5u   ng=2
+xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=16.5u  l=0.5u   ng=2
+
+* branch sources, 100 uA, so slewing is symmetric
+xmbn   srcn  vbp   VDD   VDD  sg13_hv_pmos  w=39u    l=1u     ng=5
+xmbp   srcp  vbp   VDD   VDD  sg13_hv_pmos  w=39u    l=1u     ng=5
+
+* PMOS cascodes
+xmpcn  gpn   vcp   srcn  VDD  sg13_hv_pmos  w=25u    l=0.5u   ng=2
+xmpcp  gpp   vcp   srcp  VDD  sg13_hv_pmos  w=25u    l=0.5u   ng=2
+
+* floating class-AB control, 50 uA each device at rest
+xmfpn  gnn   vsp   gpn   gpn  sg13_hv_pmos  w=10u    l=0.4u   ng=1
+xmfnn  gpn   vsn   gnn   VSS  sg13_hv_nmos  w=5u     l=0.45u  ng=1
+xmfpp  gnp   vsp   gpp   gpp  sg13_hv_pmos  w=10u    l=0.4u   ng=1
+xmfnp  gpp   vsn   gnp   VSS  sg13_hv_nmos  w=5u     l=0.45u  ng=1
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+* common-source outputs, 420 uA at rest, 21x the stacks
+xmop   OUTP  gpp   VDD   VDD  sg13_hv_pmos  w=120u   l=0.4u   ng=12
+xmon   OUTP  gnp   VSS   VSS  sg13_hv_nmos  w=80u    l=0.45u  ng=8
+xmop2  OUTN  gpn   VDD   VDD  sg13_hv_pmos  w=120u   l=0.4u   ng=12
+xmon2  OUTN  gnn   VSS   VSS  sg13_hv_nmos  w=80u    l=0.45u  ng=8
+
+* PMOS stack, 20 uA: output replica over floating-PMOS replica
+xms1   sp1   sp1   VDD   VDD  sg13_hv_pmos  w=5.7u   l=0.4u   ng=1
+xms2   vsp   vsp   sp1   sp1  sg13_hv_pmos  w=4u     l=0.4u   ng=1
+xmsb   vsp   VBN   VSS   VSS  sg13_hv_nmos  w=5.2u   l=2u     ng=2
+
+* NMOS stack, 20 uA
+xms3   sn1   sn1   VSS   VSS  sg13_hv_nmos  w=3.8u   l=0.45u  ng=1
+xms4   vsn   vsn   sn1   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=7.8u   l=1u     ng=1
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+* An NMOS pair, so outputs stuck at VDD turn the vbc sinks fully off.
+* vbc rises when the output common mode falls.
+
+* sense resistors, 30 kohm each
+xrsp   SENSEP vcms VSS  rppd  w=0.5u  l=59u   b=0
+xrsn   SENSEN vcms VSS  rppd  w=0.5u  l=59u   b=0
+
+* VDD/2 reference, 2 x 150 kohm
+xrd1   VDD   vref  VSS  rppd  w=0.5u  l=295u  b=0
+xrd2   vref  VSS   VSS  rppd  w=0.5u  l=295u  b=0
+
+* error pair, 30 uA each, 4 kohm degeneration keeps the common-mode loop
+* slower than the differential one
+xmc1   dump  vcms  dg1   VSS  sg13_hv_nmos  w=10u    l=1u     ng=2
+xmc2   mirr  vref  dg2   VSS  sg13_hv_nmos  w=10u    l=1u     ng=2
+xrg1   dg1   ctail VSS  rppd  w=0.5u  l=7.7u  b=0
+xrg2   dg2   ctail VSS  rppd  w=0.5u  l=7.7u  b=0
+xmct   ctail VBN   VSS   VSS  sg13_hv_nmos  w=15.6u  l=2u     ng=6
+
+* loads, and the 1:1 mirror into the vbc diode; the sinks take 4x
+xmpl1  dump  dump  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
+xmpl2  mirr  mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
+xmco   vbc   mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
+xmdc   vbc   vbc   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* Bottom plates face the outputs. The slow-mode capacitor is shorted to its
-* own gate-side plate through a weak device in fast mode, so it never floats
+* 1.2 pF to each output gate through 320 ohm nulling
+xccpp  ycpp  OUTP  cap_cmim  w=28.3u  l=28.3u
+xrzpp  ycpp  gpp   VSS  rppd  w=2u  l=2.2u  b=0
+xccnp  ycnp  OUTP  cap_cmim  w=28.3u  l=28.3u
+xrznp  ycnp  gnp   VSS  rppd  w=2u  l=2.2u  b=0
+xccpn  ycpn  OUTN  cap_cmim  w=28.3u  l=28.3u
+xrzpn  ycpn  gpn   VSS  rppd  w=2u  l=2.2u  b=0
+xccnn  ycnn  OUTN  cap_cmim  w=28.3u  l=28.3u
+xrznn  ycnn  gnn   VSS  rppd  w=2u  l=2.2u  b=0
+
+* slow-mode extra, 1.2 pF per side. In fast mode its output-side plate is
+* tied to its gate-side plate through a weak device, so it never floats
 * and an overlap of the two switches costs nothing.
-
-xccpp OUTP ycpp cap_cmim w=28.3u l=28.3u
-xrzpp ycpp GPP VSS rppd w=2u l=2.2u b=0
-xccnp OUTP ycnp cap_cmim w=28.3u l=28.3u
-xrznp ycnp GNP VSS rppd w=2u l=2.2u b=0
-xccpn OUTN ycpn cap_cmim w=28.3u l=28.3u
-xrzpn ycpn GPN VSS rppd w=2u l=2.2u b=0
-xccnn OUTN ycnn cap_cmim w=28.3u l=28.3u
-xrznn ycnn GNN VSS rppd w=2u l=2.2u b=0
-
-* slow-mode extra, 1.2 pF per side
-xcxp  xsp ycnp cap_cmim w=28.3u l=28.3u
-xtgnp OUTP SPDB xsp VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xtgpp OUTP SPD  xsp VDD sg13_hv_pmos w=20u l=0.4u ng=2
-xtiep xsp  SPD  ycnp VSS sg13_hv_nmos w=0.5u l=4u ng=1
-xcxn  xsn ycnn cap_cmim w=28.3u l=28.3u
-xtgnn OUTN SPDB xsn VSS sg13_hv_nmos w=10u l=0.45u ng=2
-xtgpn OUTN SPD  xsn VDD sg13_hv_pmos w=20u l=0.4u ng=2
-xtien xsn  SPD  ycnn VSS sg13_hv_nmos w=0.5u l=4u ng=1
-
-* wire loads
-cwgpp GPP VSS 10f
-cwgnp GNP VSS 10f
-cwgpn GPN VSS 10f
-cwgnn GNN VSS 10f
-cwbn  IB1 VSS 30f
-cwbp  VBP VSS 30f
+xcxp   ycnp  xsp   cap_cmim  w=28.3u  l=28.3u
+xtgnp  OUTP  SPDB  xsp   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
+xtgpp  OUTP  SPD   xsp   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
+xtiep  xsp   SPD   ycnp  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
+xcxn   ycnn  xsn   cap_cmim  w=28.3u  l=28.3u
+xtgnn  OUTN  SPDB  xsn   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
+xtgpn  OUTN  SPD   xsn   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
+xtien  xsn   SPD   ycnn  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
 
 .ends core

@@ -4,9 +4,9 @@
 
 .subckt mysardrive VDD VSS VDDD SPEED INP INN OUTP OUTN
 
-xbias  VDD VSS ib1 ib2 ib3 ib4 bias
+xbias  VDD VSS vbn vbnp vcn vbnc bias
 xshift VDD VSS VDDD SPEED spd spdb shifter
-xcore  VDD VSS sump sumn OUTP OUTN OUTP OUTN spd spdb ib1 ib2 ib3 ib4 core
+xcore  VDD VSS sump sumn OUTP OUTN OUTP OUTN spd spdb vbn vbnp vcn vbnc core
 xfb    INP INN sump sumn OUTP OUTN VSS feedback
 
 * wire loads
@@ -16,9 +16,9 @@ cwop   OUTP VSS 30f
 cwon   OUTN VSS 30f
 cwspd  spd  VSS 20f
 cwspdb spdb VSS 20f
-cwib1  ib1  VSS 20f
-cwib2  ib2  VSS 20f
-cwib3  ib3  VSS 20f
-cwib4  ib4  VSS 20f
+cwvbn  vbn  VSS 20f
+cwvbnp  vbnp  VSS 20f
+cwvcn  vcn  VSS 20f
+cwvbnc  vbnc  VSS 20f
 
 .ends mysardrive

@@ -71,11 +71,16 @@ class Parser(argparse.ArgumentParser):
 def run(program, measure, argv=None):
     """Call measure(argv) and print its figures, or fail with no figure at all.
 
-    measure returns a list of (name, value) pairs. Every value is checked
-    before the first line is printed, so a failure never leaves a partial set.
+    measure returns a list of (name, value) pairs, or that list and a list of
+    notes, which are printed after the figures as "note: text" lines. Every
+    value is checked before the first line is printed, so a failure never
+    leaves a partial set.
     """
+    notes = []
     try:
         figures = measure(argv)
+        if isinstance(figures, tuple):
+            figures, notes = figures
         for name, value in figures:
             if not FIGURE_NAME.match(name):
                 raise MeasureError(f"bad figure name {name!r}")
@@ -87,5 +92,6 @@ def run(program, measure, argv=None):
         print(f"{program}: error: {error}", file=sys.stderr)
         return 1
     lines = [f"{name} = {value:.6g}" for name, value in figures]
+    lines += [f"note: {text}" for text in notes]
     print("\n".join(lines))
     return 0

@@ -54,9 +54,14 @@ class Result:
 
     @property
     def figures(self):
-        """Figures from stdout, failing on any line that is not 'name = number'."""
+        """Figures from stdout, failing on any line that is not 'name = number'.
+
+        Lines of the form 'note: text' are left out.
+        """
         figures = {}
         for line in self.stdout.splitlines():
+            if line.startswith("note: "):
+                continue
             match = FIGURE_LINE.match(line)
             assert match, f"stray output line {line!r}"
             figures[match.group(1)] = float(match.group(2))

@@ -7,15 +7,15 @@ bias start-up from 1 us and 1 ms VDD ramps
 
 .param ramp=1u
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xdut    vdd 0 ib1 ib2 ib3 ib4 bias
+xdut    vdd 0 vbn vbnp vcn vbnc bias
 
 * ------------------------------------------------------------------------------
 * core diode loads
 * ------------------------------------------------------------------------------
-vmeter1 ib1 d1 0
-vmeter2 ib2 d2 0
-vmeter3 ib3 d3 0
-vmeter4 ib4 d4 0
+vmeter1 vbn d1 0
+vmeter2 vbnp d2 0
+vmeter3 vcn d3 0
+vmeter4 vbnc d4 0
 xload1  d1  d1 0 0 sg13_hv_nmos w=8u l=2u ng=2
 xload2  d2  d2 0 0 sg13_hv_nmos w=8u l=2u ng=2
 xload3  d3  d3 0 0 sg13_hv_nmos w=8u l=2u ng=2

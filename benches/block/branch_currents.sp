@@ -5,9 +5,6 @@ branch_currents: core branch currents from a transient, both modes
 .include benches/common/io.spice
 .include cells/bias.spice
 .include cells/shifter.spice
-.include cells/input_stage.spice
-.include cells/output_stage.spice
-.include cells/cmfb.spice
 .include cells/feedback.spice
 .include cells/core.spice
 .include cells/mysardrive.spice
@@ -29,28 +26,28 @@ xln   outn tn bn vdd 0 vdd 0 vdd sar_load
 foreach mode 1 0
   alterparam spd = $mode
   reset
-  save v(xdut.sump) v(xdut.xcore.xin.tail) v(xdut.xcore.xin.foldn) v(xdut.xcore.gpn) v(xdut.xcore.gnn) v(outp) @n.xdut.xcore.xin.xmt.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmsfn.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmscn.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmncn.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmbn.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmfpn.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmfnn.nsg13_hv_nmos[ids] @n.xdut.xcore.xout.xmop2.nsg13_hv_pmos[ids] @n.xdut.xcore.xout.xmon2.nsg13_hv_nmos[ids] @n.xdut.xcore.xout.xms1.nsg13_hv_pmos[ids] @n.xdut.xcore.xout.xms3.nsg13_hv_nmos[ids] @n.xdut.xcore.xcm.xmct.nsg13_hv_nmos[ids] @n.xdut.xcore.xcm.xmdc.nsg13_hv_nmos[ids] @n.xdut.xcore.xdp2.nsg13_hv_pmos[ids] @n.xdut.xcore.xcnt1.nsg13_hv_nmos[ids] @n.xdut.xcore.xcpt.nsg13_hv_pmos[ids]
+  save v(xdut.sump) v(xdut.xcore.tail) v(xdut.xcore.foldn) v(xdut.xcore.gpn) v(xdut.xcore.gnn) v(outp) @n.xdut.xcore.xmt.nsg13_hv_pmos[ids] @n.xdut.xcore.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xmsfn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmscn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmncn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmbn.nsg13_hv_pmos[ids] @n.xdut.xcore.xmfpn.nsg13_hv_pmos[ids] @n.xdut.xcore.xmfnn.nsg13_hv_nmos[ids] @n.xdut.xcore.xmop2.nsg13_hv_pmos[ids] @n.xdut.xcore.xmon2.nsg13_hv_nmos[ids] @n.xdut.xcore.xms1.nsg13_hv_pmos[ids] @n.xdut.xcore.xms3.nsg13_hv_nmos[ids] @n.xdut.xcore.xmct.nsg13_hv_nmos[ids] @n.xdut.xcore.xmdc.nsg13_hv_nmos[ids] @n.xdut.xcore.xdp2.nsg13_hv_pmos[ids] @n.xdut.xcore.xcnt1.nsg13_hv_nmos[ids] @n.xdut.xcore.xcpt.nsg13_hv_pmos[ids]
   tran 2n 3u
-  meas tran mt avg @n.xdut.xcore.xin.xmt.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran m1 avg @n.xdut.xcore.xin.xm1.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran msfn avg @n.xdut.xcore.xin.xmsfn.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mscn avg @n.xdut.xcore.xin.xmscn.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mncn avg @n.xdut.xcore.xin.xmncn.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mbn avg @n.xdut.xcore.xin.xmbn.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran mfpn avg @n.xdut.xcore.xin.xmfpn.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran mfnn avg @n.xdut.xcore.xin.xmfnn.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mop2 avg @n.xdut.xcore.xout.xmop2.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran mon2 avg @n.xdut.xcore.xout.xmon2.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran ms1 avg @n.xdut.xcore.xout.xms1.nsg13_hv_pmos[ids] from=2u to=3u
-  meas tran ms3 avg @n.xdut.xcore.xout.xms3.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mct avg @n.xdut.xcore.xcm.xmct.nsg13_hv_nmos[ids] from=2u to=3u
-  meas tran mdc avg @n.xdut.xcore.xcm.xmdc.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mt avg @n.xdut.xcore.xmt.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran m1 avg @n.xdut.xcore.xm1.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran msfn avg @n.xdut.xcore.xmsfn.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mscn avg @n.xdut.xcore.xmscn.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mncn avg @n.xdut.xcore.xmncn.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mbn avg @n.xdut.xcore.xmbn.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran mfpn avg @n.xdut.xcore.xmfpn.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran mfnn avg @n.xdut.xcore.xmfnn.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mop2 avg @n.xdut.xcore.xmop2.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran mon2 avg @n.xdut.xcore.xmon2.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran ms1 avg @n.xdut.xcore.xms1.nsg13_hv_pmos[ids] from=2u to=3u
+  meas tran ms3 avg @n.xdut.xcore.xms3.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mct avg @n.xdut.xcore.xmct.nsg13_hv_nmos[ids] from=2u to=3u
+  meas tran mdc avg @n.xdut.xcore.xmdc.nsg13_hv_nmos[ids] from=2u to=3u
   meas tran dp2 avg @n.xdut.xcore.xdp2.nsg13_hv_pmos[ids] from=2u to=3u
   meas tran cnt1 avg @n.xdut.xcore.xcnt1.nsg13_hv_nmos[ids] from=2u to=3u
   meas tran cpt avg @n.xdut.xcore.xcpt.nsg13_hv_pmos[ids] from=2u to=3u
   meas tran v_sum avg v(xdut.sump) from=2u to=3u
-  meas tran v_tail avg v(xdut.xcore.xin.tail) from=2u to=3u
-  meas tran v_fold avg v(xdut.xcore.xin.foldn) from=2u to=3u
+  meas tran v_tail avg v(xdut.xcore.tail) from=2u to=3u
+  meas tran v_fold avg v(xdut.xcore.foldn) from=2u to=3u
   meas tran v_gp avg v(xdut.xcore.gpn) from=2u to=3u
   meas tran v_gn avg v(xdut.xcore.gnn) from=2u to=3u
   meas tran v_out avg v(outp) from=2u to=3u
