@@ -16,8 +16,8 @@ xmpcb   p    z    xb   VDD  sg13_hv_pmos  w=5u   l=1u  ng=1
 * it, and it follows the overdrive because the current goes as 1/R.
 * The upper resistor body sits on VDD so its substrate capacitance does not
 * pull the PMOS gates away from the supply at high frequency.
-xrcp    y    z    VDD  rppd  w=0.5u  l=23u  b=9
-xrcn    p    q    VSS  rppd  w=0.5u  l=23u  b=9
+xrcp    y    z    VDD  rppd  w=0.5u  l=38.3u  b=9
+xrcn    p    q    VSS  rppd  w=0.5u  l=33.5u  b=9
 
 * gate line decoupling to VDD, 1.4 pF each
 xcy     y    VDD  cap_cmim  w=30u  l=30u

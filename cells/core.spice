@@ -11,60 +11,68 @@
 * ------------------------------------------------------------------------------
 * Bias distribution
 * ------------------------------------------------------------------------------
-* VBN master, 10 uA into one unit or four
-xdn1   VBN   VBN   VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
-xdn1x  dn1x  VBN   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
-xsw1   VBN   SPDB  dn1x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+* VBN master, 10 uA into one unit or four. The cascode holds the diode's
+* drain at the fold-node level, so the folded sinks copy it at their own
+* drain voltage and the CMFB needs no offset to make up their deficit.
+xcsn   VBN   VCN   dnc   VSS  sg13_hv_nmos  w=9.9u   l=0.5u   ng=2
+xdn1   dnc   VBN   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xdn1x  dn1x  VBN   VSS   VSS  sg13_hv_nmos  w=23.4u  l=2u     ng=9
+xsw1   dnc   SPDB  dn1x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
 * VBP master, 20 uA into the PMOS diode
 xdn2   VBNP  VBNP  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
 xdn2x  dn2x  VBNP  VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
 xsw2   VBNP  SPDB  dn2x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 xmn2   vbp   VBNP  VSS   VSS  sg13_hv_nmos  w=5.2u   l=2u     ng=2
-xdp2   vbp   vbp   VDD   VDD  sg13_hv_pmos  w=7.8u   l=1u     ng=1
+xdp2   vbp   vbp   VDD   VDD  sg13_hv_pmos  w=15.6u  l=1u     ng=2
 
-* VCN, cascode replica over a triode device; three more copies in slow mode
-xcnt1  VCN   VCN   cny1  VSS  sg13_hv_nmos  w=1.65u  l=0.5u   ng=1
-xcnb1  cny1  VCN   VSS   VSS  sg13_hv_nmos  w=1.6u   l=7u     ng=1
-xcnt2  cnx   VCN   cny2  VSS  sg13_hv_nmos  w=4.95u  l=0.5u   ng=1
-xcnb2  cny2  VCN   VSS   VSS  sg13_hv_nmos  w=4.8u   l=7u     ng=1
+* VCN, cascode replica over a triode device. Slow mode adds three replica
+* units, to keep the cascodes' density, and a smaller triode unit, so the
+* fold nodes drop to about 0.8 of their fast-mode level with the sinks'
+* saturation voltage.
+xcnt1  VCN   VCN   cny   VSS  sg13_hv_nmos  w=9.9u   l=0.5u   ng=1
+xcnt2  cnx   VCN   cny   VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
 xsw3   VCN   SPDB  cnx   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xcnb   cny   VCN   VSS   VSS  sg13_hv_nmos  w=4.5u   l=7u     ng=1
+xsw5   cny   SPDB  cnb2  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xcnb2  cnb2  VCN   VSS   VSS  sg13_hv_nmos  w=2.8u   l=7u     ng=1
 
-* VCP, 10 uA pulled from a PMOS replica stack
+* VCP, 10 uA pulled from a PMOS replica stack, 5 uA in slow mode, which
+* keeps the branch sources' drain voltage close to its fast-mode level
 xdn4   VBNC  VBNC  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
-xdn4x  dn4x  VBNC  VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xdn4x  dn4x  VBNC  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
 xsw4   VBNC  SPDB  dn4x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 xmn4   vcp   VBNC  VSS   VSS  sg13_hv_nmos  w=2.6u   l=2u     ng=1
-xcpt   vcp   vcp   cpy   VDD  sg13_hv_pmos  w=2.5u   l=0.5u   ng=1
-xcpb   cpy   vcp   VDD   VDD  sg13_hv_pmos  w=3.2u   l=2u     ng=1
+xcpt   vcp   vcp   cpy   VDD  sg13_hv_pmos  w=5u     l=0.5u   ng=1
+xcpb   cpy   vcp   VDD   VDD  sg13_hv_pmos  w=2.9u   l=2u     ng=1
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 * tail, 200 uA, 10x the VBP diode
-xmt    tail  vbp   VDD   VDD  sg13_hv_pmos  w=78u    l=1u     ng=10
+xmt    tail  vbp   VDD   VDD  sg13_hv_pmos  w=156u   l=1u     ng=20
 
 * input pair, 100 uA each, gm/Id near 12, body on the tail
 xm1    foldn SUMP  tail  tail sg13_hv_pmos  w=150u   l=0.45u  ng=10
 xm2    foldp SUMN  tail  tail sg13_hv_pmos  w=150u   l=0.45u  ng=10
 
 * folded sinks, 80 uA fixed below the branch source, 120 uA from the CMFB
-xmsfn  foldn VBN   VSS   VSS  sg13_hv_nmos  w=20.8u  l=2u     ng=8
-xmscn  foldn vbc   VSS   VSS  sg13_hv_nmos  w=31.2u  l=2u     ng=12
-xmsfp  foldp VBN   VSS   VSS  sg13_hv_nmos  w=20.8u  l=2u     ng=8
-xmscp  foldp vbc   VSS   VSS  sg13_hv_nmos  w=31.2u  l=2u     ng=12
+xmsfn  foldn VBN   VSS   VSS  sg13_hv_nmos  w=64u    l=2u     ng=10
+xmscn  foldn vbc   VSS   VSS  sg13_hv_nmos  w=41.6u  l=1u     ng=8
+xmsfp  foldp VBN   VSS   VSS  sg13_hv_nmos  w=64u    l=2u     ng=10
+xmscp  foldp vbc   VSS   VSS  sg13_hv_nmos  w=41.6u  l=1u     ng=8
 
 * NMOS cascodes, 100 uA
-xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=16.5u  l=0.5u   ng=2
-xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=16.5u  l=0.5u   ng=2
+xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=99u    l=0.5u   ng=12
+xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=99u    l=0.5u   ng=12
 
 * branch sources, 100 uA, so slewing is symmetric
-xmbn   srcn  vbp   VDD   VDD  sg13_hv_pmos  w=39u    l=1u     ng=5
-xmbp   srcp  vbp   VDD   VDD  sg13_hv_pmos  w=39u    l=1u     ng=5
+xmbn   srcn  vbp   VDD   VDD  sg13_hv_pmos  w=78u    l=1u     ng=10
+xmbp   srcp  vbp   VDD   VDD  sg13_hv_pmos  w=78u    l=1u     ng=10
 
 * PMOS cascodes
-xmpcn  gpn   vcp   srcn  VDD  sg13_hv_pmos  w=25u    l=0.5u   ng=2
-xmpcp  gpp   vcp   srcp  VDD  sg13_hv_pmos  w=25u    l=0.5u   ng=2
+xmpcn  gpn   vcp   srcn  VDD  sg13_hv_pmos  w=50u    l=0.5u   ng=4
+xmpcp  gpp   vcp   srcp  VDD  sg13_hv_pmos  w=50u    l=0.5u   ng=4
 
 * floating class-AB control, 50 uA each device at rest
 xmfpn  gnn   vsp   gpn   gpn  sg13_hv_pmos  w=10u    l=0.4u   ng=1
@@ -76,20 +84,20 @@ xmfnp  gpp   vsn   gnp   VSS  sg13_hv_nmos  w=5u     l=0.45u  ng=1
 * Output stage
 * ------------------------------------------------------------------------------
 * common-source outputs, 420 uA at rest, 21x the stacks
-xmop   OUTP  gpp   VDD   VDD  sg13_hv_pmos  w=120u   l=0.4u   ng=12
-xmon   OUTP  gnp   VSS   VSS  sg13_hv_nmos  w=80u    l=0.45u  ng=8
-xmop2  OUTN  gpn   VDD   VDD  sg13_hv_pmos  w=120u   l=0.4u   ng=12
-xmon2  OUTN  gnn   VSS   VSS  sg13_hv_nmos  w=80u    l=0.45u  ng=8
+xmop   OUTP  gpp   VDD   VDD  sg13_hv_pmos  w=96u    l=0.5u   ng=12
+xmon   OUTP  gnp   VSS   VSS  sg13_hv_nmos  w=64u    l=0.6u   ng=8
+xmop2  OUTN  gpn   VDD   VDD  sg13_hv_pmos  w=96u    l=0.5u   ng=12
+xmon2  OUTN  gnn   VSS   VSS  sg13_hv_nmos  w=64u    l=0.6u   ng=8
 
 * PMOS stack, 20 uA: output replica over floating-PMOS replica
-xms1   sp1   sp1   VDD   VDD  sg13_hv_pmos  w=5.7u   l=0.4u   ng=1
+xms1   sp1   sp1   VDD   VDD  sg13_hv_pmos  w=4.55u  l=0.5u   ng=1
 xms2   vsp   vsp   sp1   sp1  sg13_hv_pmos  w=4u     l=0.4u   ng=1
-xmsb   vsp   VBN   VSS   VSS  sg13_hv_nmos  w=5.2u   l=2u     ng=2
+xmsb   vsp   VBN   VSS   VSS  sg13_hv_nmos  w=15.6u  l=2u     ng=6
 
 * NMOS stack, 20 uA
-xms3   sn1   sn1   VSS   VSS  sg13_hv_nmos  w=3.8u   l=0.45u  ng=1
+xms3   sn1   sn1   VSS   VSS  sg13_hv_nmos  w=3.05u  l=0.6u   ng=1
 xms4   vsn   vsn   sn1   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
-xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=7.8u   l=1u     ng=1
+xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=15.6u  l=1u     ng=2
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -97,9 +105,12 @@ xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=7.8u   l=1u     ng=1
 * An NMOS pair, so outputs stuck at VDD turn the vbc sinks fully off.
 * vbc rises when the output common mode falls.
 
-* sense resistors, 30 kohm each
+* sense resistors, 30 kohm each, bypassed by 150 fF so the pair's gate
+* capacitance adds no pole to the common-mode loop
 xrsp   SENSEP vcms VSS  rppd  w=0.5u  l=59u   b=0
 xrsn   SENSEN vcms VSS  rppd  w=0.5u  l=59u   b=0
+xcsp   vcms  SENSEP  cap_cmim  w=10u  l=10u
+xcsn2  vcms  SENSEN  cap_cmim  w=10u  l=10u
 
 * VDD/2 reference, 2 x 150 kohm
 xrd1   VDD   vref  VSS  rppd  w=0.5u  l=295u  b=0
@@ -107,39 +118,40 @@ xrd2   vref  VSS   VSS  rppd  w=0.5u  l=295u  b=0
 
 * error pair, 30 uA each, 4 kohm degeneration keeps the common-mode loop
 * slower than the differential one
-xmc1   dump  vcms  dg1   VSS  sg13_hv_nmos  w=10u    l=1u     ng=2
-xmc2   mirr  vref  dg2   VSS  sg13_hv_nmos  w=10u    l=1u     ng=2
-xrg1   dg1   ctail VSS  rppd  w=0.5u  l=7.7u  b=0
-xrg2   dg2   ctail VSS  rppd  w=0.5u  l=7.7u  b=0
-xmct   ctail VBN   VSS   VSS  sg13_hv_nmos  w=15.6u  l=2u     ng=6
+xmc1   dump  vcms  dg1   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
+xmc2   mirr  vref  dg2   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
+xrg1   dg1   ctail VSS  rppd  w=0.5u  l=6.9u  b=0
+xrg2   dg2   ctail VSS  rppd  w=0.5u  l=6.9u  b=0
+xmct   ctail VBN   VSS   VSS  sg13_hv_nmos  w=46.8u  l=2u     ng=18
 
 * loads, and the 1:1 mirror into the vbc diode; the sinks take 4x
 xmpl1  dump  dump  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
 xmpl2  mirr  mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
 xmco   vbc   mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
-xmdc   vbc   vbc   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
+xcsc   vbc   VCN   vbcd  VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
+xmdc   vbcd  vbc   VSS   VSS  sg13_hv_nmos  w=10.4u  l=1u     ng=2
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
 * 1.2 pF to each output gate through 320 ohm nulling
-xccpp  ycpp  OUTP  cap_cmim  w=28.3u  l=28.3u
+xccpp  ycpp  OUTP  cap_cmim  w=31u    l=31u
 xrzpp  ycpp  gpp   VSS  rppd  w=2u  l=2.2u  b=0
-xccnp  ycnp  OUTP  cap_cmim  w=28.3u  l=28.3u
+xccnp  ycnp  OUTP  cap_cmim  w=31u    l=31u
 xrznp  ycnp  gnp   VSS  rppd  w=2u  l=2.2u  b=0
-xccpn  ycpn  OUTN  cap_cmim  w=28.3u  l=28.3u
+xccpn  ycpn  OUTN  cap_cmim  w=31u    l=31u
 xrzpn  ycpn  gpn   VSS  rppd  w=2u  l=2.2u  b=0
-xccnn  ycnn  OUTN  cap_cmim  w=28.3u  l=28.3u
+xccnn  ycnn  OUTN  cap_cmim  w=31u    l=31u
 xrznn  ycnn  gnn   VSS  rppd  w=2u  l=2.2u  b=0
 
 * slow-mode extra, 1.2 pF per side. In fast mode its output-side plate is
 * tied to its gate-side plate through a weak device, so it never floats
 * and an overlap of the two switches costs nothing.
-xcxp   ycnp  xsp   cap_cmim  w=28.3u  l=28.3u
+xcxp   ycnp  xsp   cap_cmim  w=31u    l=31u
 xtgnp  OUTP  SPDB  xsp   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
 xtgpp  OUTP  SPD   xsp   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
 xtiep  xsp   SPD   ycnp  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
-xcxn   ycnn  xsn   cap_cmim  w=28.3u  l=28.3u
+xcxn   ycnn  xsn   cap_cmim  w=31u    l=31u
 xtgnn  OUTN  SPDB  xsn   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
 xtgpn  OUTN  SPD   xsn   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
 xtien  xsn   SPD   ycnn  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
