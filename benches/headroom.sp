@@ -31,7 +31,7 @@ set wr_vecnames
 
 * signal path, CMFB and bias mirrors; the output devices count at idle only
 set core_p = ( xmt xm1 xm2 xmbn xmbp xmpcn xmpcp xmfpn xmfpp xmst xmco xdp2 )
-set core_n = ( xcsn xcsc xdn1 xmsfn xmscn xmsfp xmscp xmncn xmncp xmfnn xmfnp xmsb xmct xmc1 xmc2 xmn2 xmn4 xmdc )
+set core_n = ( xdnc xdcc xdn1 xmsfn xmscn xmsfp xmscp xmncn xmncp xmfnn xmfnp xmsb xmct xmc1 xmc2 xmn2 xmn4 xmdc )
 set out_p  = ( xmop xmop2 )
 set out_n  = ( xmon xmon2 )
 set bias_p = ( xmpa xmpb xmpca xmpcb xmo1 xmo2 xmo3 xmo4 xmc1 xmc2 xmc3 xmc4 )

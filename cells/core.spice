@@ -14,7 +14,7 @@
 * VBN master, 10 uA into one unit or four. The cascode holds the diode's
 * drain at the fold-node level, so the folded sinks copy it at their own
 * drain voltage and the CMFB needs no offset to make up their deficit.
-xcsn   VBN   VCN   dnc   VSS  sg13_hv_nmos  w=9.9u   l=0.5u   ng=2
+xdnc   VBN   VCN   dnc   VSS  sg13_hv_nmos  w=9.9u   l=0.5u   ng=2
 xdn1   dnc   VBN   VSS   VSS  sg13_hv_nmos  w=7.8u   l=2u     ng=3
 xdn1x  dn1x  VBN   VSS   VSS  sg13_hv_nmos  w=23.4u  l=2u     ng=9
 xsw1   dnc   SPDB  dn1x  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
@@ -110,14 +110,14 @@ xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=15.6u  l=1u     ng=2
 xrsp   SENSEP vcms VSS  rppd  w=0.5u  l=59u   b=0
 xrsn   SENSEN vcms VSS  rppd  w=0.5u  l=59u   b=0
 xcsp   vcms  SENSEP  cap_cmim  w=10u  l=10u
-xcsn2  vcms  SENSEN  cap_cmim  w=10u  l=10u
+xcsn   vcms  SENSEN  cap_cmim  w=10u  l=10u
 
 * VDD/2 reference, 2 x 150 kohm
 xrd1   VDD   vref  VSS  rppd  w=0.5u  l=295u  b=0
 xrd2   vref  VSS   VSS  rppd  w=0.5u  l=295u  b=0
 
-* error pair, 30 uA each, 4 kohm degeneration keeps the common-mode loop
-* slower than the differential one
+* error pair, 30 uA each; 1.8 kohm degeneration sets the common-mode loop
+* near half the differential loop's bandwidth
 xmc1   dump  vcms  dg1   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
 xmc2   mirr  vref  dg2   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
 xrg1   dg1   ctail VSS  rppd  w=0.5u  l=6.9u  b=0
@@ -128,23 +128,25 @@ xmct   ctail VBN   VSS   VSS  sg13_hv_nmos  w=46.8u  l=2u     ng=18
 xmpl1  dump  dump  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
 xmpl2  mirr  mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
 xmco   vbc   mirr  VDD   VDD  sg13_hv_pmos  w=11.6u  l=1u     ng=1
-xcsc   vbc   VCN   vbcd  VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
+xdcc   vbc   VCN   vbcd  VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
 xmdc   vbcd  vbc   VSS   VSS  sg13_hv_nmos  w=10.4u  l=1u     ng=2
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 1.2 pF to each output gate through 320 ohm nulling
-xccpp  ycpp  OUTP  cap_cmim  w=31u    l=31u
+* 1.69 pF to each output gate through 320 ohm nulling, bottom plates on
+* the outputs; the size sets a 26 MHz fast loop, which keeps noise_fast
+* under its limit at ff_hot
+xccpp  ycpp  OUTP  cap_cmim  w=33.5u  l=33.5u
 xrzpp  ycpp  gpp   VSS  rppd  w=2u  l=2.2u  b=0
-xccnp  ycnp  OUTP  cap_cmim  w=31u    l=31u
+xccnp  ycnp  OUTP  cap_cmim  w=33.5u  l=33.5u
 xrznp  ycnp  gnp   VSS  rppd  w=2u  l=2.2u  b=0
-xccpn  ycpn  OUTN  cap_cmim  w=31u    l=31u
+xccpn  ycpn  OUTN  cap_cmim  w=33.5u  l=33.5u
 xrzpn  ycpn  gpn   VSS  rppd  w=2u  l=2.2u  b=0
-xccnn  ycnn  OUTN  cap_cmim  w=31u    l=31u
+xccnn  ycnn  OUTN  cap_cmim  w=33.5u  l=33.5u
 xrznn  ycnn  gnn   VSS  rppd  w=2u  l=2.2u  b=0
 
-* slow-mode extra, 1.2 pF per side. In fast mode its output-side plate is
+* slow-mode extra, 1.45 pF per side. In fast mode its output-side plate is
 * tied to its gate-side plate through a weak device, so it never floats
 * and an overlap of the two switches costs nothing.
 xcxp   ycnp  xsp   cap_cmim  w=31u    l=31u

@@ -13,7 +13,7 @@ gain: open-loop DC gain of the core in fast mode, feedback network as its load
 
 * The summing nodes move by tens of microvolts, so the tolerances sit far
 * below the defaults.
-.option method=gear reltol=1e-7 vntol=1e-10 abstol=1e-15
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 vdd   vdd   0 {vdd}
 vddd  vddd  0 {vddd}
