@@ -146,14 +146,14 @@ xrzpn  ycpn  gpn   VSS  rppd  w=2u  l=2.2u  b=0
 xccnn  ycnn  OUTN  cap_cmim  w=33.5u  l=33.5u
 xrznn  ycnn  gnn   VSS  rppd  w=2u  l=2.2u  b=0
 
-* slow-mode extra, 1.45 pF per side. In fast mode its output-side plate is
+* slow-mode extra, 0.87 pF per side. In fast mode its output-side plate is
 * tied to its gate-side plate through a weak device, so it never floats
 * and an overlap of the two switches costs nothing.
-xcxp   ycnp  xsp   cap_cmim  w=31u    l=31u
+xcxp   ycnp  xsp   cap_cmim  w=24u    l=24u
 xtgnp  OUTP  SPDB  xsp   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
 xtgpp  OUTP  SPD   xsp   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
 xtiep  xsp   SPD   ycnp  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
-xcxn   ycnn  xsn   cap_cmim  w=31u    l=31u
+xcxn   ycnn  xsn   cap_cmim  w=24u    l=24u
 xtgnn  OUTN  SPDB  xsn   VSS  sg13_hv_nmos  w=10u    l=0.45u  ng=2
 xtgpn  OUTN  SPD   xsn   VDD  sg13_hv_pmos  w=20u    l=0.4u   ng=2
 xtien  xsn   SPD   ycnn  VSS  sg13_hv_nmos  w=0.5u   l=4u     ng=1
