@@ -67,9 +67,10 @@ while k < 7
   let tlate = tr + 100e-6
   let tdd = 0
   let trd = tr
-  * 1 us steps on the 1 ms ramp; a 1 us ramp needs 100 ns or the solver
-  * stalls when the bias loop snaps on
-  let tmax = 1e-6
+  * 0.5 us steps on the 1 ms ramp, where 1 us stalled the solver at
+  * ss_cold as the shifter latch flipped; a 1 us ramp needs 100 ns or the
+  * solver stalls when the bias loop snaps on
+  let tmax = 0.5e-6
   if tr < 10e-6
     let tmax = 100e-9
   end

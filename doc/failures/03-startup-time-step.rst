@@ -28,3 +28,14 @@ ramps, and high 20 us after VDDD has settled. The 1 us ramps run at a 100 ns
 maximum step, the 1 ms ramps keep 1 us as planned, and ngspice's cshunt
 option puts 0.1 fF on every node. The shifter schematic gained wire loads of
 5 fF on its inner nodes. The bench then ran at all four corners.
+
+4 Recurrence
+============
+
+After the core was resized for headroom, the 1 ms ramp with VDDD present
+stopped again at ss_cold, at 514 us with "trouble with node speed", where
+VDDD passes about 0.55 V and the shifter latch flips against its input.
+A copy of the run with the maximum order of the integration method set to
+2 stopped at the same point. A copy with a 0.5 us maximum step on the 1 ms
+ramps ran all seven cases, so the bench now uses 0.5 us there. The 1 ms
+ramps take about twice the time points they took before.
