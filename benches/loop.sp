@@ -60,6 +60,14 @@ xln   outn tn bn vdd 0 pht phtb vdd sar_load
 vpht  pht  0 {top*vdd}
 vphtb phtb 0 {(1-top)*vdd}
 
+* DAC stand-in: an open array holds its top plates at a reference, as it
+* does while converting. Left to the 100 Gohm leakage, each plate and the
+* node behind the capacitor model's 55 mohm form a pair joined by 18 S but
+* held by picosiemens, and Newton and every stepping fail at ss_cold.
+sdacp tp 0 phtb 0 dac
+sdacn tn 0 phtb 0 dac
+.model dac sw vt={vdd/2} vh=0 ron=100 roff=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

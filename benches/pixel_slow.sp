@@ -38,6 +38,18 @@ vpht  pht  0 pulse(0 {vdd} 0 1n 1n 319n 440n)
 vphtb phtb 0 pulse({vdd} 0 0 1n 1n 319n 440n)
 vphb  phb  0 pulse({vdd*(1-bottom)} {vdd} 0 1n 1n 317n 440n)
 
+* ------------------------------------------------------------------------------
+* Conversion stand-in
+* ------------------------------------------------------------------------------
+* While the top switch is open, each top plate is driven until its bottom
+* plate is back at ground, where the converter ends its search. The held
+* sample is then the charge frozen when the bottom-plate switch opened. On
+* floating plates it would also count the top switch's channel charge that
+* reaches them through the bottom plate's parasitic, which the converter
+* never sees. The drive is off with the bottom switch held closed.
+bconvp tp 0 i={1e-8*bottom}*(v(tp)+1e4*v(bp))*v(phtb)/v(vdd)
+bconvn tn 0 i={1e-8*bottom}*(v(tn)+1e4*v(bn))*v(phtb)/v(vdd)
+
 .control
 tran 0.2n 3960n
 set wr_singlescale

@@ -11,8 +11,8 @@ xmpca   y    z    xa   VDD  sg13_hv_pmos  w=5u   l=1u  ng=1
 xmpb    xb   y    VDD  VDD  sg13_hv_pmos  w=10u  l=2u  ng=2
 xmpcb   p    z    xb   VDD  sg13_hv_pmos  w=5u   l=1u  ng=1
 
-* cascode gate drops, 120 kohm
-* The 0.3 V across each resistor sets the drain voltage of the mirror below
+* cascode gate drops, 200 kohm (PMOS side) and 175 kohm (NMOS side)
+* The 0.5 V and 0.44 V across them set the drain voltage of the mirror below
 * it, and it follows the overdrive because the current goes as 1/R.
 * The upper resistor body sits on VDD so its substrate capacitance does not
 * pull the PMOS gates away from the supply at high frequency.

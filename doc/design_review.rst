@@ -149,3 +149,143 @@ notes" is recorded in ``doc/design_notes.rst`` with its corner and commit.
        the reset count is derived from it.
      - ``startup`` bench, project row startup_ready; the count itself waits
        for the controller (``signoff/pending``).
+
+3 Second round
+==============
+
+After the first transistor build, the revised plan was read again with the
+build's figures, and its operating point was read device by device at five
+corners in both modes, with the inputs at common mode and at +-0.8 V
+differential. The table gives the findings S1 to S9 of that reading and the
+operating-point cases O1 to O9, each with its fix and what covers it.
+Figures before and after are in ``doc/design_notes.rst``, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The NMOS cascodes sit in triode in fast mode, the branch sources at
+       the triode edge, the bias mirrors at 39 to 77 mV, and the output
+       common mode 27 to 47 mV low.
+     - serious
+     - At least 100 mV of saturation margin on every signal-path device and
+       bias mirror, at every corner and both modes; output common mode
+       within 10 mV of VDD/2.
+     - ``headroom`` bench, project rows headroom and output_cm.
+   * - S2
+     - The hot fast corner, with the most current and the least cascode
+       headroom, was not among the corners.
+     - serious
+     - A fifth locked corner, ff_hot.
+     - Every corner row at ff_hot.
+   * - S3
+     - noise_fast had 4.7 % of margin at ff_hot before extraction, with a
+       fast loop of 28 to 45 MHz over the corners.
+     - serious
+     - The fast loop is set to 26 MHz at tt (21 to 33 MHz over the
+       corners) by larger Miller capacitors.
+     - noise_fast at ff_hot on the extracted core.
+   * - S4
+     - The mixed-signal run was to be held to minus the input at every
+       corner, where the gain is exactly 1 only at tt.
+     - serious
+     - Valid samples are held to the line fitted to that run at every
+       corner, and to minus the input at tt only.
+     - Not built yet: the mixed-signal run waits for the controller
+       (``signoff/pending``).
+   * - S5
+     - A one-pole model cannot agree with the transistors within 15 %.
+     - serious
+     - The model carries the non-dominant pole, the nulling zero and an
+       output resistance, fitted at each corner.
+     - Not built yet: model_settle (``signoff/pending``).
+   * - S6
+     - A speed request held through reset bypassed the start-up count.
+     - serious
+     - SPEED stays low until the start-up count expires; a pending request
+       is then applied as an ordinary change.
+     - Not built yet: ctrl_sim (``signoff/pending``).
+   * - S7
+     - The model's supply rejection would come from matched halves at four
+       corners.
+     - serious
+     - Rejection poles from mismatch seeds at every corner, or from a stated
+       Rf/Rin imbalance.
+     - Not built yet: the model note's parameter table
+       (``signoff/pending``).
+   * - S8
+     - Every Miller capacitor had its MIM top plate on the output, so the
+       Metal5 bottom plate's substrate parasitic loaded the gate side.
+     - minor
+     - Bottom plates on the outputs (and on the slow-mode switch nodes).
+     - LVS of the drawn core against ``cells/core.spice``, where each
+       cap_cmim names its top plate first.
+   * - S9
+     - A non-centroid pair passes DRC, LVS and every row.
+     - minor
+     - A project check on the built GDS holds the input pair, the folded
+       sinks and the branch sources each to one centroid.
+     - ``make layout-check`` in CI.
+   * - O1
+     - NMOS cascodes in triode in fast mode (-23 mV at tt, -230 mV at
+       ff_hot), open-loop gain down to 64 dB at ff_hot.
+     - serious
+     - Cascodes 6 times wider, folded sinks and their masters 3 times wider
+       at a lower density, output NMOS longer to raise the lower
+       output-gate node, VCN replica retuned per mode.
+     - headroom row; core_gain row of ``signoff/core.toml``.
+   * - O2
+     - Branch sources at the triode edge in both modes, set by the VCP
+       replica's triode device.
+     - serious
+     - Branch sources and PMOS cascodes twice as wide; the VCP replica
+       carries 5 uA in slow mode instead of 2.5 uA.
+     - headroom row.
+   * - O3
+     - Output common mode 27 to 47 mV below VDD/2; the VBC mirror carried
+       7 to 20 % more than half the CMFB tail; the CMFB tail in triode at
+       ss_hot.
+     - serious
+     - The sink masters are cascoded at the fold-node level, so the sinks
+       copy them at their own drain voltage; the CMFB pair is wider and
+       less degenerated, with its sense resistors bypassed by 150 fF.
+     - output_cm row; pm_cm rows.
+   * - O4
+     - Bias mirrors with 39 to 77 mV of margin.
+     - serious
+     - Cascode-gate resistors raised to 200 kohm (PMOS) and 175 kohm (NMOS).
+     - headroom row, which reads every bias-cell device.
+   * - O5
+     - Miller capacitors faced the wrong way (S8).
+     - minor
+     - Turned round.
+     - LVS.
+   * - O6
+     - Supply current at ff_hot 2.19 mA fast and 0.77 mA slow.
+     - minor
+     - No change that costs nothing was found; the constant-gm bias sets it.
+       The figure is stated.
+     - ``idd`` at every corner, design notes section 4.
+   * - O7
+     - The loop bench's operating point at ff_cold came only from the
+       transient fallback.
+     - serious
+     - See design notes section 4.
+     - ``loop`` bench log at ff_cold.
+   * - O8
+     - noise_fast had no margin at ff_hot (S3).
+     - serious
+     - 26 MHz fast loop.
+     - noise_fast.
+   * - O9
+     - Held pixel samples showed 0.15 to 0.2 % of gain error against
+       0.02 % at DC.
+     - minor
+     - See design notes section 6.
+     - ``pixel`` bench.

@@ -29,3 +29,30 @@ mode it starts in.
 When Newton and its stepping still fail, the transient fallback now takes
 10 ns steps over 10 us (``optran`` in the configuration's ``[spice]`` init)
 instead of 100 ns steps, which had stalled in slow mode at ff_cold.
+
+4 Open array plate
+==================
+
+The ``loop`` bench still reached its point through the transient fallback
+at ss_cold in fast mode, in every analysis with the array's top switch open.
+The open plate is held only by the 100 Gohm leakage and the off gate, and the
+capacitor model joins it to an internal node through 55 mohm. Newton, both
+gmin steppings and source stepping fail on that pair at the corner of least
+leakage. The fallback's point was not settled. The following table gives its
+error against the settled point.
+
+==================  ===========
+Node                Error
+==================  ===========
+OUTP, OUTN          -94 uV
+SUMP, SUMN          -76 uV
+output-stage gates  -57 uV
+bias node p         -354 uV
+open top plate      +14.9 mV
+==================  ===========
+
+The ``loop`` bench now holds an open plate at ground through 100 ohm, as
+the converting array's DAC does. After the headroom repairs, every analysis
+at every corner of the bench converges by Newton or gmin stepping, with no
+transient fallback (``signoff sim signoff/mysardrive.toml loop`` at ss_cold
+and tt, schematic). The error table above was read on the first build.

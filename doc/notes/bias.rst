@@ -11,8 +11,9 @@ which the wide device (four unit transistors, ``xmna1`` to ``xmna4``) carries a
 42 kohm loop resistor in its source. The narrow device ``xmref`` is the
 reference transistor, and its drain current is the loop reference current.
 
-Every cascode gate is made by a 120 kohm rppd in series with the diode branch,
-so no extra branch is needed. The 0.3 V across it sets the drain voltage of the
+Every cascode gate is made by an rppd in series with the diode branch, 200 kohm
+on the PMOS side and 175 kohm on the NMOS side, so no extra branch is needed.
+The 0.5 V and 0.44 V across them at tt set the drain voltage of the
 mirror device below the cascode, and because the current goes as 1/R, that
 drop follows the overdrive over the corners. The body of the upper resistor
 sits on VDD, and the PMOS mirror and cascode gate lines are decoupled to VDD
@@ -34,17 +35,18 @@ the loop is up.
 2 Ports
 =======
 
-The cell is ``.subckt bias VDD VSS IB1 IB2 IB3 IB4`` with the ports below.
+The cell is ``.subckt bias VDD VSS VBN VBNP VCN VBNC`` with the ports below.
+Each port is named after the core line that its current sets up.
 
 ====== ====== ===============================================================
 Port   Dir    Function
 ====== ====== ===============================================================
 VDD    supply analog supply, 3.0 to 3.6 V
 VSS    supply ground
-IB1    out    10 uA reference current sourced from VDD into a core NMOS diode
-IB2    out    as IB1
-IB3    out    as IB1
-IB4    out    as IB1
+VBN    out    10 uA reference current sourced from VDD into a core NMOS diode
+VBNP   out    as VBN
+VCN    out    as VBN
+VBNC   out    as VBN
 ====== ====== ===============================================================
 
 Each output holds its current within 2 % for a pin voltage from 0.4 V up to
