@@ -3,10 +3,10 @@
 # ==============================================================================
 CONFIG  := signoff/mysardrive.toml
 BENCHES := step_fast step_slow thd_fast loop psrr noise idd offset pixel pixel_slow startup mode_change
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ss_passive_fast ff_passive_slow
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run test pytest signoff pending blocks crossings pedestal
+.PHONY: run test pytest signoff pending blocks crossings pedestal layout layout-check layout-png
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
@@ -15,6 +15,26 @@ run:
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Core layout: Magic script, EXTBlock over the rppd cells, checks and picture
+# ------------------------------------------------------------------------------
+MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 \
+		|| { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_DIR)/core_magic.gds $(LAYOUT_DIR)/core.gds
+
+layout-check: layout
+	python3 layout/centroid.py --gds $(LAYOUT_DIR)/core.gds --work $(LAYOUT_DIR)/centroid
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/core.gds doc/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
@@ -49,12 +69,12 @@ blocks:
 		echo "== $$deck $$corner"; benches/block/run.sh $$deck $$corner; \
 	done; done
 
-# the driver's short benches at the crossings of the specification's ranges
-CROSSINGS := ff_hot_low ss_passive_fast ff_passive_slow
+# the driver's short benches at the crossings of the specification's ranges,
+# with ff_hot beside them for reference
+CROSSINGS := ff_hot,ff_hot_low,ss_passive_fast,ff_passive_slow
 crossings:
-	@for bench in step_fast loop startup pixel; do for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings/crossings.toml $$bench --corner $$corner | head -n 1; \
-	done; done
+	signoff sim benches/crossings/crossings.toml step_fast loop startup pixel headroom \
+		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 # pixel bench with the bottom-plate switch held closed
 pedestal:

@@ -35,7 +35,7 @@ xcnt2  cnx   VCN   cny   VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
 xsw3   VCN   SPDB  cnx   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
 xcnb   cny   VCN   VSS   VSS  sg13_hv_nmos  w=4.5u   l=7u     ng=1
 xsw5   cny   SPDB  cnb2  VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
-xcnb2  cnb2  VCN   VSS   VSS  sg13_hv_nmos  w=2.8u   l=7u     ng=1
+xcnb2  cnb2  VCN   VSS   VSS  sg13_hv_nmos  w=3.05u  l=7u     ng=1
 
 * VCP, 10 uA pulled from a PMOS replica stack, 5 uA in slow mode, which
 * keeps the branch sources' drain voltage close to its fast-mode level
