@@ -70,31 +70,32 @@ four times the probe reading within 5 %. It reads 2.459 uA at tt against
 =====================
 
 The table gives the block-bench figures at each corner, all from the
-schematic. The bench column names the deck in ``benches/block`` that printed
+schematic (``make blocks`` and the same decks at ff_hot, bias cell of commit
+3320b08). The bench column names the deck in ``benches/block`` that printed
 the figure, and each deck was run at every corner with
 ``benches/block/run.sh``.
 
-========================= ============ ====== ====== ======= ======= ========== =============== ===============
-Figure                    Bench        tt     ss_hot ss_cold ff_cold ff_hot_low ss_passive_fast ff_passive_slow
-========================= ============ ====== ====== ======= ======= ========== =============== ===============
-iref_ua (uA)              bias_startup 2.459  2.510  1.930   2.520   3.285      2.987           2.064
-iout1_ua (uA)             bias_current 9.834  10.04  7.719   10.08   13.14      11.95           8.256
-itotal_ua (uA)            bias_current 44.25  45.17  34.74   45.36   59.13      53.76           37.15
-vload_v (V)               bias_current 0.817  0.839  0.862   0.791   0.777      0.893           0.745
-compliance_err_pct (%)    bias_current 0.112  0.101  0.122   0.136   0.081      0.080           0.177
-sensitivity_pct_per_v     bias_current 0.254  0.243  0.267   0.509   0.208      0.228           0.612
-ripple_1mhz_pct_per_v     bias_current 1.78   1.35   1.84    2.26    1.69       1.82            1.72
-start_fast_us (us)        bias_startup 0.586  0.698  0.643   0.499   0.651      0.673           0.515
-start_slow_us (us)        bias_startup 300.6  340.6  363.0   263.9   296.2      343.1           265.3
-vdd_at_start_v (V)        bias_startup 0.992  1.022  1.089   0.950   0.889      1.029           0.955
-startup_leak_na (nA)      bias_startup 6e-7   2e-5   2e-9    2e-8    1e-4       2e-7            2e-6
-========================= ============ ====== ====== ======= ======= ========== =============== ===============
+========================= ============ ======= ======= ======= ======= ======= ========== =============== ===============
+Figure                    Bench        tt      ss_hot  ss_cold ff_cold ff_hot  ff_hot_low ss_passive_fast ff_passive_slow
+========================= ============ ======= ======= ======= ======= ======= ========== =============== ===============
+iref_ua (uA)              bias_startup 2.447   2.498   1.922   2.507   3.271   3.270      2.974           2.051          
+iout1_ua (uA)             bias_current 9.787   9.993   7.687   10.03   13.09   13.08      11.9            8.205          
+itotal_ua (uA)            bias_current 44.04   44.97   34.59   45.13   58.89   58.85      53.54           36.92          
+vload_v (V)               bias_current 0.817   0.838   0.862   0.791   0.776   0.776      0.892           0.745          
+compliance_err_pct (%)    bias_current 0.116   0.086   0.196   0.117   0.104   0.074      0.067           0.258          
+sensitivity_pct_per_v     bias_current 0.114   0.105   0.145   0.190   0.097   0.101      0.121           0.206          
+ripple_1mhz_pct_per_v     bias_current 1.19    0.873   1.19    1.58    1.15    1.17       1.27            1.12           
+start_fast_us (us)        bias_startup 0.589   0.702   0.646   0.501   0.547   0.654      0.676           0.519          
+start_slow_us (us)        bias_startup 317.8   360.7   386     278.6   260.1   312        359.7           283.1          
+vdd_at_start_v (V)        bias_startup 1.049   1.082   1.158   1.003   0.936   0.936      1.079           1.019          
+startup_leak_na (nA)      bias_startup 6e-07   2e-05   2e-09   2e-08   1e-04   1e-04      2e-07           2e-06          
+========================= ============ ======= ======= ======= ======= ======= ========== =============== ===============
 
-The output current is 9.83 uA at tt and spreads from -22 % (ss_cold) to +34 %
-(ff_hot_low) over the corners, which is the expected 1/R tracking of a
+The output current is 9.79 uA at tt and spreads from -21 % (ss_cold) to +34 %
+(ff_hot) over the corners, which is the expected 1/R tracking of a
 constant-gm reference with the rppd corner and temperature. The total block
 current, outputs included, stays within 60 uA at every corner, with the least
-margin at ff_hot_low (59.13 uA).
+margin at ff_hot (58.9 uA).
 
 The compliance figure is the spread of each output current, highest minus
 lowest over lowest, while all four pins are swept from 0.4 V to VDD - 0.7 V,
