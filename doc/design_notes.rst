@@ -12,24 +12,36 @@ of the output devices. The second stage is a common-source PMOS and NMOS
 pair per side. The class-AB quiescent current is set by two translinear
 stacks: a replica of the output device in series with a replica of the
 floating device, for each polarity. Each output has a split Miller
-capacitor, 1.2 pF to each output gate through a 320 ohm rppd nulling
-resistor, and slow mode adds 1.2 pF on the NMOS side.
+capacitor, 1.69 pF to each output gate through a 320 ohm rppd nulling
+resistor, with the Metal5 bottom plate on the output. Slow mode adds
+0.87 pF on the NMOS side.
 
 The CMFB senses the outputs through 30 kohm rppd resistors on the core pins
-SENSEP and SENSEN and compares their midpoint with an rppd VDD/2 divider in
-a degenerated NMOS pair. The VDD/2 side of the pair is mirrored into the
-VBC diode, which biases 120 uA of the 200 uA folded sinks. The other 80 uA
-come from the fixed bias and stay below the 100 uA branch source, so the
-CMFB can always raise the output gates (section 6).
+SENSEP and SENSEN, bypassed by 150 fF each, and compares their midpoint with
+an rppd VDD/2 divider in a lightly degenerated NMOS pair. The VDD/2 side of
+the pair is mirrored into the vbc master, which biases 120 uA of the 200 uA
+folded sinks. The other 80 uA come from the fixed bias and stay below the
+100 uA branch source, so the CMFB can always raise the output gates
+(section 8).
 
-The core takes four 10 uA currents from the beta-multiplier ``bias`` cell.
-IB1 is the NMOS master (VBN), IB2 makes the PMOS master (VBP) through a 1:2
-NMOS mirror into a PMOS diode, IB3 makes the NMOS cascode gate (VCN) in a
-replica stack over a triode device, and IB4 makes the PMOS cascode gate
-(VCP) in the same way. Speed is switched at these diodes: in slow mode SPDB
-closes three more diode units in parallel with each reference, so every
-current of the first stage, the stacks and the CMFB drops to a quarter at a
-quarter of the density. The big devices of the signal path carry no switch.
+The core takes four 10 uA currents from the beta-multiplier ``bias`` cell,
+each named after the line it sets up. VBN is the NMOS master, VBNP makes the
+PMOS master (vbp) through a 1:2 NMOS mirror into a PMOS diode, VCN is the
+NMOS cascode gate, made in a replica of the cascode over a triode device,
+and VBNC pulls 10 uA from a PMOS replica stack to make the PMOS cascode gate
+(vcp). The masters of the folded sinks (VBN and vbc) are cascoded by a
+device on VCN, which holds their drains at the fold-node level, so the
+sinks copy them at their own drain voltage.
+
+Speed is switched at the bias masters: in slow mode SPDB closes three more
+master units in parallel with VBN and VBNP, so every current of the first
+stage, the stacks and the CMFB drops to a quarter. The VCN replica gains
+three replica units, which keep it at the cascodes' density, and a smaller
+triode unit, which lowers the fold nodes to about 0.8 of their fast-mode
+level as the sinks' saturation voltage falls. The VCP stack carries 5 uA in
+slow mode instead of 2.5 uA, which keeps the branch sources' drain voltage
+near its fast-mode level. The big devices of the signal path carry no
+switch.
 
 The slow-mode Miller capacitor joins its output through a transmission
 gate. In fast mode its output-side plate is tied to its own gate-side plate
@@ -40,148 +52,250 @@ and a gate node for a nanosecond.
 2 Levels
 ========
 
-The operating point at tt, fast mode, with the inputs at common mode is
-given below. It is read from ``benches/block/branch_currents.sp`` at tt,
-schematic.
+The operating point at tt with the inputs at common mode is given below,
+from ``benches/block/branch_currents.sp`` at tt, schematic, commit 6c8dcab.
 
-========================= ========= ===========================================
-Node                      tt        Plan
-========================= ========= ===========================================
-summing nodes, CM         1.41 V    1.43 V
-PMOS tail node            2.12 V    2.4 V, at least 0.5 V across the tail
-fold nodes                0.57 V    above the sinks' saturation voltage
-upper output-gate nodes   2.41 V    VDD - 1.0 V
-lower output-gate nodes   0.78 V    0.9 V
-outputs, CM               1.62 V    1.65 V
-========================= ========= ===========================================
-
-The output common mode sits 34 mV below VDD/2 at tt, and by at most 47 mV
-over the corners (``startup`` bench, vocm_err_mv). The CMFB pair needs a
-small imbalance to deliver the nominal VBC current, and its degeneration
-lowers its gain.
+========================= ========= ========= ===================================
+Node                      fast      slow      Plan
+========================= ========= ========= ===================================
+summing nodes, CM         1.43 V    1.42 V    1.43 V
+PMOS tail node            2.14 V    2.04 V    at least 0.5 V across the tail
+fold nodes                0.38 V    0.33 V    sinks' saturation voltage + 0.1 V
+upper output-gate nodes   2.32 V    2.48 V    VDD - 1.0 V
+lower output-gate nodes   0.87 V    0.73 V    0.9 V
+outputs, CM               1.650 V   1.646 V   1.65 V
+========================= ========= ========= ===================================
 
 3 Branch currents
 =================
 
 The table gives each branch current of the core in both modes at tt,
 averaged over 2 to 3 us of a transient with the inputs at common mode and
-the array switches closed (``benches/block/branch_currents.sp``, tt,
-schematic). Every branch of the first stage scales by close to four. The
-output PMOS scales by less because it also supplies the 52 uA of DC current
-that each output sends back through Rf and Rin into the CDS source.
+the array switches closed (same run). Every branch of the first stage
+scales by close to four. The output PMOS scales by less because it also
+supplies the 53 uA of DC current that each output sends back through Rf
+and Rin into the CDS source. The VCP replica carries 10 and 5 uA by design.
 
 =================== ========== ========== =======
 Branch              Fast (uA)  Slow (uA)  Ratio
 =================== ========== ========== =======
-tail                203.2      52.9       3.84
-input device, each  101.6      26.4       3.84
-sink, fixed part    77.1       18.8       4.10
-sink, CMFB part     121.1      32.5       3.73
-NMOS cascode        96.6       24.9       3.89
-branch source       96.6       24.9       3.89
-floating PMOS       47.6       9.4        5.07
-floating NMOS       49.0       15.5       3.17
-output PMOS         450.4      162.3      2.78
-output NMOS         398.4      110.0      3.62
-PMOS stack          20.0       5.1        3.88
+tail                203.1      52.8       3.85
+input device, each  101.5      26.4       3.84
+sink, fixed part    80.2       20.2       3.97
+sink, CMFB part     121.3      32.2       3.77
+NMOS cascode        99.9       26.0       3.85
+branch source       99.9       26.0       3.85
+floating PMOS       51.6       10.2       5.05
+floating NMOS       48.3       15.7       3.07
+output PMOS         433.6      152.7      2.84
+output NMOS         377.4      96.9       3.89
+PMOS stack          20.7       5.4        3.81
 NMOS stack          20.4       5.3        3.84
-CMFB tail           57.6       14.7       3.92
-CMFB to VBC         30.9       8.5        3.63
-VBP diode           20.3       5.3        3.86
-VCN replica         9.8        2.4        4.15
-VCP replica         10.1       2.6        3.86
+CMFB tail           60.0       15.5       3.88
+CMFB to vbc         30.3       8.0        3.77
+VBP diode           20.3       5.2        3.86
+VCN replica unit    9.8        2.5        3.99
+VCP replica         10.0       5.1        1.97
 =================== ========== ========== =======
 
-4 Summing node
+4 Operating point
+=================
+
+The first build was read device by device at five corners in both modes,
+with the inputs at common mode and at +-0.8 V differential. Each case
+below was fixed at its cause. The figures after the fix come from the
+``headroom`` bench (``signoff sim signoff/mysardrive.toml headroom`` at the
+five corners, schematic, commit 6bb5be6), whose project rows hold every
+signal-path device, the CMFB and the bias mirrors to 100 mV of saturation
+margin and the output common mode to 10 mV of VDD/2.
+
+1. NMOS cascodes. Their margin was -23 mV at tt and -230 mV at ff_hot in
+   fast mode. The cascodes are now six times as wide (99 um), the folded
+   sinks and their masters three times as wide at the same length, and the
+   output NMOS is longer (64 um by 0.6 um), which raises the lower
+   output-gate node by about 90 mV. The fold node is set by the VCN
+   replica for each mode, 0.38 V fast and 0.33 V slow at tt. The worst
+   margin is now 112 mV (ff_hot, slow mode, +-0.8 V input), and 103 mV at
+   the ff_hot_low crossing (section 9).
+2. Branch sources. They sat at +11 to -25 mV. They and the PMOS cascodes
+   are now twice as wide, and the VCP replica stack keeps 5 uA in slow
+   mode. The worst margin is 114 mV (ss_cold, fast).
+3. Output common mode. It sat 27 to 47 mV low. The sinks' masters now sit
+   at the fold-node level behind a cascode, so the fixed sinks deliver
+   their nominal share at every corner and the CMFB pair works near
+   balance. The pair is twice as wide with 1.8 kohm of degeneration in
+   place of 4 kohm, which doubles its gain, and its sense resistors are
+   bypassed by 150 fF, which removes the pole that the pair's gate
+   capacitance made with them. The error is now 7.2 mV at worst (ff_hot,
+   slow) and the CMFB tail keeps 245 mV of margin at ss_hot.
+4. Bias mirrors. They had 39 to 77 mV. The cascode-gate resistors are now
+   200 kohm on the PMOS side and 175 kohm on the NMOS side, which gives the
+   mirrors 130 mV at ss_cold and the NMOS cascode 107 mV at ff_hot.
+5. Miller capacitors. Every cap_cmim now has its bottom plate on the
+   output or on the slow-mode switch node.
+6. Supply current at ff_hot. It was 2.19 mA fast and 0.77 mA slow and is
+   now 2.10 mA and 0.73 mA (``idd`` at ff_hot). The constant-gm bias
+   raises every current by 34 % there, and no cut was found that costs
+   nothing. The datasheet gives the maximum.
+7. Loop operating point. The transient fallback was at ss_cold in the
+   analyses with the array's top switch open, not at ff_cold. The open
+   plate, held only by leakage, made the matrix too ill-conditioned for
+   every stepping method (``doc/failures/04-operating-point.rst``). The
+   loop bench now holds an open plate at ground through 100 ohm, as the
+   converting array's DAC does, and every analysis converges by Newton or
+   gmin stepping.
+8. Noise at ff_hot. It was 190.6 uV. The Miller capacitors are now
+   1.69 pF, which sets the fast loop to 25.7 MHz at tt and 20.5 to
+   32.9 MHz over the corners, against 28 to 45 MHz before. The wider sinks
+   and branch sources add current noise, so noise_fast is 182.5 uV at
+   ff_hot on the schematic, and settle_fast is 57.2 ns at ss_cold.
+9. Pixel gain error. See section 6.
+
+The table gives the least margin of each group over the three input
+cases, fast and slow mode, in mV.
+
+=============== =========== =========== =========== =========== ===========
+Group           tt          ss_hot      ss_cold     ff_cold     ff_hot
+=============== =========== =========== =========== =========== ===========
+NMOS cascodes   331 / 263   319 / 238   439 / 382   315 / 259   195 / 112  
+branch sources  144 / 166   156 / 175   114 / 136   140 / 164   189 / 210  
+folded sinks    158 / 176   168 / 182   128 / 145   158 / 179   205 / 223  
+PMOS cascodes   373 / 303   335 / 249   496 / 436   380 / 324   218 / 140  
+CMFB tail       425 / 641   245 / 485   300 / 485   600 / 803   532 / 794  
+bias cell       150 / 150   152 / 152   130 / 130   153 / 153   107 / 107  
+sink masters    156 / 128   167 / 124   126 / 105   156 / 141   146 / 113  
+=============== =========== =========== =========== =========== ===========
+
+The offset stretch row was tried with the same resizing: the sinks and
+branch sources now have three and two times their former area. The
+offset sigma over 30 samples moved from 4.56 mV to 4.52 mV (``offset``,
+tt, schematic), because the input pair dominates. The pair
+(150 um by 0.45 um) would need about five times its area for 2 mV, which
+puts the summing node near 1.5 pF against its 0.4 pF budget.
+
+5 Summing node
 ==============
 
 The capacitance on one summing node, input device with its tail held at AC
 ground, both resistor strings and the 15 fF wire estimate, is 0.333 pF at
-tt, 0.330 pF at ss_cold and 0.344 pF at ff_cold
+tt, 0.330 pF at ss_cold, 0.344 pF at ff_cold and 0.335 pF at ff_hot
 (``benches/block/summing_node.sp``, schematic), under the 0.4 pF budget.
 With the 2 kohm of Rf against Rin plus the source, the feedback pole lies
 near 240 MHz.
 
-5 Bottom-plate sampling
-=======================
+6 Bottom-plate sampling and gain error
+======================================
 
-The pixel bench was run once with the bottom switch held closed, so that
-the array samples on its top plate (``make pedestal``, tt, schematic, commit
-16d0279), beside the ``pixel`` bench of the same commit. The top switch's
-charge then shows as a gain error, which the bottom-plate timing removes.
-The pedestal run misses pixel_gain by design, so the make target reports a
-failure.
+A DC run gives a gain error of -0.02 % at tt, while the first pixel bench
+read +0.18 % from its held samples. The pixel deck at tt was taken apart in
+copies, each run changing one thing, and the contributions at the worst
+held sample (-0.57 V) are given below (first build, fast mode, tt,
+schematic).
+
+============================================ ========== =========
+Contribution                                 mV         %
+============================================ ========== =========
+driver's static gain                         -0.129     -0.023
+incomplete settling in the 80 ns track phase +0.002     +0.000
+top switch's resistance while tracking       -0.000     -0.000
+bottom switch opening                        -0.043     -0.008
+top switch's charge via bottom-plate parasitic +1.342   +0.235
+droop over the hold                          -0.000     -0.000
+============================================ ========== =========
+
+The driver itself settles to a few microvolts in the track phase and has
+only its static gain error. After the top switch opens, its channel charge
+lifts each floating plate pair by 110 to 390 mV, and the bottom plate's own
+parasitic (about 0.5 % of the 2 pF) turns that into 1.4 mV of
+signal-dependent voltage across the capacitor. A SAR converts the
+bottom-plate charge frozen 2 ns earlier and never sees it. The pixel
+benches therefore read the held sample after a conversion stand-in: while
+the top switch is open, each top plate is driven until its bottom plate is
+back at ground, where the converter ends its search. The held reading then
+equals the frozen charge within 1 uV. With 100 fF more parasitic on each
+bottom plate, the reading moves by 0.28 mV instead of 7 mV. The
+stand-in is off when the bottom switch is held closed.
+
+The pixel bench was run with the bottom switch held closed, so that the
+array samples on its top plate (``make pedestal``, tt, schematic, commit
+6bb5be6), beside the ``pixel`` bench of the same circuit. The top
+switch's charge then shows as a gain error, which the bottom-plate timing
+removes. The pedestal run misses pixel_gain by design, so the make target
+reports a failure.
 
 =============================== ============== ==============
 Figure                          bottom plate   top plate
 =============================== ============== ==============
-error_mv, worst held sample     1.17           15.9
-gain_error_pct                  0.18           2.04
-fit_error_mv                    0.46           0.38
+error_mv, worst held sample     0.19           16.5
+gain_error_pct                  -0.02          2.08
 =============================== ============== ==============
 
-6 Budgets against the first cut
-===============================
+7 Budgets
+=========
 
-The budgets of the plan are design targets, not rows. The first cut meets
-them with the exceptions named here, all figures from the schematic at tt
-unless stated.
+The budgets of the plan are design targets, not rows. The figures below
+are from the schematic at tt (``signoff sim`` at commit 6bb5be6) unless
+stated.
 
-* Loop unity-gain frequency is 35.6 MHz in fast mode against the 30 MHz
-  target, and 9.1 MHz in slow mode against 8 MHz (``loop``). Fast mode is
-  still under the 45 MHz noise cap.
-* Phase margin at tt is 74.8 deg differential and 65.7 deg common mode in
+* Loop unity-gain frequency is 25.7 MHz in fast mode against the 30 MHz
+  target, because noise_fast needs the margin at ff_hot (section 4), and
+  7.8 MHz in slow mode against 8 MHz (``loop``).
+* Phase margin at tt is 76.7 deg differential and 66.3 deg common mode in
   fast mode, against the 62 deg target (``loop``).
-* Slow-mode supply current is 0.524 mA against the 0.52 mA budget and the
-  0.6 mA limit (``idd``). The bias cell takes 44 uA instead of 40 uA.
-* Output offset sigma is 4.6 mV against the 2 mV stretch row (``offset``,
-  30 samples). The input pair (150 um by 0.45 um) was sized for noise and
-  the summing-node cap, and the folded sinks are not yet sized for
-  matching.
+* Supply current at tt is 1.49 mA fast and 0.51 mA slow (``idd``), within
+  the 1.7 and 0.52 mA budgets. The bias cell takes 44 uA instead of 40 uA.
+* Output offset sigma is 4.52 mV against the 2 mV stretch row (section 4).
 
-7 Power-up
+8 Power-up
 ==========
 
 An NMOS pair was chosen for the CMFB so that outputs stuck at VDD drive all
-of its tail current to the sense side: VBC then falls to zero, the sinks
+of its tail current to the sense side: vbc then falls to zero, the sinks
 carry only their fixed 80 uA, the 100 uA branch sources pull the output
 gates up, and the outputs come down. The ``startup`` bench holds both
 outputs at VDD through a 1 us VDD ramp and releases them at 3 us; the
 outputs then settle at VDD/2 like every other run. The same bench measures
 the time from VDD within 1 % of its final value until the output common
 mode, the differential output and the reference current have settled,
-before the fast-mode request. It is 5.0 us at worst (ss_cold).
+before the fast-mode request. It is 6.1 us at worst (ss_cold, schematic,
+commit 6c8dcab).
 
 The SAR logic must hold SPEED low while VDDD ramps. With SPEED tied to a
 slowly rising VDDD the shifter latch regenerates only when its pull-down
 reaches threshold, which the transient solver could not follow
 (``doc/failures/03-startup-time-step.rst``).
 
-8 Crossings
+9 Crossings
 ===========
 
 Outside CI, the driver's short benches were run once at the crossings of
-the specification's ranges (``make crossings``, schematic, commit 9fd6c1e
-plus the crossing configuration). ff_hot_low is fast MOS at 85 C and 3.0 V;
-the two passive crossings put rppd and cap_cmim at the corner opposite to
-the transistors, at 27 C. Every binding figure holds. pixel error_mv is
-listed for completeness only: against the fixed 1 kohm source the gain is
-exactly 1 only at the typical sheet resistance, so pixel_gain is a tt row.
+the specification's ranges, with ff_hot beside them (``make crossings``,
+schematic, commit 3320b08 with the slow-mode VCN triode unit at 2.8 um).
+ff_hot_low is fast MOS at 85 C and 3.0 V; the two passive crossings put
+rppd and cap_cmim at the corner opposite to the transistors, at 27 C.
+pixel error_mv is listed for completeness only, because the gain is
+exactly 1 only at the typical sheet resistance.
 
-===================== ============ ================= =================
-Figure                ff_hot_low   ss_passive_fast   ff_passive_slow
-===================== ============ ================= =================
-settle_fast (ns)      21.3         22.9              38.4
-pm_dm_fast (deg)      73.0         73.0              76.5
-pm_cm_fast (deg)      64.8         66.0              68.3
-pm_dm_slow (deg)      79.3         78.7              80.7
-pm_cm_slow (deg)      66.6         67.7              70.8
-pixel fit_error (mV)  0.44         0.39              0.37
-pixel error (mV)      19.1         21.2              19.5
-iref_ua               13.1         11.9              8.26
-startup_ready (us)    2.24         2.54              4.99
-startup_vocm (mV)     46.3         51.0              37.9
-===================== ============ ================= =================
+===================== ======= ============ ================= =================
+Figure                ff_hot  ff_hot_low   ss_passive_fast   ff_passive_slow
+===================== ======= ============ ================= =================
+settle_fast (ns)      31.6    32.3         33.3              54.5
+pm_dm_fast (deg)      75.1    75.0         75.1              78.1
+pm_cm_fast (deg)      63.8    63.9         64.7              67.7
+pm_dm_slow (deg)      78.4    78.5         77.9              79.8
+pm_cm_slow (deg)      62.4    62.6         62.7              66.4
+pixel fit_error (mV)  0.004   0.011        0.061             0.136
+pixel error (mV)      19.1    19.2         22.0              18.5
+headroom (mV)         104.2   95.6         150.1             123.0
+output_cm (mV)        7.4     4.1          2.2               7.2
+===================== ======= ============ ================= =================
+
+The NMOS cascode had 95.6 mV at ff_hot_low in slow mode with a +-0.8 V
+input. The slow-mode triode unit of the VCN replica was widened from 2.8 um
+to 3.05 um, and the headroom bench then gave 103.4 mV at ff_hot_low and at
+least 105 mV at the five corners and the other crossings
+(``signoff sim benches/crossings/crossings.toml headroom``, commit 6bb5be6).
+The start-up bench ran at the four corners of the table with every row met.
 
 The bias and shifter block benches ran at the same crossings and at the
-four corners (``make blocks``, see ``doc/notes/``).
+five corners (``make blocks``, see ``doc/notes/``).
