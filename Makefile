@@ -6,7 +6,7 @@ BENCHES := step_fast step_slow thd_fast loop psrr noise idd offset pixel pixel_s
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run test pytest signoff pending blocks crossings pedestal layout layout-check layout-png
+.PHONY: run test pytest signoff pending blocks crossings pedestal layout extract layout-check layout-png
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
@@ -29,6 +29,11 @@ layout:
 	timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 \
 		|| { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_DIR)/core_magic.gds $(LAYOUT_DIR)/core.gds
+
+# extracted core for the driver's benches, parallel units joined
+extract: layout
+	signoff extract signoff/core.toml core
+	python3 layout/merge_units.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout-check: layout
 	python3 layout/centroid.py --gds $(LAYOUT_DIR)/core.gds --work $(LAYOUT_DIR)/centroid

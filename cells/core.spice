@@ -105,16 +105,20 @@ xmst   vsn   vbp   VDD   VDD  sg13_hv_pmos  w=15.6u  l=1u     ng=2
 * An NMOS pair, so outputs stuck at VDD turn the vbc sinks fully off.
 * vbc rises when the output common mode falls.
 
-* sense resistors, 30 kohm each, bypassed by 150 fF so the pair's gate
-* capacitance adds no pole to the common-mode loop
+* sense resistors, 30 kohm each, bypassed by 300 fF so the pair's gate
+* and wiring capacitance add no pole to the common-mode loop
 xrsp   SENSEP vcms VSS  rppd  w=0.5u  l=59u   b=0
 xrsn   SENSEN vcms VSS  rppd  w=0.5u  l=59u   b=0
-xcsp   vcms  SENSEP  cap_cmim  w=10u  l=10u
-xcsn   vcms  SENSEN  cap_cmim  w=10u  l=10u
+xcsp   vcms  SENSEP  cap_cmim  w=14u  l=14u
+xcsn   vcms  SENSEN  cap_cmim  w=14u  l=14u
 
-* VDD/2 reference, 2 x 150 kohm
+* VDD/2 reference, 2 x 150 kohm, held at VDD/2 above 1 MHz by 0.49 pF to
+* each supply; the layout couples the pair's sources to vref, which made
+* the reference follow the common-mode signal near the loop's crossover
 xrd1   VDD   vref  VSS  rppd  w=0.5u  l=295u  b=0
 xrd2   vref  VSS   VSS  rppd  w=0.5u  l=295u  b=0
+xcrp   vref  VDD   cap_cmim  w=18u  l=18u
+xcrn   vref  VSS   cap_cmim  w=18u  l=18u
 
 * error pair, 30 uA each; 1.8 kohm degeneration sets the common-mode loop
 * near half the differential loop's bandwidth

@@ -62,8 +62,10 @@ set devices {
     xmst   p  15.6  1     2   {vsn vbp VDD VDD}
     xrsp   r  0.5   59    -   {SENSEP vcms VSS}
     xrsn   r  0.5   59    -   {SENSEN vcms VSS}
-    xcsp   c  10    10    -   {vcms SENSEP}
-    xcsn   c  10    10    -   {vcms SENSEN}
+    xcsp   c  14    14    -   {vcms SENSEP}
+    xcsn   c  14    14    -   {vcms SENSEN}
+    xcrp   c  18    18    -   {vref VDD}
+    xcrn   c  18    18    -   {vref VSS}
     xrd1   r  0.5   295   -   {VDD vref VSS}
     xrd2   r  0.5   295   -   {vref VSS VSS}
     xmc1   n  40    1     8   {dump vcms dg1 VSS}
@@ -174,7 +176,7 @@ set quiet_nets {VDD VSS VBN VBNP VCN VBNC SPD SPDB vbp vcp vbc vbcd vref vcms
 set twin {xmon xmon2 xmop xmop2 xmncp xmncn xmpcp xmpcn xmfnp xmfnn xmfpp xmfpn
           xtgnp xtgnn xtgpp xtgpn xtiep xtien xrzpp xrzpn xrznp xrznn xccpp xccpn
           xccnp xccnn xcxp xcxn xrsp xrsn xrd1 xrd2 xrg1 xrg2 xmpl1 xmpl2
-          xcsp xcsn}
+          xcsp xcsn xcrp xcrn}
 proc mirrored {slots} {
     set out {}
     foreach slot [lreverse $slots] {
@@ -235,9 +237,9 @@ set bands [list \
         [list p tail [concat dummy [lindex $pair 0] dummy]] \
         [list [list r VSS [mirrored $resistors]]]] \
     [list \
-        [list [list c - xcsp]] \
+        [list [list c - {xcrp xcsp}]] \
         [list p tail [concat dummy [lindex $pair 1] dummy]] \
-        [list [list c - xcsn]]] \
+        [list [list c - {xcsn xcrn}]]] \
     [list {} [list c - {xccpp xccnp xcxp xcxn xccnn xccpn}] {}] \
 ]
 
