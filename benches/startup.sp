@@ -17,9 +17,6 @@ vddd  vddd  0 pwl(0 0 {tdd} 0 {tdd+trd} {don*vddd})
 * mode 20 us after VDDD has settled.
 vspd  spdin 0 pwl(0 0 {tdd+trd+20u} 0 {tdd+trd+20u+1n} {don*vddd})
 rspd  spdin speed 1k
-* the SAR logic's output and the wire to the pin, which also keep the
-* solver's step from collapsing as the shifter latch flips against them
-cspd  speed 0     50f
 
 vcp   cp 0 1.2
 vcn   cn 0 1.2

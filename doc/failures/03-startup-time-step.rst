@@ -39,3 +39,12 @@ A copy of the run with the maximum order of the integration method set to
 2 stopped at the same point. A copy with a 0.5 us maximum step on the 1 ms
 ramps ran all seven cases, so the bench now uses 0.5 us there. The 1 ms
 ramps take about twice the time points they took before.
+
+On the extracted core the same run stopped at the same point with the
+0.5 us step. A 50 fF load on the SPEED pin did not help. A 0.25 us or
+0.1 us step did, and so did a 1 Tohm shunt on every node at 0.5 us: the
+extraction holds pieces of metal that touch no device, tied to ground only
+through 1e15 ohm, and their undefined level stalled Newton at the flip.
+The shunt (``rshunt=1e12`` in the configuration's options) also lets the
+loop bench's operating points converge without the transient fallback, so
+it was kept and the step stays at 0.5 us.
