@@ -45,9 +45,6 @@ On the extracted core the same run stopped at the same point with the
 0.1 us step did, and so did a 1 Tohm shunt on every node at 0.5 us: the
 extraction holds pieces of metal that touch no device, tied to ground only
 through 1e15 ohm, and their undefined level stalled Newton at the flip.
-A shunt on every node (``rshunt`` in the configuration's options) also lets
-the operating points of the AC benches converge without the transient
-fallback. At 1 Tohm two psrr runs at ss_cold still fell back, and their
-point was 90 uV from the converged one at the outputs, so the shunt is
-100 Gohm, which loads no node of the driver by more than 0.05 %. The step
-stays at 0.5 us.
+The shunt (``rshunt=1e12`` in the configuration's options) also lets the
+loop bench's operating points converge without the transient fallback, so
+it was kept and the step stays at 0.5 us.

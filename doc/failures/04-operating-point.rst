@@ -56,3 +56,23 @@ the converting array's DAC does. After the headroom repairs, every analysis
 at every corner of the bench converges by Newton or gmin stepping, with no
 transient fallback (``signoff sim signoff/mysardrive.toml loop`` at ss_cold
 and tt, schematic). The error table above was read on the first build.
+
+5 Extracted core
+================
+
+On the extracted core the loop bench fell back again in its fast-mode
+analyses with the array open, and so did runs of other benches. The
+extraction holds pieces of metal that touch no device, tied to ground
+only through 1e15 ohm. A 1 Tohm shunt on every node (``rshunt`` in the
+configuration's options) gives them a DC level, and the loop bench then
+converges by gmin stepping at every corner in both modes.
+
+In the sign-off run at commit 9a73148, two of the 30 psrr samples at tt
+still reached their fast-mode point through the fallback, and so did the
+pixel bench at ss_cold, whose array plates are open at the first instant.
+A copy of the psrr run at ss_cold converged with a 100 Gohm shunt, and its
+converged outputs lay 90 uV from the fallback's. In a whole sign-off run
+the 100 Gohm shunt, together with a hint that named more of the core's
+nodes, sent 19 runs of seven benches to the fallback instead of three, so
+the 1 Tohm shunt and the shorter hint were kept. The open cases are listed
+in ``signoff/pending``.
