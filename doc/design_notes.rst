@@ -17,8 +17,9 @@ resistor, with the Metal5 bottom plate on the output. Slow mode adds
 0.87 pF on the NMOS side.
 
 The CMFB senses the outputs through 30 kohm rppd resistors on the core pins
-SENSEP and SENSEN, bypassed by 150 fF each, and compares their midpoint with
-an rppd VDD/2 divider in a lightly degenerated NMOS pair. The VDD/2 side of
+SENSEP and SENSEN, bypassed by 300 fF each, and compares their midpoint with
+an rppd VDD/2 divider, held at VDD/2 above 1 MHz by 0.49 pF to each supply,
+in a lightly degenerated NMOS pair. The VDD/2 side of
 the pair is mirrored into the vbc master, which biases 120 uA of the 200 uA
 folded sinks. The other 80 uA come from the fixed bias and stay below the
 100 uA branch source, so the CMFB can always raise the output gates
@@ -125,8 +126,10 @@ margin and the output common mode to 10 mV of VDD/2.
    their nominal share at every corner and the CMFB pair works near
    balance. The pair is twice as wide with 1.8 kohm of degeneration in
    place of 4 kohm, which doubles its gain, and its sense resistors are
-   bypassed by 150 fF, which removes the pole that the pair's gate
-   capacitance made with them. The error is now 7.2 mV at worst (ff_hot,
+   bypassed by 300 fF, which removes the pole that the pair's gate and
+   wiring capacitance made with them. On the drawn core the divider's
+   output is decoupled to both supplies (``doc/notes/core_layout.rst``,
+   section 5). The error is now 7.2 mV at worst (ff_hot,
    slow) and the CMFB tail keeps 245 mV of margin at ss_hot.
 4. Bias mirrors. They had 39 to 77 mV. The cascode-gate resistors are now
    200 kohm on the PMOS side and 175 kohm on the NMOS side, which gives the

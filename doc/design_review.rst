@@ -190,7 +190,7 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
      - serious
      - The fast loop is set to 26 MHz at tt (21 to 33 MHz over the
        corners) by larger Miller capacitors.
-     - noise_fast at ff_hot on the extracted core.
+     - noise_fast at ff_hot on the extracted core (183.0 uV).
    * - S4
      - The mixed-signal run was to be held to minus the input at every
        corner, where the gain is exactly 1 only at tt.
@@ -254,7 +254,8 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
      - serious
      - The sink masters are cascoded at the fold-node level, so the sinks
        copy them at their own drain voltage; the CMFB pair is wider and
-       less degenerated, with its sense resistors bypassed by 150 fF.
+       less degenerated, with its sense resistors bypassed by 300 fF and
+       its reference decoupled to both supplies.
      - output_cm row; pm_cm rows.
    * - O4
      - Bias mirrors with 39 to 77 mV of margin.
@@ -276,8 +277,11 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
      - The loop bench's operating point at ff_cold came only from the
        transient fallback.
      - serious
-     - See design notes section 4.
-     - ``loop`` bench log at ff_cold.
+     - The fallback was at ss_cold with the array open; an open plate is
+       now held by a DAC stand-in, and a 1 Tohm node shunt gives the
+       extraction's floating metal a DC level (design notes section 4).
+     - ``loop`` bench logs at every corner; the psrr and pixel runs that
+       still fall back are listed in ``signoff/pending``.
    * - O8
      - noise_fast had no margin at ff_hot (S3).
      - serious
@@ -287,5 +291,7 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
      - Held pixel samples showed 0.15 to 0.2 % of gain error against
        0.02 % at DC.
      - minor
-     - See design notes section 6.
-     - ``pixel`` bench.
+     - The top switch's charge reaches the held reading through the bottom
+       plate's parasitic, which a SAR never converts; the pixel benches read
+       the sample after a conversion stand-in (design notes section 6).
+     - ``pixel`` and ``pixel_slow`` benches.

@@ -44,7 +44,8 @@ Band Contents
 5    output PMOS, PMOS cascodes and speed switches (mirrored)
 6    input pair, lower row (tail well); sense, divider, degeneration and
      nulling resistors at the sides (mirrored)
-7    input pair, upper row (tail well); sense bypass capacitors
+7    input pair, upper row (tail well); sense bypass capacitors and the
+     vref decoupling capacitors
 8    Miller capacitors and slow-mode capacitors (mirrored)
 ==== ============================================================================
 
@@ -101,10 +102,9 @@ apart, if a group is missing or if the extraction cannot be read.
 4 Results
 =========
 
-The figures below come from ``signoff run signoff/core.toml -j 2`` on the
-layout that ``make layout`` builds from the current script and schematic
-(``cells/core.spice`` as of commit 6bb5be6). DRC (Magic and the kit's KLayout
-deck), LVS in netgen and extraction pass, and the planted fault
+The figures below come from ``signoff run signoff/core.toml`` in the CI run
+at commit 78e495b (clean clone, empty HOME). DRC (Magic and the kit's
+KLayout deck), LVS in netgen and extraction pass, and the planted fault
 ``layout_crossed_finger`` fails LVS as it must.
 
 The results are listed below.
@@ -112,19 +112,19 @@ The results are listed below.
 =========================== ============================
 Figure                      Value
 =========================== ============================
-bounding box                241.9 um by 228.4 um
-``core.area_um2``           55245
-``make layout``             about 20 s
-sign-off run (``-j 2``)     about 130 to 150 s
+bounding box                242 um by 229 um
+``core.area_um2``           55516
+``make layout``             about 25 s
+sign-off run                about 110 s
 =========================== ============================
 
 The ``core_gain`` row (at least 80 dB) is measured by ``benches/core/gain.sp``
 on the extracted core in closed loop with the schematic feedback, bias and
-shifter cells, the CDS source and the array load, SPEED high. The table gives
-the gain at each corner from the same sign-off run. At ss_cold and ff_cold
-the operating point is found by ngspice's transient fallback, which the
-sign-off run notes; both input levels are then settled in the transient
-itself.
+shifter cells, the CDS source and the array load, SPEED high. Both input
+levels are settled in a transient, because the summing nodes move by tens of
+microvolts, which a DC sweep misread at ff_hot. The table gives the gain at
+each corner (``signoff run signoff/core.toml -j 2`` at commit 6bb5be6, before
+the vref decoupling capacitors were added, which leave the DC gain alone).
 
 ======== ============ ============
 Corner   gain (dB)    gain (V/V)
@@ -150,27 +150,75 @@ centroids 0.000 um apart.
 
 The wiring capacitance of the critical nets was read from
 ``build/extracted/core.spice``, written by ``signoff extract signoff/core.toml
-core`` on the same layout. The table gives each net's total wiring
-capacitance and its largest couplings.
+core`` on the layout of commit 78e495b. The table gives each net's total
+wiring capacitance and its largest couplings.
 
 ======== ========== ==================================================
 Net      Total (fF) Largest couplings (fF)
 ======== ========== ==================================================
-SUMP     60.9       VSS 17.9, tail 13.1, SENSEN 11.0, SUMN 7.5
-SUMN     64.4       tail 31.1, VSS 11.5, VDD 8.8, SUMP 7.5
-gpp      207.0      VDD 67.9, VSS 55.2, foldp 25.1, OUTP 17.4
+SUMP     61.7       VSS 18.3, tail 13.0, SUMN 7.5, SENSEN 7.2
+SUMN     63.6       VDD 18.2, tail 13.1, VSS 12.2, SUMP 7.5
+gpp      209.8      VDD 72.1, VSS 55.3, foldp 23.7, OUTP 17.4
 gnp      194.9      VSS 86.3, ctail 40.7, foldp 34.9, gpp 14.2
 gpn      139.3      foldn 26.6, srcn 24.3, gnn 23.8, VDD 19.4
 gnn      149.6      foldn 45.2, VCN 24.6, gpn 23.8, VSS 19.8
-foldn    268.8      VSS 82.8, gnn 45.2, tail 28.7, gpn 26.6
-foldp    291.5      VSS 108.8, tail 47.1, gnp 34.9, gpp 25.1
+foldn    269.1      VSS 83.0, gnn 45.2, tail 28.7, gpn 26.6
+foldp    294.6      VSS 108.8, tail 47.2, gnp 34.9, gpp 23.7
+vref     139.5      dg1 38.7, VSS 32.8, dg2 28.6, vcms 10.7
+vcms     140.1      dg1 44.7, SENSEN 19.1, VSS 18.6, VDD 16.1
 ======== ========== ==================================================
 
-The summing nodes are balanced within 4 fF and couple to each other by
+The summing nodes are balanced within 2 fF and couple to each other by
 7.5 fF. The output-gate nodes of the OUTP half carry 45 to 70 fF more than
-their OUTN twins (gpp 68 fF more than gpn, mostly towards VDD) and foldp 23 fF
-more than foldn. The output bands are mirror images, but the side islands of
-bands 3 and 4 and the order of the tracks are not, so the two halves' wiring
-differs. At about 200 fF the wiring on gpp and gnp is of the order of the
-output devices' gate capacitance, which the loop benches see once the models
-configuration simulates the extracted core.
+their OUTN twins (gpp 70 fF more than gpn, mostly towards VDD) and foldp
+26 fF more than foldn. The output bands are mirror images, but the side
+islands of bands 3 and 4 and the order of the tracks are not, so the two
+halves' wiring differs.
+
+The CMFB reference vref couples to the error pair's sources (dg1, dg2) by
+67 fF. In the first drawn core, with vref held only by its 75 kohm divider,
+the reference followed the common-mode signal near the loop's crossover,
+and pm_cm_fast fell from 66 deg on the schematic to 51.5 deg at tt. Copies of
+the extracted netlist with 0.49 pF from vref to each supply gave 61.7 deg, and
+with the sense bypass doubled as well 63.7 deg, so both went into the
+schematic and the layout.
+
+6 Extracted netlist
+===================
+
+``make extract`` writes ``build/extracted/core.spice`` with ``signoff
+extract`` and joins the parallel single-finger units of each MOS into one
+instance with the summed width, the unit count as ng and the summed
+junction areas (``layout/merge_units.py``). signoff checks that netlist
+against the schematic and simulates it in every bench of
+``signoff/mysardrive.toml``. With one instance per unit, step_fast took
+259 s at tt and the loop bench 411 s, against 45 s and 32 s on the
+schematic; joined, they take 70 s and 56 s, and loop margins agree with
+the unjoined netlist within 0.05 deg.
+
+7 Schematic against extracted core
+==================================
+
+The table gives the figures of the rows most affected by wiring, on the
+schematic core (``signoff sim signoff/mysardrive.toml step_fast loop noise
+thd_fast --schematic`` at the five corners, commit 9a73148) and on the
+extracted core (the sign-off run of CI at commit 78e495b, whose core is the
+same). Each cell reads schematic / extracted.
+
+================== =============== =============== =============== =============== ===============
+Figure             tt              ss_hot          ss_cold         ff_cold         ff_hot
+================== =============== =============== =============== =============== ===============
+settle_fast (ns)   43.2 / 43.4     53.9 / 53.9     57.0 / 57.3     33.2 / 33.2     31.4 / 31.2
+pm_dm_fast (deg)   76.4 / 74.9     77.8 / 76.3     77.2 / 75.7     74.4 / 72.9     74.8 / 73.2
+pm_cm_fast (deg)   71.7 / 63.5     73.2 / 65.5     73.1 / 65.5     69.8 / 61.1     69.7 / 60.8
+pm_dm_slow (deg)   78.6 / 77.6     79.7 / 78.6     78.5 / 77.5     77.4 / 76.3     78.3 / 77.1
+pm_cm_slow (deg)   68.1 / 58.8     70.2 / 61.5     69.2 / 60.6     65.8 / 55.9     66.5 / 56.4
+noise_fast (uV)    161.3 / 161.3   170.2 / 170.1   143.1 / 143.0   153.3 / 153.4   182.8 / 183.0
+thd_fast (dBc)     -103.3 / -103.1 -80.1 / -79.9   -79.1 / -78.7   -108.6 / -108.2 -99.2 / -99.5
+================== =============== =============== =============== =============== ===============
+
+Extraction leaves settling, noise and distortion within a few tenths and
+costs 1 to 1.5 deg of differential margin. The common-mode loop loses 8 to
+10 deg, because wiring loads the CMFB's inner nodes (vcms, mirr, vbc and
+the pair's sources). pm_cm_slow keeps 0.85 deg above its 55 deg limit at
+ff_cold, the thinnest margin of every row.

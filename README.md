@@ -18,11 +18,11 @@ current. It runs from 3.0 to 3.6 V over -20 to 85 C.
  feedback: Rin = 3 x 1 kohm, Rf = 4 x 1 kohm (rppd units) <---------------+
     | SUMP, SUMN                                                          | OUTP, OUTN
     v                                                                     |
- core: PMOS folded cascode -> Monticelli class-AB output ------------------+--> 200 ohm TG -> 2 pF
-       CMFB to VDD/2 (SENSEP, SENSEN), split Miller Cc with rppd nulling       bottom-plate switch
-       speed switches at the bias diodes, slow-mode Miller capacitor           (SAR array, bench load)
-    ^ IB1..IB4, 10 uA each         ^ SPD, SPDB
-    |                              |
+ core (drawn): PMOS folded cascode -> Monticelli class-AB output ---------+--> 200 ohm TG -> 2 pF
+       CMFB to VDD/2 (SENSEP, SENSEN), 1.69 pF Miller with rppd nulling      bottom-plate switch
+       speed switches at the bias masters, 0.87 pF slow-mode Miller          (SAR array, bench load)
+    ^ VBN, VBNP, VCN, VBNC, 10 uA each      ^ SPD, SPDB
+    |                                       |
  bias: beta multiplier on rppd     shifter: SPEED (VDDD) -> VDD domain,
        with self-disabling start-up         slow mode without VDDD
 ```
@@ -40,40 +40,52 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 
 ## Results
 
-All figures below come from one `signoff run signoff/mysardrive.toml` at
-commit 16d0279, on the schematic (no block is drawn yet), at the four
-corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
-ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). Mismatch rows are 30
-fixed seeds at tt. Rows marked "project" are the project's own.
+All figures below come from the `signoff run signoff/mysardrive.toml` of
+`.ci/run` on a clean clone of commit 78e495b. Every bench simulates the
+extracted core (`make extract`), with the bias, shifter and feedback cells
+as schematics, at the five corners of the specification: tt (3.3 V, 27 C),
+ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and
+ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows marked
+"project" are the project's own.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| settle_fast, 1 V step to 1 mV, fast | <= 80 ns | 30.4 ns | 40.1 ns | ss_cold |
-| settle_slow, 1 V step to 1 mV, slow | <= 320 ns | 143.3 ns | 194.6 ns | ss_cold |
-| thd_fast, 1.6 Vpp at 1 MHz | <= -60 dBc | -99.6 dBc | -78.1 dBc | ss_hot |
-| pm_dm_fast | >= 55 deg | 74.8 deg | 72.2 deg | ff_cold |
-| pm_cm_fast | >= 55 deg | 65.7 deg | 63.1 deg | ff_cold |
-| pm_dm_slow | >= 55 deg | 79.7 deg | 78.5 deg | ff_cold |
-| pm_cm_slow | >= 55 deg | 68.6 deg | 66.3 deg | ff_cold |
-| psrr_vdd, DC to 1 MHz | >= 50 dB | | 65.1 dB | worst of 30 seeds |
-| psrr_gnd, DC to 1 MHz | >= 50 dB | | 63.1 dB | worst of 30 seeds |
-| noise_fast, 1 kHz to 100 MHz | <= 200 uV rms | 170.6 uV | 180.5 uV | ss_hot |
-| idd_fast | <= 2.0 mA | 1.51 mA | | tt only |
-| idd_slow | <= 0.6 mA | 0.524 mA | | tt only |
-| pixel_gain | <= 2 mV | 1.17 mV | | tt only |
-| pixel_linear | <= 2 mV | 0.46 mV | 0.49 mV | ff_cold |
-| startup, reference current | >= 1 uA | 9.83 uA | 7.72 uA | ss_cold |
-| psrr_vdd_10m (stretch) | >= 30 dB | | 46.9 dB | worst of 30 seeds |
-| psrr_gnd_10m (stretch) | >= 30 dB | | 45.4 dB | worst of 30 seeds |
-| offset_sigma (stretch) | <= 2 mV | 4.56 mV | | missed, 30 seeds |
-| pixel_slow_gain (project) | <= 2 mV | 1.41 mV | | tt only |
-| pixel_slow_linear (project) | <= 2 mV | 0.45 mV | 0.51 mV | ff_cold |
-| mode_change (project) | <= 200 ns | 64.9 ns | 85.1 ns | ss_hot |
-| startup_vocm (project) | <= 100 mV | 34.1 mV | 47.3 mV | ss_hot |
-| startup_ready (project) | <= 10 us | 4.03 us | 5.03 us | ss_cold |
+| settle_fast, 1 V step to 1 mV, fast | <= 80 ns | 43.38 ns | 57.3 ns | ss_cold |
+| settle_slow, 1 V step to 1 mV, slow | <= 320 ns | 170.1 ns | 232.1 ns | ss_cold |
+| thd_fast, 1.6 Vpp at 1 MHz | <= -60 dBc | -103.1 dBc | -78.7 dBc | ss_cold |
+| pm_dm_fast | >= 55 deg | 74.88 deg | 72.9 deg | ff_cold |
+| pm_cm_fast | >= 55 deg | 63.49 deg | 60.82 deg | ff_hot |
+| pm_dm_slow | >= 55 deg | 77.55 deg | 76.27 deg | ff_cold |
+| pm_cm_slow | >= 55 deg | 58.84 deg | 55.85 deg | ff_cold |
+| psrr_vdd, DC to 1 MHz | >= 50 dB | | 55.38 dB | worst of 30 samples at tt |
+| psrr_gnd, DC to 1 MHz | >= 50 dB | | 60.42 dB | worst of 30 samples at tt |
+| noise_fast, 1 kHz to 100 MHz | <= 200 uV rms | 161.3 uV | 183 uV | ff_hot |
+| idd_fast | <= 2.0 mA | 1.487 mA | | tt only |
+| idd_slow | <= 0.6 mA | 0.5098 mA | | tt only |
+| pixel_gain | <= 2 mV | 0.2737 mV | | tt only |
+| pixel_linear | <= 2 mV | 0.04739 mV | 0.3538 mV | ss_cold |
+| startup, reference current | >= 1 uA | 9.788 uA | 7.687 uA | ss_cold |
+| psrr_vdd_10m (stretch) | >= 30 dB | | 38.88 dB | worst of 30 samples at tt |
+| psrr_gnd_10m (stretch) | >= 30 dB | | 41.24 dB | worst of 30 samples at tt |
+| offset_sigma (stretch) | <= 2 mV | 3.93 mV | | missed, sigma of 30 samples at tt |
+| pixel_slow_gain (project) | <= 2 mV | 0.1409 mV | | tt only |
+| pixel_slow_linear (project) | <= 2 mV | 0.008553 mV | 0.666 mV | ss_cold |
+| mode_change (project) | <= 200 ns | 78.99 ns | 104.5 ns | ss_hot |
+| startup_vocm (project) | <= 100 mV | 3.764 mV | 7.204 mV | ff_hot |
+| startup_ready (project) | <= 10 us | 4.907 us | 6.13 us | ss_cold |
+| headroom (project) | >= 100 mV | 128.5 mV | 105.4 mV | ss_cold |
+| output_cm (project) | <= 10 mV | 3.764 mV | 7.204 mV | ff_hot |
 
-The model, controller and layout rows are not built yet. Everything that is
-open, and why, stands in `signoff/pending`, which CI prints.
+Supply current is limited at tt only. At ff_hot, where the constant-gm bias
+gives the most current, it is 2.10 mA in fast mode and 0.73 mA in slow mode
+(`idd`, schematic core, `doc/design_notes.rst` section 4).
+
+The core alone is signed off by `signoff/core.toml`: DRC in Magic and
+KLayout, LVS in netgen, extraction, and an open-loop gain of at least 80 dB
+(87.5 dB at worst, ff_hot). It is 242 um by 229 um (`doc/notes/core_layout.rst`,
+`doc/core_layout.png`). The model, controller and datasheet are not built
+yet. Everything that is open, and why, stands in `signoff/pending`, which
+CI prints.
 
 ## Sign-off
 
@@ -92,27 +104,36 @@ prints its figures:
     make run
 
 The tests run the measurement code's unit tests, then `signoff run` on each
-configuration in `signoff/`, and print `signoff/pending`:
+configuration in `signoff/`, and print `signoff/pending`. They need the
+drawn core and its extraction first:
 
+    make layout-check extract
     make test
 
-`.ci/run` installs what the project uses (make, patch, and the Python
-packages of `requirements.txt`), runs `make test` and prints its wall time.
-From a clean clone of commit 7172f3c with an empty HOME it took 123 s on the
-8-core machine, of which the sign-off run took about 90 s; the 1 ms start-up
-ramps run with 1 us steps and the switches held closed to keep it short.
-`make blocks` runs the block testbenches at every corner and crossing, and
-`make pedestal` runs the pixel bench with the bottom-plate switch held
-closed.
+`make layout` draws the core with `layout/core.tcl` in Magic into
+`build/layout/`, `make layout-check` adds the common-centroid check of the
+matched groups, `make extract` writes the extracted core that the benches
+simulate, and `make layout-png` renders `doc/core_layout.png`.
+
+`.ci/run` checks for the tools (ngspice, signoff, Magic, netgen, KLayout
+and the KLayout Python module), installs make, patch and the Python
+packages of `requirements.txt`, runs the two commands above and prints its
+wall time. From a clean clone of commit 78e495b with an empty HOME it took
+732 s on the 8-core machine; the 1 ms start-up ramps run with 0.5 us steps
+and the switches held closed to keep it short. `make blocks` runs the
+block testbenches at every corner and crossing, `make crossings` runs the
+driver's short benches at the crossings, and `make pedestal` runs the
+pixel bench with the bottom-plate switch held closed.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block |
+| `cells/` | one hand-written SPICE subcircuit per block; `core.spice` is the drawn cell |
+| `layout/` | Magic script of the core, EXTBlock, unit joining, centroid check and picture |
 | `benches/` | ngspice decks of the driver, one per bench; `common/` holds the CDS source and the array load |
 | `benches/block/` | block testbenches, run by `benches/block/run.sh` at a corner of `corners/` |
 | `measure/` | settling, THD, rejection, loop-gain and pixel measurements (numpy, scipy) |
-| `tests/` | pytest cases of the measurements; `cases/` holds the decks they simulate |
+| `tests/` | pytest cases of the measurements and layout scripts; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review, design notes, block notes and failure notes |
+| `doc/` | design review, design notes, block and layout notes, failure notes |
