@@ -2,7 +2,7 @@
 # Makefile    driver benches, tests and block testbenches
 # ==============================================================================
 CONFIG  := signoff/mysardrive.toml
-BENCHES := step_fast step_slow thd_fast loop psrr noise idd offset pixel pixel_slow startup mode_change
+BENCHES := step_fast step_slow thd_fast loop psrr noise idd offset pixel pixel_slow startup mode_change headroom
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
@@ -11,7 +11,7 @@ BLOCKS  := $(wildcard benches/block/*.sp)
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
 # ------------------------------------------------------------------------------
-run:
+run: extract
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; exit $$status

@@ -28,8 +28,8 @@ xdp2   vbp   vbp   VDD   VDD  sg13_hv_pmos  w=15.6u  l=1u     ng=2
 
 * VCN, cascode replica over a triode device. Slow mode adds three replica
 * units, to keep the cascodes' density, and a smaller triode unit, so the
-* fold nodes drop to about 0.8 of their fast-mode level with the sinks'
-* saturation voltage.
+* fold nodes drop with the sinks' saturation voltage (0.38 V fast and
+* 0.33 V slow at tt).
 xcnt1  VCN   VCN   cny   VSS  sg13_hv_nmos  w=9.9u   l=0.5u   ng=1
 xcnt2  cnx   VCN   cny   VSS  sg13_hv_nmos  w=29.7u  l=0.5u   ng=3
 xsw3   VCN   SPDB  cnx   VSS  sg13_hv_nmos  w=2u     l=0.45u  ng=1
@@ -49,7 +49,7 @@ xcpb   cpy   vcp   VDD   VDD  sg13_hv_pmos  w=2.9u   l=2u     ng=1
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* tail, 200 uA, 10x the VBP diode
+* tail, 200 uA, 10x the VBP diode; tail node 2.14 V at tt
 xmt    tail  vbp   VDD   VDD  sg13_hv_pmos  w=156u   l=1u     ng=20
 
 * input pair, 100 uA each, gm/Id near 12, body on the tail
@@ -62,7 +62,7 @@ xmscn  foldn vbc   VSS   VSS  sg13_hv_nmos  w=41.6u  l=1u     ng=8
 xmsfp  foldp VBN   VSS   VSS  sg13_hv_nmos  w=64u    l=2u     ng=10
 xmscp  foldp vbc   VSS   VSS  sg13_hv_nmos  w=41.6u  l=1u     ng=8
 
-* NMOS cascodes, 100 uA
+* NMOS cascodes, 100 uA, drains at the lower output-gate nodes (0.87 V)
 xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=99u    l=0.5u   ng=12
 xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=99u    l=0.5u   ng=12
 

@@ -146,7 +146,10 @@ margin and the output common mode to 10 mV of VDD/2.
    every stepping method (``doc/failures/04-operating-point.rst``). The
    loop bench now holds an open plate at ground through 100 ohm, as the
    converting array's DAC does, and every analysis converges by Newton or
-   gmin stepping.
+   gmin stepping. On the extracted core, pieces of metal that touch no
+   device stalled it again, until a 1 Tohm shunt on every node gave them a
+   DC level. Two psrr samples and one pixel run still fall back; they are
+   listed in ``signoff/pending``.
 8. Noise at ff_hot. It was 190.6 uV. The Miller capacitors are now
    1.69 pF, which sets the fast loop to 25.7 MHz at tt and 20.5 to
    32.9 MHz over the corners, against 28 to 45 MHz before. The wider sinks
