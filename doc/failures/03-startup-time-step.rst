@@ -48,3 +48,9 @@ through 1e15 ohm, and their undefined level stalled Newton at the flip.
 The shunt (``rshunt=1e12`` in the configuration's options) also lets the
 loop bench's operating points converge without the transient fallback, so
 it was kept and the step stays at 0.5 us.
+
+The schematic core still stops at this point at ss_cold with the shunt,
+at a 0.5 us and at a 0.25 us step (``signoff sim signoff/mysardrive.toml
+startup --schematic``), while the extracted core that CI signs off runs
+every case. The event is a numerical one at the shifter latch, but it is
+not understood, and it stays listed in ``signoff/pending``.
