@@ -222,3 +222,11 @@ costs 1 to 1.5 deg of differential margin. The common-mode loop loses 8 to
 10 deg, because wiring loads the CMFB's inner nodes (vcms, mirr, vbc and
 the pair's sources). pm_cm_slow keeps 0.85 deg above its 55 deg limit at
 ff_cold, the thinnest margin of every row.
+
+Supply rejection moves too. Over the 30 mismatch samples at tt, psrr_vdd
+falls from 65.4 dB on the schematic to 55.4 dB on the extracted core, and
+psrr_gnd from 62.5 dB to 60.4 dB (schematic: ``signoff sim
+signoff/mysardrive.toml ... --schematic`` of every bench at commit
+9c4251e; extracted: the CI run above). The schematic's halves
+are matched but for the mismatch draw, while the drawn halves' wiring
+differs (section 5).
