@@ -4,14 +4,15 @@
 """Write the extracted core with the parallel units of each MOS joined.
 
 The core is drawn from single-finger units, and Magic extracts each unit
-as its own device, four times the device count of the schematic, which
-slows every bench by a factor of five to ten. Units with the same model,
-length, finger width and nets are one multi-finger device: they are
-written as one instance with the summed width, the unit count as ng, and
-the summed junction areas and perimeters, which the kit's model takes as
-given when as is set. Source and drain of a unit may be extracted either
-way round, so each unit is turned to a common orientation first. Units
-whose four terminals are one net carry no current and are left out.
+as its own device, five times the device count of the schematic, which
+made step_fast six times and the loop bench thirteen times slower than on
+the schematic. Units with the same model, length, finger width and nets
+are one multi-finger device: they are written as one instance with the
+summed width, the unit count as ng, and the summed junction areas and
+perimeters, which the kit's model takes as given when as is set. Source
+and drain of a unit may be extracted either way round, so each unit is
+turned to a common orientation first. Units whose four terminals are one
+net carry no current and are left out.
 Every other line (resistors, capacitors, wiring capacitance) is copied.
 
 usage: merge_units.py EXTRACTED OUTPUT
