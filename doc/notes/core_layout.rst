@@ -123,8 +123,7 @@ on the extracted core in closed loop with the schematic feedback, bias and
 shifter cells, the CDS source and the array load, SPEED high. Both input
 levels are settled in a transient, because the summing nodes move by tens of
 microvolts, which a DC sweep misread at ff_hot. The table gives the gain at
-each corner (``signoff run signoff/core.toml -j 2`` at commit 6bb5be6, before
-the vref decoupling capacitors were added, which leave the DC gain alone).
+each corner (the same CI run at commit 78e495b).
 
 ======== ============ ============
 Corner   gain (dB)    gain (V/V)
