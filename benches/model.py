@@ -1,0 +1,353 @@
+# ==============================================================================
+# model.py    macromodel fit and its check against the transistors
+# ==============================================================================
+"""Fit the Verilog-A model of the core at one corner and compare its step.
+
+The block runs simulate the core netlist in $SIGNOFF_NETLIST with the bias,
+shifter and feedback schematics. The model then stands in for the core in
+the same decks (model/core_model.spice), so that each fit compares like with
+like. Figures go to stdout as "name = value" lines.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.loop import load_pair, margins                      # noqa: E402
+from measure.settle import settling_time                         # noqa: E402
+from measure.wrdata import MeasureError, read                    # noqa: E402
+from model import fit                                            # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+SOURCE = ROOT / "model" / "mysardrive_amp.va"
+WRAPPER = ROOT / "model" / "core_model.spice"
+NEIGHBOURS = [ROOT / "cells" / f"{name}.spice" for name in ("bias", "shifter", "feedback")]
+MODES = ("fast", "slow")
+PROBE = ("v(outp)", "v(outn)", "i(vprobep)", "i(vproben)")
+HELD = "v(tp)-v(bp)-v(tn)+v(bn)"
+TIMEOUT = 1500
+
+# Worst |Rf/(Rin + 1 kohm)| imbalance of the two sides over the 30-sample tt
+# mismatch run of the feedback cell (make imbalance). Matched halves have no
+# differential supply coupling, so the transistor supply run carries this
+# imbalance and the model takes its coupling from it.
+IMBALANCE = 0.00178
+
+# Output resistances of the two model runs that give the loop network
+RO_RUNS = (100.0, 400.0)
+
+# Long records: frame, track phase, samples, tone cycles (coprime)
+RECORDS = {"fast": (200e-9, 80e-9, 4096, 1001),
+           "slow": (440e-9, 320e-9, 4096, 1001)}
+LEAD_FRAMES = 4
+HOLD_READ = 100e-9
+
+START = {"a0": 2e4, "gbw": 50e6, "fp2": 150e6, "fz": 1e12, "ro": RO_RUNS[0],
+         "sr": 50e6, "vsw": 3.0, "c3": 0.0, "fcm": 10e6,
+         "kvdd": 0.0, "fzvdd": 1e6, "fpvdd": 1e9, "kvss": 0.0, "fzvss": 1e6, "fpvss": 1e9}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def card(parameters):
+    """The .model line of the macromodel; parameters keyed as name_mode."""
+    fields = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    return f".model mysardrive_amp_card mysardrive_amp {fields}"
+
+
+def card_parameters(per_mode):
+    return {f"{name}_{mode}": value for mode in MODES for name, value in per_mode[mode].items()}
+
+
+def build_deck(deck, header, core, model=None, params=None, tran=None, neighbours=True):
+    """Deck text with the corner, the core (a netlist or the model) and its neighbours."""
+    lines = (ROOT / deck).read_text().splitlines()
+    body = [lines[0], f".include {header}"]
+    if model is None:
+        body.append(f".include {core}")
+    else:
+        body += [f".include {WRAPPER}", card(model)]
+    if neighbours:
+        body += [f".include {path}" for path in NEIGHBOURS]
+    for line in lines[1:]:
+        if re.match(r"^\.include\s+(cells/core\.spice|model/core_model\.spice)", line):
+            continue
+        if neighbours and re.match(r"^\.include\s+cells/(bias|shifter|feedback)\.spice", line):
+            continue
+        line = re.sub(r"^\.include\s+(?!/)(\S+)", lambda found: f".include {ROOT / found.group(1)}",
+                      line)
+        if params and line.startswith(".param"):
+            for name, value in params.items():
+                line = re.sub(rf"\b{name}=\S+", f"{name}={value}", line)
+        if tran and re.match(r"^\s*tran\s", line):
+            line = tran
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def simulate(folder, name, text, outputs):
+    """Run one deck in its own folder; every file in outputs must appear."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 10n 10u 0\n"
+        + "".join(f"osdi {KIT / 'osdi' / device}\n"
+                  for device in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+        + f"osdi {folder.parent / 'mysardrive_amp.osdi'}\n")
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{folder.name}/{name}: ngspice ran past {TIMEOUT} s")
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
+    if run.returncode != 0 or errors:
+        raise BenchError(f"{folder.name}/{name}: ngspice failed: "
+                         f"{(errors or ['exit %d' % run.returncode])[0]}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise BenchError(f"{folder.name}/{name}: no {', '.join(missing)}")
+
+
+# ------------------------------------------------------------------------------
+# Block-run readers
+# ------------------------------------------------------------------------------
+
+def loop_files(loop, mode, state):
+    return [f"{loop}_{mode}_{state}_v.txt", f"{loop}_{mode}_{state}_i.txt"]
+
+
+LOOP_OUTPUTS = [name for loop in ("dm", "cm") for mode in MODES for state in ("closed", "open")
+                for name in loop_files(loop, mode, state)]
+
+
+def return_ratio(folder, loop, mode, state):
+    voltage, current = loop_files(loop, mode, state)
+    return load_pair(folder / voltage, folder / current, loop, PROBE)
+
+
+def crossing(frequency, ratio, label):
+    crossings, _ = margins(frequency, ratio, label)
+    if not crossings:
+        raise MeasureError(f"{label}: no unity-gain crossing")
+    return crossings[0]
+
+
+def slew(folder, mode):
+    table = read(folder / f"slew_{mode}.txt", "time")
+    signal = table.real("v(outp)-v(outn)")
+    return min(fit.slew_rate(table.scale, signal, 100e-9, 400e-9),
+               fit.slew_rate(table.scale, signal, 400e-9, 700e-9))
+
+
+def coupling(folder, supply, mode):
+    node = "v(vdd)" if supply == "vdd" else "v(vss)"
+    table = read(folder / f"{'vdd' if supply == 'vdd' else 'gnd'}_{mode}.txt", "frequency")
+    return table.scale, table.complex("v(outp)-v(outn)") / table.complex(node)
+
+
+def step_settle(folder):
+    table = read(folder / "step.txt", "time")
+    signal = table.real(HELD)
+    return max(settling_time(table.scale, signal, start, end, 1e-3, 20e-9)
+               for start, end in ((360e-9, 758e-9), (820e-9, 1218e-9)))
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def fit_model(work, header, netlist, notes):
+    transistor = work / "transistor"
+    start = {mode: dict(START) for mode in MODES}
+
+    # transistor block runs
+    simulate(transistor, "loop", build_deck("benches/loop.sp", header, netlist), LOOP_OUTPUTS)
+    simulate(transistor, "slew", build_deck("benches/model/slew.sp", header, netlist),
+             [f"slew_{mode}.txt" for mode in MODES])
+    simulate(transistor, "transfer", build_deck("benches/model/transfer.sp", header, netlist),
+             [f"transfer_{mode}.txt" for mode in MODES])
+    simulate(transistor, "supply",
+             build_deck("benches/model/supply.sp", header, netlist,
+                        params={"imbalance": IMBALANCE}),
+             [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])
+
+    # loop network of the model at two output resistances
+    ratios = {}
+    for index, ro in enumerate(RO_RUNS):
+        trial = {mode: dict(start[mode], ro=ro) for mode in MODES}
+        folder = work / f"model_loop_{index}"
+        simulate(folder, "loop", build_deck("benches/loop.sp", header, None,
+                                            model=card_parameters(trial)), LOOP_OUTPUTS)
+        ratios[index] = folder
+
+    parameters = {}
+    for mode in MODES:
+        targets, lines = {}, {}
+        for state in ("closed", "open"):
+            frequency, targets[state] = return_ratio(transistor, "dm", mode, state)
+            model_ratios = [return_ratio(ratios[index], "dm", mode, state)[1]
+                            for index in (0, 1)]
+            gains = fit.amplifier(frequency, start[mode]["a0"], start[mode]["gbw"],
+                                  start[mode]["fp2"], start[mode]["fz"])
+            lines[state] = fit.network_line(model_ratios, RO_RUNS, gains)
+        ugf, _ = crossing(frequency, targets["closed"], f"transistor dm {mode}")
+        loop, misfit_db, misfit_deg = fit.fit_loop(frequency, targets, lines, fmax=10 * ugf)
+        notes.append(f"{mode} loop fit to {10 * ugf / 1e6:.3g} MHz, worst misfit "
+                     f"{misfit_db:.2f} dB, {misfit_deg:.2f} deg")
+        parameters[mode] = dict(start[mode], **loop)
+
+        cm_frequency, cm_target = return_ratio(transistor, "cm", mode, "closed")
+        cm_ugf, _ = crossing(cm_frequency, cm_target, f"transistor cm {mode}")
+        _, cm_model = return_ratio(ratios[0], "cm", mode, "closed")
+        parameters[mode]["fcm"] = fit.common_mode_frequency(cm_frequency, cm_model,
+                                                            start[mode]["fcm"], cm_ugf)
+
+        table = read(transistor / f"transfer_{mode}.txt", "v-sweep")
+        e1, e3, swing = fit.transfer_terms(table.real("v(outp)-v(outn)"),
+                                           table.real("v(xdut.sump)-v(xdut.sumn)"), 1.0)
+        parameters[mode]["vsw"] = swing
+        parameters[mode]["c3"] = -e3 * parameters[mode]["a0"]
+        notes.append(f"{mode} DC gain from the transfer sweep {-1 / e1:.4g}")
+        parameters[mode]["sr"] = slew(transistor, mode)
+
+    # slew calibrated on the model's own slew run
+    folder = work / "model_slew"
+    simulate(folder, "slew", build_deck("benches/model/slew.sp", header, None,
+                                        model=card_parameters(parameters)),
+             [f"slew_{mode}.txt" for mode in MODES])
+    for mode in MODES:
+        target = parameters[mode]["sr"]
+        parameters[mode]["sr"] = target * target / slew(folder, mode)
+
+    # supply coupling, input-referred through a unit coupling of the model
+    unit = {mode: dict(parameters[mode], kvdd=1.0, kvss=1.0, fzvdd=1e15, fzvss=1e15,
+                       fpvdd=1e15, fpvss=1e15) for mode in MODES}
+    folder = work / "model_supply"
+    simulate(folder, "supply", build_deck("benches/model/supply.sp", header, None,
+                                          model=card_parameters(unit)),
+             [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])
+    for mode in MODES:
+        for supply in ("vdd", "vss"):
+            frequency, target = coupling(transistor, supply, mode)
+            _, through_unit = coupling(folder, supply, mode)
+            terms, misfit_db, misfit_deg = fit.fit_coupling(frequency, target / through_unit,
+                                                            fmax=10e6)
+            parameters[mode][f"k{supply}"] = terms["k"]
+            parameters[mode][f"fz{supply}"] = terms["fz"]
+            parameters[mode][f"fp{supply}"] = terms["fp"]
+            notes.append(f"{mode} {supply} coupling fit to 10 MHz, worst misfit "
+                         f"{misfit_db:.2f} dB, {misfit_deg:.2f} deg")
+    return parameters
+
+
+# ------------------------------------------------------------------------------
+# Checks on the fitted model
+# ------------------------------------------------------------------------------
+
+def long_record(work, header, parameters, mode, notes):
+    period, track, samples, cycles = RECORDS[mode]
+    folder = work / f"model_sfdr_{mode}"
+    stop = (samples + LEAD_FRAMES) * period
+    params = {"spd": 1 if mode == "fast" else 0, "period": f"{period:g}",
+              "track": f"{track:g}", "samples": samples, "cycles": cycles,
+              "lead": LEAD_FRAMES}
+    simulate(folder, "sfdr", build_deck("benches/model/sfdr.sp", header, None,
+                                        model=card_parameters(parameters), params=params,
+                                        tran=f"tran 10n {stop:g}", neighbours=False),
+             ["sfdr.txt"])
+    first = LEAD_FRAMES * period + track + HOLD_READ
+    notes.append(f"sfdr_{mode} first={first:g} period={period:g} count={samples} "
+                 f"cycles={cycles}")
+    measured = subprocess.run(
+        [sys.executable, "-m", "measure.sfdr", str(folder / "sfdr.txt"), "--signal", HELD,
+         "--first", f"{first:g}", "--period", f"{period:g}", "--count", str(samples),
+         "--cycles", str(cycles), "--name", f"sfdr_{mode}_db"],
+        cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if measured.returncode != 0:
+        raise BenchError(measured.stderr.strip() or "measure.sfdr failed")
+    return measured.stdout
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    notes = []
+    try:
+        if not netlist.is_file():
+            raise BenchError(f"no core netlist at {netlist}")
+        compiled = subprocess.run(["openvaf", str(SOURCE), "-o",
+                                   str(work / "mysardrive_amp.osdi")],
+                                  capture_output=True, text=True, timeout=120)
+        if compiled.returncode != 0 or not (work / "mysardrive_amp.osdi").is_file():
+            raise BenchError(f"openvaf failed: {compiled.stderr.strip()}")
+
+        parameters = fit_model(work, header, netlist, notes)
+        (work / "model_card.spice").write_text(card(card_parameters(parameters)) + "\n")
+
+        # the fast-mode step, transistors and model in the same deck
+        simulate(work / "transistor", "step", build_deck("benches/step_fast.sp", header, netlist),
+                 ["step.txt"])
+        simulate(work / "model_step", "step",
+                 build_deck("benches/step_fast.sp", header, None,
+                            model=card_parameters(parameters)), ["step.txt"])
+        settle_transistor = step_settle(work / "transistor")
+        settle_model = step_settle(work / "model_step")
+
+        # the fitted model's own loops
+        simulate(work / "model_loop", "loop",
+                 build_deck("benches/loop.sp", header, None,
+                            model=card_parameters(parameters)), LOOP_OUTPUTS)
+        loops = {}
+        for mode in MODES:
+            frequency, ratio = return_ratio(work / "model_loop", "dm", mode, "closed")
+            loops[mode] = crossing(frequency, ratio, f"model dm {mode}")
+
+        records = "".join(long_record(work, header, parameters, mode, notes) for mode in MODES)
+    except (OSError, BenchError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures = [("settle_err_pct", 100 * abs(settle_model - settle_transistor) / settle_transistor),
+               ("settle_model_ns", settle_model * 1e9),
+               ("settle_transistor_ns", settle_transistor * 1e9)]
+    for mode in MODES:
+        figures += [(f"ugf_{mode}_mhz", loops[mode][0] / 1e6), (f"pm_{mode}_deg", loops[mode][1])]
+        values = parameters[mode]
+        figures += [(f"a0_{mode}", values["a0"]), (f"gbw_{mode}_mhz", values["gbw"] / 1e6),
+                    (f"fp2_{mode}_mhz", values["fp2"] / 1e6), (f"fz_{mode}_mhz", values["fz"] / 1e6),
+                    (f"ro_{mode}_ohm", values["ro"]), (f"sr_{mode}_vus", values["sr"] / 1e6),
+                    (f"vsw_{mode}_v", values["vsw"]), (f"c3_{mode}", values["c3"]),
+                    (f"fcm_{mode}_mhz", values["fcm"] / 1e6)]
+        for supply in ("vdd", "vss"):
+            figures += [(f"k{supply}_{mode}_db", 20 * np.log10(abs(values[f"k{supply}"]))),
+                        (f"fz{supply}_{mode}_mhz", values[f"fz{supply}"] / 1e6),
+                        (f"fp{supply}_{mode}_mhz", values[f"fp{supply}"] / 1e6)]
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
+    print(records, end="")
+    print("\n".join(f"note: {note}" for note in notes))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

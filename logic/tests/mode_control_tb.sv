@@ -1,0 +1,471 @@
+// =============================================================================
+// mode_control_tb.sv    self-checking testbench of the mode controller
+// =============================================================================
+`timescale 1ns / 1ps
+
+// -----------------------------------------------------------------------------
+// Scoreboard
+// -----------------------------------------------------------------------------
+
+// Judges the outputs against the frame, SPEED and ready rules from the pins
+// alone. Times are taken from the simulator clock, never from the RTL state.
+module mode_control_scoreboard #(
+    parameter int  CHANGE_CYCLES  = 30,
+    parameter int  STARTUP_CYCLES = 1200,
+    parameter real PERIOD         = 10.0
+) (
+    input logic clk,
+    input logic rst_n,
+    input logic speed_req,
+    input logic speed,
+    input logic track,
+    input logic ready
+);
+
+    localparam int  TRACK_FAST = 8;
+    localparam int  TRACK_SLOW = 32;
+    localparam int  HOLD       = 12;
+    localparam real TOLERANCE  = 0.001;
+
+    // The reset and request synchronisers let the controller act up to two
+    // cycles after a count, so the checks that it must act wait that long.
+    localparam int  LATENCY    = 2;
+
+    int checks    = 0;
+    int failures  = 0;
+    int changes   = 0;
+    int valid     = 0;
+    int samples   = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            if (failures <= 20) $display("miss: %s at %0.1f ns (%m)", what, $realtime);
+        end
+    endtask
+
+    function automatic bit near(input real a, input real b);
+        return (a - b < TOLERANCE) && (b - a < TOLERANCE);
+    endfunction
+
+    // Pin history
+    real release_time;
+    real change_time;
+    real ready_time;
+    real rise_time;
+    real fall_time;
+    real last_negedge;
+    bit  released;
+    bit  changed;
+    bit  rise_seen;
+    bit  fall_seen;
+    bit  length_seen;
+    bit  ready_at_rise;
+    real last_length;
+    bit  previous_speed;
+    bit  previous_track;
+    bit  previous_ready;
+    bit  request_1, request_2, request_3;
+
+    initial begin
+        released = 0;
+        last_negedge = 0.0;
+    end
+
+    always @(negedge clk) last_negedge = $realtime;
+
+    // Reset
+    always @(negedge rst_n) begin
+        released = 0;
+        #0.5;
+        check(speed === 1'b0 && track === 1'b1 && ready === 1'b0, "outputs not at their reset values");
+    end
+
+    always @(posedge rst_n) begin
+        release_time = $realtime;
+        released     = 1;
+        changed      = 0;
+        rise_seen    = 0;
+        fall_seen    = 0;
+        length_seen  = 0;
+        previous_speed = speed;
+        previous_track = track;
+        previous_ready = ready;
+    end
+
+    // Outputs move only on a rising clock edge or at reset
+    always @(speed or track or ready)
+        if (rst_n === 1'b1 && released)
+            check(clk === 1'b1 && near($realtime - last_negedge, PERIOD / 2), "output changed between clock edges");
+
+    // Each rising edge
+    always @(posedge clk) begin : edge_check
+        real t, since_release, since_change;
+        bit  speed_moved, track_rose, track_fell, ready_rose, ready_fell;
+        bit  settled, eligible, late;
+        bit  h1, h2, h3, in_reset;
+
+        t  = $realtime;
+        in_reset = rst_n === 1'b0;
+        h1 = request_1;
+        h2 = request_2;
+        h3 = request_3;
+        request_3 = request_2;
+        request_2 = request_1;
+        request_1 = speed_req;
+
+        #1;
+        if (rst_n !== 1'b1 || !released) begin
+            if (in_reset && rst_n === 1'b0)
+                check(speed === 1'b0 && track === 1'b1 && ready === 1'b0, "outputs left their reset values in reset");
+            disable edge_check;
+        end
+
+        // Reduction XOR gives x for any x or z bit; $isunknown on a
+        // concatenation is not reliable in Icarus.
+        check((^{speed, track, ready}) !== 1'bx, "output unknown");
+        if ((^{speed, track, ready}) === 1'bx) disable edge_check;
+
+        since_release = t - release_time;
+        since_change  = t - change_time;
+        speed_moved   = speed != previous_speed;
+        track_rose    =  track && !previous_track;
+        track_fell    = !track &&  previous_track;
+        ready_rose    =  ready && !previous_ready;
+        ready_fell    = !ready &&  previous_ready;
+        settled       = h1 == h2 && h2 == h3;
+        late          = since_release >= (STARTUP_CYCLES + LATENCY) * PERIOD;
+
+        // SPEED
+        if (since_release < STARTUP_CYCLES * PERIOD - TOLERANCE)
+            check(!speed, "SPEED high before the start-up count expired");
+
+        if (speed_moved) begin
+            changes++;
+            check(track_fell, "SPEED changed outside a hold start");
+            check(h1 == speed || h2 == speed || h3 == speed, "SPEED moved against the request");
+            check(!ready, "ready still high after a SPEED change");
+            change_time = t;
+            changed     = 1;
+        end
+
+        if (track_fell && late && settled)
+            check(speed == h2, "SPEED did not follow a settled request at a hold start");
+
+        // ready
+        if (ready_fell)
+            check(speed_moved, "ready fell without a SPEED change");
+
+        if (ready_rose) begin
+            ready_time = t;
+            check(track_rose, "ready rose outside a track start");
+            check(since_release >= STARTUP_CYCLES * PERIOD - TOLERANCE, "ready rose before the start-up count");
+            if (changed)
+                check(since_change >= CHANGE_CYCLES * PERIOD - TOLERANCE, "ready rose before the change count");
+        end
+
+        // Samples
+        if (track_rose) begin
+            samples++;
+            eligible = since_release >= STARTUP_CYCLES * PERIOD - TOLERANCE
+                    && (!changed || since_change >= CHANGE_CYCLES * PERIOD - TOLERANCE);
+            if (ready) begin
+                valid++;
+                check(eligible, "sample marked valid although its track phase began within a count");
+            end else if (late) begin
+                check(!eligible, "ready stayed low at a track start after its count expired");
+            end
+        end
+
+        // Frame
+        if (track_rose) begin
+            if (fall_seen)
+                check(near(t - fall_time, HOLD * PERIOD), "hold phase length");
+            rise_seen     = 1;
+            rise_time     = t;
+            ready_at_rise = ready;
+        end
+
+        if (track_fell) begin
+            if (rise_seen) begin
+                check(near(t - rise_time, (previous_speed ? TRACK_FAST : TRACK_SLOW) * PERIOD),
+                      "track phase length against SPEED");
+                if (length_seen && !near(t - rise_time, last_length))
+                    check(!ready_at_rise, "frame changed while ready was high");
+                last_length = t - rise_time;
+                length_seen = 1;
+            end
+            fall_seen = 1;
+            fall_time = t;
+        end
+
+        previous_speed = speed;
+        previous_track = track;
+        previous_ready = ready;
+    end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Count boundaries
+// -----------------------------------------------------------------------------
+
+// One controller with counts overridden at instantiation, under random
+// requests and resets. A change count of 32 or 56 cycles ends exactly on the
+// second track start after a change to fast or to slow, and one cycle more
+// moves ready a whole frame later, so both sides of each count are seen.
+module count_case #(
+    parameter int  CHANGE_CYCLES  = 32,
+    parameter int  STARTUP_CYCLES = 44,
+    parameter int  SEED           = 1,
+    parameter real PERIOD         = 10.0
+) (
+    input  logic clk,
+    output logic done
+);
+
+    logic rst_n, speed_req;
+    logic speed, track, ready;
+    int   seed = SEED;
+
+    mode_control #(
+        .CHANGE_CYCLES(CHANGE_CYCLES), .STARTUP_CYCLES(STARTUP_CYCLES)
+    ) dut (
+        .clk(clk), .rst_n(rst_n), .speed_req(speed_req),
+        .speed(speed), .track(track), .ready(ready)
+    );
+
+    mode_control_scoreboard #(
+        .CHANGE_CYCLES(CHANGE_CYCLES), .STARTUP_CYCLES(STARTUP_CYCLES), .PERIOD(PERIOD)
+    ) board (
+        .clk(clk), .rst_n(rst_n), .speed_req(speed_req),
+        .speed(speed), .track(track), .ready(ready)
+    );
+
+    initial begin
+        int gap, n;
+        done      = 0;
+        rst_n     = 0;
+        speed_req = 1;
+        repeat (3) @(posedge clk);
+        #6.1 rst_n = 1;
+
+        for (n = 0; n < 4000; n++) begin
+            gap = 1 + {$random(seed)} % 120;
+            repeat (gap) @(posedge clk);
+            #(0.3 + ({$random(seed)} % 95) * 0.1) speed_req = $random(seed);
+            if (n % 400 == 200) begin
+                #1.7 rst_n = 0;
+                repeat (2) @(posedge clk);
+                #(0.3 + ({$random(seed)} % 95) * 0.1) rst_n = 1;
+            end
+        end
+
+        speed_req = 0;
+        repeat (STARTUP_CYCLES + 200) @(posedge clk);
+        done = 1;
+    end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Testbench
+// -----------------------------------------------------------------------------
+
+module mode_control_tb;
+
+    localparam real PERIOD         = 10.0;
+    localparam int  CHANGE_CYCLES  = 30;
+    localparam int  STARTUP_CYCLES = 1200;
+    localparam int  FAST_FRAME     = 20;
+    localparam int  SLOW_FRAME     = 44;
+
+    logic clk = 0;
+    logic rst_n, speed_req;
+    logic speed, track, ready;
+    logic done_32, done_33, done_56, done_57;
+
+    int   seed = 7;
+    int   stalls = 0;
+    real  offsets [3] = '{0.5, 5.0, 9.5};
+
+    always #(PERIOD / 2) clk = !clk;
+
+    mode_control dut (
+        .clk(clk), .rst_n(rst_n), .speed_req(speed_req),
+        .speed(speed), .track(track), .ready(ready)
+    );
+
+    mode_control_scoreboard #(
+        .CHANGE_CYCLES(CHANGE_CYCLES), .STARTUP_CYCLES(STARTUP_CYCLES), .PERIOD(PERIOD)
+    ) board (
+        .clk(clk), .rst_n(rst_n), .speed_req(speed_req),
+        .speed(speed), .track(track), .ready(ready)
+    );
+
+    count_case #(.CHANGE_CYCLES(32), .STARTUP_CYCLES(43), .SEED(11)) case_32 (.clk(clk), .done(done_32));
+    count_case #(.CHANGE_CYCLES(33), .STARTUP_CYCLES(46), .SEED(12)) case_33 (.clk(clk), .done(done_33));
+    count_case #(.CHANGE_CYCLES(56), .STARTUP_CYCLES(44), .SEED(13)) case_56 (.clk(clk), .done(done_56));
+    count_case #(.CHANGE_CYCLES(57), .STARTUP_CYCLES(90), .SEED(14)) case_57 (.clk(clk), .done(done_57));
+
+    // -------------------------------------------------------------------------
+    // Stimulus helpers
+    // -------------------------------------------------------------------------
+
+    // Waits for ready with SPEED at the request, then for the next track
+    // start, and leaves the caller just after that rising edge.
+    task automatic settle(input int limit);
+        int cycles;
+        cycles = 0;
+        while (!(ready && speed == speed_req && track) && cycles < limit) begin
+            @(posedge clk);
+            #0.1;
+            cycles++;
+        end
+        while (track && cycles < limit) begin
+            @(posedge clk);
+            #0.1;
+            cycles++;
+        end
+        while (!track && cycles < limit) begin
+            @(posedge clk);
+            #0.1;
+            cycles++;
+        end
+        if (cycles >= limit) begin
+            stalls++;
+            $display("miss: no ready track start within %0d cycles at %0.1f ns", limit, $realtime);
+        end
+    endtask
+
+    // Moves to cycle k of the frame (0 is the track start) and offset within it
+    task automatic align(input int cycle, input real offset);
+        repeat (cycle) @(posedge clk);
+        #(offset - 0.1);
+    endtask
+
+    task automatic power_up(input bit request, input real offset);
+        rst_n = 0;
+        speed_req = request;
+        repeat (5) @(posedge clk);
+        #(offset);
+        rst_n = 1;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Main sequence
+    // -------------------------------------------------------------------------
+
+    task automatic run_main;
+        int frame, cycle, width, gap, n;
+        real offset;
+
+        // Fast request held through reset, then a slow one
+        power_up(1, 3.0);
+        settle(STARTUP_CYCLES + 300);
+        $display("start-up, fast request: SPEED after %0.1f ns, ready after %0.1f ns",
+                 board.change_time - board.release_time, board.ready_time - board.release_time);
+        power_up(0, 7.0);
+        settle(STARTUP_CYCLES + 300);
+        $display("start-up, slow request: ready after %0.1f ns", board.ready_time - board.release_time);
+
+        // Fast request arriving around the end of the start-up count
+        for (n = -60; n <= 60; n += 7) begin
+            power_up(0, 2.5);
+            repeat (STARTUP_CYCLES + n) @(posedge clk);
+            #4.0 speed_req = 1;
+            settle(STARTUP_CYCLES + 300);
+        end
+
+        // Every alignment of a request to both frames, both ways
+        foreach (offsets[o]) begin
+            for (cycle = 0; cycle < SLOW_FRAME; cycle++) begin
+                speed_req = 0;
+                settle(400);
+                align(cycle, offsets[o]);
+                speed_req = 1;
+                settle(400);
+                align(cycle % FAST_FRAME, offsets[o]);
+                speed_req = 0;
+                settle(400);
+            end
+        end
+
+        // A second request during a change, both ways
+        for (gap = 1; gap <= CHANGE_CYCLES + SLOW_FRAME + 4; gap++) begin
+            for (n = 0; n < 2; n++) begin
+                speed_req = n;
+                settle(400);
+                align(gap % 7, 3.3);
+                speed_req = !n;
+                repeat (gap) @(posedge clk);
+                #2.2 speed_req = n;
+                settle(600);
+            end
+        end
+
+        // Requests shorter than a frame, every alignment
+        for (width = 0; width < SLOW_FRAME; width += (width < 4) ? 1 : 5) begin
+            for (n = 0; n < 2; n++) begin
+                frame = n ? FAST_FRAME : SLOW_FRAME;
+                for (cycle = 0; cycle < frame; cycle++) begin
+                    speed_req = n;
+                    settle(400);
+                    align(cycle, offsets[cycle % 3]);
+                    speed_req = !n;
+                    if (width == 0) #0.3;
+                    else            repeat (width) @(posedge clk) #1.3;
+                    speed_req = n;
+                    settle(600);
+                end
+            end
+        end
+
+        // Random requests and resets, fixed seed
+        power_up(1, 4.4);
+        settle(STARTUP_CYCLES + 300);
+        for (n = 0; n < 3000; n++) begin
+            gap = 1 + {$random(seed)} % 90;
+            repeat (gap) @(posedge clk);
+            offset = 0.2 + ({$random(seed)} % 96) * 0.1;
+            #(offset) speed_req = $random(seed);
+            if (n % 500 == 250) begin
+                #(offset) rst_n = 0;
+                repeat (3) @(posedge clk);
+                #(offset) rst_n = 1;
+            end
+        end
+        settle(STARTUP_CYCLES + 300);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Report
+    // -------------------------------------------------------------------------
+
+    initial begin
+        int checks, failures, empty;
+        speed_req = 0;
+        rst_n     = 0;
+
+        run_main;
+        wait (done_32 && done_33 && done_56 && done_57);
+
+        checks   = board.checks + case_32.board.checks + case_33.board.checks
+                 + case_56.board.checks + case_57.board.checks;
+        failures = board.failures + case_32.board.failures + case_33.board.failures
+                 + case_56.board.failures + case_57.board.failures + stalls;
+        empty    = (board.valid == 0) + (case_32.board.valid == 0) + (case_33.board.valid == 0)
+                 + (case_56.board.valid == 0) + (case_57.board.valid == 0);
+
+        $display("changes: %0d, samples: %0d, valid: %0d (default counts)", board.changes, board.samples, board.valid);
+        if (empty != 0) begin
+            $display("miss: %0d scoreboards saw no valid sample", empty);
+            failures++;
+        end
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
