@@ -2,19 +2,35 @@
 # Makefile    driver benches, tests and block testbenches
 # ==============================================================================
 CONFIG  := signoff/mysardrive.toml
-BENCHES := step_fast step_slow thd_fast loop psrr noise idd offset pixel pixel_slow startup mode_change headroom
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run test pytest signoff pending blocks crossings pedestal layout extract layout-check layout-png
+.PHONY: run plots test pytest signoff pending blocks crossings pedestal imbalance layout extract layout-check layout-png cosim
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
 # ------------------------------------------------------------------------------
-run: extract
-	@status=0; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
-	done; exit $$status
+# The bench list is read from the configuration, so that a bench added there
+# runs too. signoff leaves the table of figures against limits in the out folder.
+RUN_BENCHES = $(shell python3 -c 'import tomllib; print(*[bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb")).get("bench", [])])')
+RUN_JOBS   ?= $(shell nproc)
+RUN_DIR    := build/run
+
+run: extract cosim
+	@test -n "$(RUN_BENCHES)" || { echo "run: no bench read from $(CONFIG)" >&2; exit 1; }
+	@status=0; \
+	signoff sim $(CONFIG) $(RUN_BENCHES) --corner tt -j $(RUN_JOBS) --out $(RUN_DIR) || status=1; \
+	echo; echo "$(RUN_DIR)/spec/table.md:"; \
+	cat $(RUN_DIR)/spec/table.md || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet plots: tt runs into build/plots, pictures into doc/plots
+# ------------------------------------------------------------------------------
+PLOT_JOBS ?= 2
+
+plots: extract cosim
+	python3 doc/plots.py -j $(PLOT_JOBS)
 
 # ------------------------------------------------------------------------------
 # Core layout: Magic script, EXTBlock over the rppd cells, checks and picture
@@ -42,6 +58,15 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/core.gds doc/core_layout.png
 
 # ------------------------------------------------------------------------------
+# Mixed-signal run: mode controller and CDS pattern for d_cosim
+# ------------------------------------------------------------------------------
+cosim: build/cosim/driver_cosim.vvp
+
+build/cosim/driver_cosim.vvp: benches/cosim/driver_cosim.sv logic/mode_control.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ benches/cosim/driver_cosim.sv logic/mode_control.sv
+
+# ------------------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
 # ------------------------------------------------------------------------------
 test:
@@ -54,7 +79,7 @@ test:
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: cosim
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -80,6 +105,10 @@ CROSSINGS := ff_hot,ff_hot_low,ss_passive_fast,ff_passive_slow
 crossings:
 	signoff sim benches/crossings/crossings.toml step_fast loop startup pixel headroom \
 		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# feedback-ratio imbalance over the tt mismatch run, stated in the model bench
+imbalance:
+	signoff sim benches/model/imbalance.toml ratio --samples 30 -j 2 --out build/model/imbalance
 
 # pixel bench with the bottom-plate switch held closed
 pedestal:

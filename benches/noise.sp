@@ -24,7 +24,10 @@ xlp   outp tp bp vdd 0 vdd 0 vdd sar_load
 xln   outn tn bn vdd 0 vdd 0 vdd sar_load
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(outp,outn) vcp dec 50 1k 100meg
+wrdata noise.txt noise1.onoise_spectrum
 setplot noise2
 let vout_uvrms = 1e6*onoise_total
 echo "vout_uvrms = $&vout_uvrms"

@@ -35,6 +35,9 @@ sstn  outn vdd stk 0 stuck
 .model stuck sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * runs: 1 us and 1 ms ramps; VDDD with VDD, absent, 100 us after VDD
 * settles; last, a 1 us ramp with the outputs held at VDD for 3 us.
 * VDD is in range from 99 % of its final value.
@@ -100,6 +103,7 @@ while k < 7
   let iref = @n.xdut.xbias.xmc1.nsg13_hv_pmos[ids]
   let vcm = (v(outp) + v(outn))/2 - v(vdd)/2
   let vdm = v(outp) - v(outn)
+  wrdata startup_{$&k}.txt v(vdd) iref v(outp) v(outn)
   let tend = tstop - 2e-6
   let tpre = tspd - 2e-6
   meas tran vddend find v(vdd) at=$&tend

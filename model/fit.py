@@ -11,6 +11,8 @@ TWO_PI = 2 * np.pi
 # worst misfit of a loop fit that the model may be built on
 LOOP_MISFIT_DB = 2.0
 LOOP_MISFIT_DEG = 15.0
+COUPLING_MISFIT_DB = 3.0
+COUPLING_MISFIT_DEG = 20.0
 
 
 # ------------------------------------------------------------------------------
@@ -203,5 +205,9 @@ def fit_coupling(frequency, coupling, fmax, fmin=1e3):
     parameters = {"k": sign * np.exp(best.x[0]),
                   "fz": 1 / inverse_fz if inverse_fz != 0 else 1e15,
                   "fp": np.exp(np.clip(best.x[2], 0, 30))}
-    return (parameters, 20 / np.log(10) * np.max(np.abs(error[:half])),
-            np.degrees(np.max(np.abs(error[half:]))))
+    magnitude_db = 20 / np.log(10) * np.max(np.abs(error[:half]))
+    phase_deg = np.degrees(np.max(np.abs(error[half:])))
+    if magnitude_db > COUPLING_MISFIT_DB or phase_deg > COUPLING_MISFIT_DEG:
+        raise MeasureError(f"the supply-coupling fit misses by {magnitude_db:.3g} dB and "
+                           f"{phase_deg:.3g} deg")
+    return parameters, magnitude_db, phase_deg

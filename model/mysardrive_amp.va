@@ -57,13 +57,14 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
     parameter real fzvss_slow = 1e6;
     parameter real fpvss_slow = 1e9     from (0:inf);
 
-    // unit capacitance of the internal states and the supply high-pass
+    // unit capacitance of the internal states, supply high-pass
     parameter real cstate = 1e-12;
     parameter real fhp    = 1.0     from (0:inf);
+    parameter real ghp    = 1e-3    from (0:inf);
 
     real fast, a0, gbw, fp2, fz, ro, sr, vsw, c3, fcm;
     real kvdd, fzvdd, fpvdd, kvss, fzvss, fpvss;
-    real gm, vlim, r1, r2, y, vod, vid;
+    real gm, vlim, r1, r2, y, vod, vid, bend;
     real svdd, svss, evdd, evss, xlim;
 
     // linear up to about half the limit, then a sharp knee
@@ -92,9 +93,11 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
         fzvss = fzvss_slow + fast * (fzvss_fast - fzvss_slow);
         fpvss = fpvss_slow + fast * (fpvss_fast - fpvss_slow);
 
-        // supply coupling: high-passed supplies through a zero and a pole
-        I(hvdd) <+ cstate * ddt(V(hvdd)) - (V(vdd) - V(hvdd)) * 2 * `M_PI * fhp * cstate;
-        I(hvss) <+ cstate * ddt(V(hvss)) - (V(vss) - V(hvss)) * 2 * `M_PI * fhp * cstate;
+        // Supply coupling: high-passed supplies through a zero and a pole.
+        // The high-pass nodes sit on 1 mS so that a solver's node shunt
+        // (1 pS) cannot leave a DC part of the supply on them.
+        I(hvdd) <+ ghp / (2 * `M_PI * fhp) * ddt(V(hvdd)) - (V(vdd) - V(hvdd)) * ghp;
+        I(hvss) <+ ghp / (2 * `M_PI * fhp) * ddt(V(hvss)) - (V(vss) - V(hvss)) * ghp;
         svdd = V(vdd) - V(hvdd);
         svss = V(vss) - V(hvss);
         I(pvdd) <+ cstate * ddt(V(pvdd)) - (svdd - V(pvdd)) * 2 * `M_PI * fpvdd * cstate;
@@ -113,8 +116,11 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
         // The third-order term bends the DC gain, as the output stage does
         // in the transistors. Above the dominant pole the capacitor carries
         // the current, so the term fades with frequency as their Miller loop
-        // makes it fade.
-        I(x) <+ -gm * softclip(vid, vlim, 4) + (V(x) + c3 * V(x) * V(x) * V(x)) / r1
+        // makes it fade. It is x (1 + 2 |c3| x^2)^(+-1/2), which is x + c3 x^3
+        // near zero and stays monotonic at any swing, where a plain cubic
+        // would fold back and give a second operating point.
+        bend = V(x) * pow(1 + 2 * abs(c3) * V(x) * V(x), c3 >= 0 ? 0.5 : -0.5);
+        I(x) <+ -gm * softclip(vid, vlim, 4) + bend / r1
                 + cstate * ddt(V(x)) + 1e-3 * (V(x) - softclip(V(x), xlim, 8));
 
         // non-dominant pole and nulling zero

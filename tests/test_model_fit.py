@@ -163,3 +163,11 @@ def test_coupling_fit_recovers_gain_zero_and_pole(k, fz, fp):
 def test_coupling_fit_refuses_matched_halves():
     with pytest.raises(MeasureError):
         fit.fit_coupling(FREQUENCY, np.zeros(len(FREQUENCY), complex), fmax=10e6)
+
+
+def test_coupling_fit_refuses_a_shape_it_cannot_follow():
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 1e6
+    resonance = 1e-4 / (1 + s / (10 * w0) + (s / w0) ** 2)
+    with pytest.raises(MeasureError):
+        fit.fit_coupling(FREQUENCY, resonance, fmax=10e6)
