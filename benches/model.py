@@ -162,10 +162,11 @@ def coupling(folder, supply, mode):
 
 
 def step_settle(folder):
+    """Settling time of each edge of the step bench, rising then falling."""
     table = read(folder / "step.txt", "time")
     signal = table.real(HELD)
-    return max(settling_time(table.scale, signal, start, end, 1e-3, 20e-9)
-               for start, end in ((360e-9, 758e-9), (820e-9, 1218e-9)))
+    return [settling_time(table.scale, signal, start, end, 1e-3, 20e-9)
+            for start, end in ((360e-9, 758e-9), (820e-9, 1218e-9))]
 
 
 # ------------------------------------------------------------------------------
@@ -314,6 +315,18 @@ def main():
         settle_transistor = step_settle(work / "transistor")
         settle_model = step_settle(work / "model_step")
 
+        # the 1 MHz tone of thd_fast on the model, for the note's comparison
+        simulate(work / "model_thd", "thd",
+                 build_deck("benches/thd_fast.sp", header, None,
+                            model=card_parameters(parameters)), ["thd.txt"])
+        distortion = subprocess.run(
+            [sys.executable, "-m", "measure.thd", str(work / "model_thd" / "thd.txt"),
+             "--signal", HELD, "--freq", "1meg", "--start", "2u", "--periods", "5"],
+            cwd=ROOT, capture_output=True, text=True, timeout=300)
+        if distortion.returncode != 0:
+            raise BenchError(distortion.stderr.strip() or "measure.thd failed")
+        thd = float(re.search(r"^thd_dbc = (\S+)$", distortion.stdout, re.M).group(1))
+
         # the fitted model's own loops
         simulate(work / "model_loop", "loop",
                  build_deck("benches/loop.sp", header, None,
@@ -328,9 +341,15 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = [("settle_err_pct", 100 * abs(settle_model - settle_transistor) / settle_transistor),
-               ("settle_model_ns", settle_model * 1e9),
-               ("settle_transistor_ns", settle_transistor * 1e9)]
+    # worst edge of the two, each against the transistors' own edge
+    errors = [(model_edge - transistor_edge) / transistor_edge
+              for model_edge, transistor_edge in zip(settle_model, settle_transistor)]
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    figures = [("settle_err_pct", 100 * abs(errors[worst])),
+               ("settle_diff_pct", 100 * errors[worst]),
+               ("settle_model_ns", max(settle_model) * 1e9),
+               ("settle_transistor_ns", max(settle_transistor) * 1e9),
+               ("thd_fast_dbc", thd)]
     for mode in MODES:
         figures += [(f"ugf_{mode}_mhz", loops[mode][0] / 1e6), (f"pm_{mode}_deg", loops[mode][1])]
         values = parameters[mode]

@@ -71,8 +71,8 @@ notes" is recorded in ``doc/design_notes.rst`` with its corner and commit.
      - 200 ns array period, SPEED changes only in a hold phase, the ready
        counts cover the mode-change and start-up figures, reset is held
        until VDD is in range.
-     - ``mode_change`` bench and project row; the controller and its bench
-       are not built yet (``signoff/pending``).
+     - ``mode_change`` bench and project row; ctrl_sim checks that ready
+       never rises before its count (``doc/notes/mode_control.rst``).
    * - R6
      - Small 1 kohm units give about 1 % worst-case Rf/Rin mismatch over 30
        seeds, which turns VDD/2 ripple into 52 dB of differential error.
@@ -130,16 +130,16 @@ notes" is recorded in ``doc/design_notes.rst`` with its corner and commit.
      - serious
      - A slow frame of 440 ns with a 320 ns track phase, selected by SPEED
        and changed only while ``ready`` is low.
-     - ``pixel_slow`` bench and its project rows; the frame switch in the
-       controller is not built yet (``signoff/pending``).
+     - ``pixel_slow`` bench and its project rows; ctrl_sim checks both
+       frames and that the frame changes only while ``ready`` is low.
    * - C3
      - ``ready`` can rise inside a track phase that began during a mode
        change and validate that sample.
      - serious
      - When its count has expired, ``ready`` rises only at the next
        track-phase start.
-     - Controller not built yet (``signoff/pending``), to be checked in
-       ctrl_sim for every count and phase alignment.
+     - ctrl_sim, for every count and phase alignment, and the cosim
+       bench, which leaves the first frame after each change out.
    * - C4
      - The reset count was tied to iref_ua, a current, not a time, so a slow
        start could pass the row and still be flagged valid.
@@ -147,8 +147,8 @@ notes" is recorded in ``doc/design_notes.rst`` with its corner and commit.
      - The time from VDD within 1 % of its final value until bias and
        outputs have settled is measured over every ramp and corner, and
        the reset count is derived from it.
-     - ``startup`` bench, project row startup_ready; the count itself waits
-       for the controller (``signoff/pending``).
+     - ``startup`` bench, project row startup_ready; the controller's
+       start-up count of 12 us covers its 10 us limit.
 
 3 Second round
 ==============
@@ -197,28 +197,28 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
      - serious
      - Valid samples are held to the line fitted to that run at every
        corner, and to minus the input at tt only.
-     - Not built yet: the mixed-signal run waits for the controller
-       (``signoff/pending``).
+     - ``cosim`` bench: project rows cosim_linear at every corner and
+       cosim_gain at tt.
    * - S5
      - A one-pole model cannot agree with the transistors within 15 %.
      - serious
      - The model carries the non-dominant pole, the nulling zero and an
        output resistance, fitted at each corner.
-     - Not built yet: model_settle (``signoff/pending``).
+     - model_settle at every corner (``doc/notes/model.rst``).
    * - S6
      - A speed request held through reset bypassed the start-up count.
      - serious
      - SPEED stays low until the start-up count expires; a pending request
        is then applied as an ordinary change.
-     - Not built yet: ctrl_sim (``signoff/pending``).
+     - ctrl_sim, with a fast request held through reset.
    * - S7
      - The model's supply rejection would come from matched halves at four
        corners.
      - serious
      - Rejection poles from mismatch seeds at every corner, or from a stated
        Rf/Rin imbalance.
-     - Not built yet: the model note's parameter table
-       (``signoff/pending``).
+     - The stated imbalance of 0.178 % (``make imbalance``) and the
+       parameter table of ``doc/notes/model.rst``.
    * - S8
      - Every Miller capacitor had its MIM top plate on the output, so the
        Metal5 bottom plate's substrate parasitic loaded the gate side.
@@ -295,3 +295,82 @@ Figures before and after are in ``doc/design_notes.rst``, section 4.
        plate's parasitic, which a SAR never converts; the pixel benches read
        the sample after a conversion stand-in (design notes section 6).
      - ``pixel`` and ``pixel_slow`` benches.
+
+4 Controller and model
+======================
+
+The mode controller, its testbench and flow, and the Verilog-A model with
+its fitting bench were read by a reviewer who had no part in them, with the
+requirements and the plan. The reviewer worked sequences through the RTL,
+ran mutants of it against the testbench, reran the flow's timing on the
+routed netlist, and ran the fitted model's cards through the driver's
+benches. The table gives the findings M1 to M13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model bench called ``measure/sfdr.py``, which was not yet
+       committed, so a clean clone got no model figure.
+     - blocker
+     - Committed with its tests.
+     - ``.ci/run`` from a clean clone.
+   * - M2
+     - The fitted third-order term sat in the dominant-pole resistor,
+       where its input-referred error stays at its DC value. The model's
+       thd_fast did not move with it (-92.7 dBc at tt for any c3).
+     - serious
+     - The term acts on the model's output, in a form that stays monotonic
+       at any swing, as ``doc/notes/model.rst`` writes it. The model bench
+       prints the model's own thd_fast for comparison.
+     - The model note's comparison table.
+   * - M3
+     - The long records measure the slew limiter's knee, which is not
+       fitted: sfdr_slow at tt was 65.0 dB, and 121.1 dB with ten times
+       the slew rate. Only the 20 % to 80 % slope of a 2 V step is fitted.
+     - serious
+     - Not fixed. The SFDR figures are stretch rows, and the note and the
+       datasheet say that they rest on an unfitted knee.
+     - ``signoff/pending`` row model_knee.
+   * - M4
+     - The supply high-pass node sat on 6.3 pS against the solver's 1 pS
+       node shunt, so part of the supply's DC reached the input.
+     - minor
+     - The high-pass nodes sit on 1 mS
+       (``doc/failures/05-model-supply-node.rst``).
+     - The model's operating point at ss_cold, and its pixel_slow offset.
+   * - M5
+     - settle_err_pct compared the worse edge of each run, so two
+       mismatched edges could read 0 %.
+     - minor
+     - The error is taken per edge and the worse is printed; the signed
+       figure is printed beside it (settle_diff_pct).
+     - model_settle.
+   * - M6
+     - The mode blend was linear in the zeros, so a zero that changes side
+       between the modes would pass through 0 during a change.
+     - minor
+     - Zeros blend as 1/f.
+     - The model's equations.
+   * - M7
+     - ``benches/model/ratio.sp`` computed the inverse of the ratio it names,
+       so the imbalance had the opposite sign.
+     - minor
+     - Inverted. The worst magnitude, 0.178 %, is unchanged.
+     - ``make imbalance``.
+   * - M8
+     - The supply-coupling fit's misfit was printed but never gated.
+     - minor
+     - The fit fails beyond 3 dB or 20 deg.
+     - ``tests/test_model_fit.py``.
+   * - M9
+     - The model note promised a parameter table that it did not have.
+     - minor
+     - Added, from a named run.
+     - ``doc/notes/model.rst`` section 3.

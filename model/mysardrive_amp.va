@@ -19,7 +19,7 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
     // ro       output resistance per side, ohm
     // sr       differential output slew rate, V/s
     // vsw      differential output swing, V
-    // c3       third-order coefficient of the DC gain, 1/V^2
+    // c3       third-order coefficient of the output, 1/V^2
     // fcm      common-mode loop unity-gain frequency, Hz
     // kvdd     input-referred VDD coupling at low frequency, V/V
     // fzvdd    zero of the VDD coupling, Hz (negative: right half plane)
@@ -75,22 +75,23 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
     endfunction
 
     analog begin
-        // mode, from the VDD-domain speed line
+        // Mode, from the VDD-domain speed line. Zeros blend as 1/f, so a zero
+        // that changes side between the modes passes through infinity, not 0.
         fast = 0.5 * (1 + tanh(20 * (V(spd, vss) / max(V(vdd, vss), 0.1) - 0.5)));
         a0    = a0_slow    + fast * (a0_fast    - a0_slow);
         gbw   = gbw_slow   + fast * (gbw_fast   - gbw_slow);
         fp2   = fp2_slow   + fast * (fp2_fast   - fp2_slow);
-        fz    = fz_slow    + fast * (fz_fast    - fz_slow);
+        fz    = 1 / (1 / fz_slow + fast * (1 / fz_fast - 1 / fz_slow));
         ro    = ro_slow    + fast * (ro_fast    - ro_slow);
         sr    = sr_slow    + fast * (sr_fast    - sr_slow);
         vsw   = vsw_slow   + fast * (vsw_fast   - vsw_slow);
         c3    = c3_slow    + fast * (c3_fast    - c3_slow);
         fcm   = fcm_slow   + fast * (fcm_fast   - fcm_slow);
         kvdd  = kvdd_slow  + fast * (kvdd_fast  - kvdd_slow);
-        fzvdd = fzvdd_slow + fast * (fzvdd_fast - fzvdd_slow);
+        fzvdd = 1 / (1 / fzvdd_slow + fast * (1 / fzvdd_fast - 1 / fzvdd_slow));
         fpvdd = fpvdd_slow + fast * (fpvdd_fast - fpvdd_slow);
         kvss  = kvss_slow  + fast * (kvss_fast  - kvss_slow);
-        fzvss = fzvss_slow + fast * (fzvss_fast - fzvss_slow);
+        fzvss = 1 / (1 / fzvss_slow + fast * (1 / fzvss_fast - 1 / fzvss_slow));
         fpvss = fpvss_slow + fast * (fpvss_fast - fpvss_slow);
 
         // Supply coupling: high-passed supplies through a zero and a pole.
@@ -113,23 +114,19 @@ module mysardrive_amp(vdd, vss, sump, sumn, outp, outn, sensep, sensen, spd);
         vlim = sr / (2 * `M_PI * gbw);
         r1 = a0 / gm;
         xlim = 1.5 * vsw;
-        // The third-order term bends the DC gain, as the output stage does
-        // in the transistors. Above the dominant pole the capacitor carries
-        // the current, so the term fades with frequency as their Miller loop
-        // makes it fade. It is x (1 + 2 |c3| x^2)^(+-1/2), which is x + c3 x^3
-        // near zero and stays monotonic at any swing, where a plain cubic
-        // would fold back and give a second operating point.
-        bend = V(x) * pow(1 + 2 * abs(c3) * V(x) * V(x), c3 >= 0 ? 0.5 : -0.5);
-        I(x) <+ -gm * softclip(vid, vlim, 4) + bend / r1
-                + cstate * ddt(V(x)) + 1e-3 * (V(x) - softclip(V(x), xlim, 8));
+        I(x) <+ -gm * softclip(vid, vlim, 4) + V(x) / r1 + cstate * ddt(V(x))
+                + 1e-3 * (V(x) - softclip(V(x), xlim, 8));
 
         // non-dominant pole and nulling zero
         r2 = 1 / (2 * `M_PI * fp2 * cstate);
         I(w) <+ (V(w) - V(x)) / r2 + cstate * ddt(V(w));
         y = V(w) + fp2 / fz * (V(x) - V(w));
 
-        // swing, inverting from SUMP to OUTP
-        vod = -softclip(y, vsw, 8);
+        // Third-order term and swing, inverting from SUMP to OUTP. The term
+        // is y (1 + 2 |c3| y^2)^(-+1/2), which is y - c3 y^3 near zero and
+        // stays monotonic at any swing, where a plain cubic folds back.
+        bend = y * pow(1 + 2 * abs(c3) * y * y, c3 >= 0 ? -0.5 : 0.5);
+        vod = -softclip(bend, vsw, 8);
 
         // common-mode loop on the sense pins, to the supplies' midpoint
         I(cm) <+ -2 * `M_PI * fcm * cstate * ((V(vdd) + V(vss)) / 2

@@ -15,8 +15,9 @@ xfb   inp inn sump sumn outp outn 0 feedback
 
 .control
 op
-let gainp = (i(voutp) / 0.4) / (1 / (1000 + 0.4 / -i(vinp)))
-let gainn = (i(voutn) / 0.4) / (1 / (1000 + 0.4 / -i(vinn)))
+* Rf = 0.4 / i(vout), Rin = 0.4 / -i(vin); gain = Rf / (Rin + 1 kohm)
+let gainp = (0.4 / i(voutp)) / (1000 + 0.4 / -i(vinp))
+let gainn = (0.4 / i(voutn)) / (1000 + 0.4 / -i(vinn))
 let imbalance = 100 * (gainp / gainn - 1)
 print gainp gainn
 echo "imbalance_pct = $&imbalance"

@@ -30,11 +30,15 @@ The model holds these states, each a node with a 1 pF unit capacitance:
 
 The output is inverting from SUMP to OUTP:
 
-    vod = -clip(y - c3 y^3, vsw),  OUTP = cm + vod / 2,  OUTN = cm - vod / 2
+    vod = -clip(y (1 + 2 |c3| y^2)^(-+1/2), vsw),  OUTP = cm + vod / 2,  OUTN = cm - vod / 2
 
-each behind the output resistance ``ro``. ``clip`` is linear to about half
-its limit and then bends sharply, so the swing ``vsw`` adds no third-order
-term of its own. Every parameter exists for each mode, and the model blends
+each behind the output resistance ``ro``. The bracket is y - c3 y^3 near
+zero, with the upper sign for positive c3, and stays monotonic at any swing,
+where a plain cubic folds back and gives the model a second operating point.
+``clip`` is linear to about half its limit and then bends sharply, so the
+swing ``vsw`` adds no third-order term of its own. The input stage's current
+limit has the same shape, with a softer knee (``u / (1 + u^4)^(1/4)``), so
+that the slew comes from a current limit behind a linear transconductance. Every parameter exists for each mode, and the model blends
 the two by a smooth step of SPD / VDD, so a change of SPEED moves the model
 through the same line as the core.
 
@@ -83,7 +87,7 @@ Matched halves have no differential supply coupling, so a fit on them would
 get a null input, and the fit fails on one. The transistor supply run raises
 the p side's source resistance by 4 kohm times 0.178 %, the worst imbalance of
 Rf / (Rin + 1 kohm) between the two sides over the 30-sample tt mismatch run of
-the feedback cell (``make imbalance``, -0.120 % to 0.178 %). The model's
+the feedback cell (``make imbalance``, -0.178 % to 0.121 %). The model's
 rejection therefore stands for the resistor ratio at its worst sample. The
 core's own mismatch, which sets the worst psrr_vdd sample on the transistors,
 is not in it.
