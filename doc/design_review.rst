@@ -374,3 +374,32 @@ benches. The table gives the findings M1 to M13.
      - minor
      - Added, from a named run.
      - ``doc/notes/model.rst`` section 3.
+   * - M10
+     - The testbench could not tell the request synchroniser's depth: a
+       one-flip-flop and a three-flip-flop synchroniser both passed.
+     - minor
+     - On every hold start after the start-up count, SPEED must equal the
+       request sampled two edges before.
+     - ctrl_sim; both mutants now fail (``doc/notes/mode_control.rst``).
+   * - M11
+     - No instance put a hold or track start near the expiry of the
+       start-up count, so a count one cycle long or short passed.
+     - minor
+     - Instances whose start-up counts place those edges at, before and
+       after the expiry, with the count timed from the synchronised
+       release.
+     - ctrl_sim; both mutants now fail.
+   * - M12
+     - A second request during a change was produced at every second
+       offset only.
+     - minor
+     - The first request has a fixed alignment, and the second runs over
+       every offset from 0 to 78 cycles in both directions.
+     - ctrl_sim.
+   * - M13
+     - A change count of 12 or less would let the frame change while
+       ``ready`` is high, and nothing stopped it.
+     - minor
+     - Elaboration-time errors for CHANGE_CYCLES of 12 or less and
+       STARTUP_CYCLES below 1, in Icarus and in Yosys.
+     - ``tests/test_logic_simulate.py``.

@@ -23,6 +23,20 @@ module mode_control #(
     localparam int PHASE_BITS = $clog2(TRACK_SLOW);
 
     // -------------------------------------------------------------------------
+    // Parameter checks
+    // -------------------------------------------------------------------------
+
+    // A change count no longer than the hold phase would let ready rise at the
+    // first track start of the new frame.
+    if (CHANGE_CYCLES <= HOLD) begin : change_count_check
+        $error("CHANGE_CYCLES must be larger than the 12-cycle hold phase");
+    end
+
+    if (STARTUP_CYCLES < 1) begin : startup_count_check
+        $error("STARTUP_CYCLES must be at least 1");
+    end
+
+    // -------------------------------------------------------------------------
     // Synchronisers
     // -------------------------------------------------------------------------
 

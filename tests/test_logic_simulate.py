@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_logic_simulate.py    figure lines of the controller testbenches
+# test_logic_simulate.py    controller figure lines and count checks
 # ==============================================================================
 import importlib.util
+import subprocess
 
 import pytest
 
@@ -38,3 +39,46 @@ def test_figure_order_does_not_matter():
 def test_missing_or_garbled_figure_fails(text):
     with pytest.raises(ValueError):
         simulate.parse_figures(text, ["checks", "failures"])
+
+
+# ------------------------------------------------------------------------------
+# Count parameter checks
+# ------------------------------------------------------------------------------
+
+RTL = ROOT / "logic" / "mode_control.sv"
+
+
+def elaborate(tool, tmp_path, change, startup):
+    if tool == "iverilog":
+        top = tmp_path / "top.sv"
+        top.write_text(
+            "module top;\n"
+            "    logic clk, rst_n, speed_req, speed, track, ready;\n"
+            f"    mode_control #(.CHANGE_CYCLES({change}), .STARTUP_CYCLES({startup})) dut (.*);\n"
+            "endmodule\n")
+        command = ["iverilog", "-g2012", "-s", "top", "-o", str(tmp_path / "top.vvp"), str(top), str(RTL)]
+    else:
+        command = ["yosys", "-p", f"read_slang {RTL} --top mode_control "
+                   f"-G CHANGE_CYCLES={change} -G STARTUP_CYCLES={startup}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "yosys"])
+@pytest.mark.parametrize("change, startup, message", [
+    (12, 1200, "CHANGE_CYCLES must be larger"),
+    (5, 1200, "CHANGE_CYCLES must be larger"),
+    (30, 0, "STARTUP_CYCLES must be at least 1"),
+])
+def test_count_out_of_range_is_refused(tool, tmp_path, change, startup, message):
+    returncode, text = elaborate(tool, tmp_path, change, startup)
+    assert returncode != 0
+    assert message in text
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "yosys"])
+@pytest.mark.parametrize("change, startup", [(13, 1), (30, 1200)])
+def test_smallest_and_default_counts_build(tool, tmp_path, change, startup):
+    returncode, text = elaborate(tool, tmp_path, change, startup)
+    assert returncode == 0, text
+    assert "must be" not in text

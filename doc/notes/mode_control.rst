@@ -44,7 +44,10 @@ STARTUP_CYCLES  1200    12 us  startup_ready row, 10 us
 =============== ======= ====== ==============================================
 
 CHANGE_CYCLES must be larger than the 12-cycle hold phase, so that the first
-track phase of a new frame always begins with ``ready`` low.
+track phase of a new frame always begins with ``ready`` low, and
+STARTUP_CYCLES must be at least 1. Both rules are checked at elaboration by
+an ``$error`` in a generate block, which stops Icarus and Yosys (through
+``read_slang``) alike.
 
 3 Frame
 =======
@@ -60,8 +63,10 @@ slow   32 cycles, 320 ns 12 cycles, 120 ns 44 cycles, 440 ns 2.27 MS/s
 ====== ================= ================= ================= ===========
 
 In reset, ``track`` is high and the controller waits at the start of a slow
-track phase. That first track phase ends about 33 cycles after the release
-of ``rst_n``, two of them in the reset synchroniser.
+track phase. The controller leaves reset on the second rising edge after
+``rst_n`` rises (the synchronised release), and the first track phase ends
+32 cycles later, so the first hold start is the 34th rising edge after the
+release and the first track start the 46th.
 
 4 SPEED and ready
 =================
@@ -70,7 +75,9 @@ of ``rst_n``, two of them in the reset synchroniser.
 --------------------
 
 SPEED changes only at the start of a hold phase, on the edge where ``track``
-falls, and only when the synchronised request differs from SPEED. ``ready``
+falls, and only when the synchronised request differs from SPEED. The
+synchronised request is the request as sampled two rising edges before the
+hold start. ``ready``
 falls on the same edge and the change count starts. Once the count has
 expired, ``ready`` rises at the start of the next track phase, together with
 ``track``. A sample is valid when ``ready`` was high at the start of its
@@ -112,10 +119,13 @@ first track start after the count. In the testbench run of section 8,
 With the request held high through reset, SPEED rose after 12.22 us and
 ``ready`` after 12.54 us.
 
-The start-up count runs from the release of ``rst_n``. It covers the
-startup_ready figure only if ``rst_n`` is released no earlier than the
-instant that figure is measured from, VDD within 1 % of its final value.
-The datasheet must state this as the reset condition.
+The start-up count runs from the synchronised release and expires
+STARTUP_CYCLES rising edges after it. ``ready`` can rise at a track start on
+the expiry edge or later, while SPEED can change only at a hold start after
+the expiry edge. The count covers the startup_ready figure only if ``rst_n``
+is released no earlier than the instant that figure is measured from, VDD
+within 1 % of its final value. The datasheet must state this as the reset
+condition.
 
 5 Counts
 ========
@@ -143,38 +153,66 @@ track start in any case (section 4.1).
 ===========
 
 ``logic/tests/mode_control_tb.sv`` runs the controller with the default
-counts and four more instances with overridden counts, each watched by its
-own scoreboard. The scoreboard follows the rules of section 4 from the pins
-alone and times every event with the simulator clock. It checks the
-following at every clock edge:
+counts and six more instances with overridden counts, each watched by its
+own scoreboard. The scoreboard follows the rules of sections 3 and 4 from
+the pins alone. It numbers the rising edges from the release of ``rst_n``
+and times every other event with the simulator clock. A request that moves
+within 0.15 ns of a rising edge may be sampled either way, so no check rests
+on that sample, and a release of ``rst_n`` that close to an edge is counted
+as a failure of the stimulus. The scoreboard checks the following at every
+clock edge:
 
 - every output is 0 or 1, and changes only on a rising clock edge or at
   reset, and holds its reset value while ``rst_n`` is low;
-- SPEED changes only at a hold start, never before the start-up count,
-  only toward a value that the request held in the three cycles before,
-  and always when a settled request differs from SPEED at a hold start
-  once the start-up count and two cycles of synchroniser latency have
-  passed;
-- every track phase lasts 8 cycles in fast mode and 32 in slow mode, and
-  every hold phase 12 cycles;
-- ``ready`` falls only with a SPEED change and always with one, rises only
-  at a track start and never before either count, and is high at every
-  track start after the change count has expired and the start-up count
-  has expired by two cycles;
-- no track phase that began within a count is marked valid, and the frame
-  length changes only in a frame that began with ``ready`` low.
+- the first hold start is the 34th rising edge after the release, every
+  track phase lasts 8 cycles in fast mode and 32 in slow mode, and every
+  hold phase 12 cycles;
+- SPEED is low up to and including the expiry edge of the start-up count,
+  changes only at a hold start, and after the expiry edge equals at every
+  hold start the request sampled two rising edges before it, so a change
+  with one or three synchroniser stages fails, as does a request that is
+  not followed;
+- ``ready`` falls only with a SPEED change and always with one, and rises
+  only at a track start;
+- at every track start, ``ready`` is high exactly when the start-up count
+  has expired on that edge or earlier and at least CHANGE_CYCLES cycles have
+  passed since the last SPEED change;
+- the frame length changes only in a frame that began with ``ready`` low.
 
-The stimulus covers a fast and a slow request held through reset, a fast
-request arriving at 18 points around the end of the start-up count, a
-request at every cycle of the slow and the fast frame in both directions at
-three offsets within the cycle, a second request at every cycle of a running
-change in both directions, requests from 0.3 ns to 39 cycles long at every
-cycle of both frames, and 3000 random requests with resets at random times.
-The four instances with overridden counts use change counts of 32, 33, 56
-and 57 cycles, which sit on both sides of a track start after a change to
-fast and to slow, so a count that is one cycle short or long fails. They run
-4000 random requests each with resets in between. Every random sequence has
-a fixed seed.
+The stimulus of the default instance covers a fast and a slow request held
+through reset, a fast request arriving at 18 points around the end of the
+start-up count, a request at every cycle of the slow and the fast frame in
+both directions at three offsets within the cycle, and requests from 0.3 ns
+to 39 cycles long at every cycle of both frames. A second request follows a
+change at every offset from 0 to 78 cycles after its hold start, in both
+directions, which runs past the rise of ``ready`` 32 and 56 cycles after the
+change. The first request is placed 3.3 ns into a track phase, so the
+change always falls on the hold start that ends it. The sequence closes with
+3000 random requests and resets at random times.
+
+The six other instances are placed so that each count ends on, one cycle
+before or one cycle after a frame edge, as listed below. A change count of
+32 or 56 cycles ends exactly on the second track start after a change to
+fast or to slow. A start-up count of 32 expires on the first hold start and
+one of 44 on the first track start.
+
+============= ============== ================================================
+CHANGE_CYCLES STARTUP_CYCLES Start-up expiry
+============= ============== ================================================
+13            31             one edge before the first hold start
+32            32             on the first hold start
+33            33             one edge after the first hold start
+56            43             one edge before the first track start
+57            44             on the first track start
+30            45             one edge after the first track start
+============= ============== ================================================
+
+The change count of 13 is the smallest that the RTL accepts. Each of these
+instances has its own clock and runs 16 rounds of a reset followed by 250
+random requests. The request is held through each reset and the start-up
+count, high in even rounds and low in odd ones, so that both the first
+SPEED change and the first ``ready`` are seen at every start-up boundary.
+Every random sequence has a fixed seed.
 
 The testbench prints the number of checks and of failures. A run in which
 any scoreboard saw no valid sample counts as a failure. The command bench
@@ -193,26 +231,64 @@ both clock edges, after every output change and just after each reset is
 asserted, and every X or Z counts as one unknown. The command bench is
 ``python3 logic/simulate.py reset``.
 
+The parameter checks of section 2 are tested by
+``tests/test_logic_simulate.py``, which elaborates the RTL in Icarus and in
+Yosys through ``read_slang`` with CHANGE_CYCLES of 5 and 12 and
+STARTUP_CYCLES of 0, each of which must stop with its message, and with the
+smallest accepted counts (13 and 1) and the defaults, which must build.
+
 8 Results
 =========
 
-The figures below are from ``signoff sim`` of the ctrl_sim and ctrl_reset
-benches, in a configuration that holds only these benches and the locked
-limits, on the uncommitted working tree over commit 4da50e4. The counts of
-checks and samples are printed by the same runs.
+The figures below were printed by ``python3 logic/simulate.py bench`` and
+``python3 logic/simulate.py reset``, run directly on the uncommitted
+working tree over commit fffcb4a. The bench took 37 s to 45 s of run time
+on the shared machine.
 
 =============== ========== ====== ================================
 Bench           Figure     Value  Extent
 =============== ========== ====== ================================
-ctrl_sim        failures   0      2,064,798 checks
+ctrl_sim        failures   0      2,276,313 checks
 ctrl_reset      unknowns   0      7,638 output samples
 =============== ========== ====== ================================
 
+Each row of the table below is a copy of the RTL with one deliberate change,
+built with the testbench of commit fffcb4a and with the present one by the
+same ``iverilog -g2012`` and ``vvp`` commands that the bench runs.
+
+======================================== ================= ================
+RTL change                               Earlier testbench Present testbench
+======================================== ================= ================
+request synchroniser of one flip-flop    0 failures        523 failures
+request synchroniser of three flip-flops 0 failures        523 failures
+``started`` raised 10 cycles early       0 failures        24 failures
+``started`` raised 1 cycle early         0 failures        8 failures
+start-up count one cycle long            0 failures        25 failures
+start-up count one cycle short           0 failures        25 failures
+======================================== ================= ================
+
+A printout of the second-request offsets from the same two testbenches
+showed that the earlier one never placed a second request 4, 11, 18, 25, 32,
+39, 46 or 53 cycles after a change from fast to slow, nor 49 or 51 to 78
+cycles after a change from slow to fast, while the present one places one
+at every offset from 0 to 78 cycles in both directions. A copy of
+the RTL that drops a request arriving 4 cycles into a change to slow failed
+both testbenches (21 and 33 failures), because the random requests reach
+that offset too.
+
 The planted fault ``tests/faults/ready_at_expiry.patch`` raises ``ready``
-as soon as a count expires. Applied to a copy of the RTL, it made the
-testbench print 6844 failures over 1,963,625 checks, and the faults check
-of ``signoff run`` on the same configuration saw the ctrl_bench row go from
-pass to fail.
+as soon as a count expires. Applied with ``patch -p1`` to a copy of the
+tree, it made ``python3 logic/simulate.py bench`` print 10,450 failures over
+2,265,957 checks. The faults check of ``signoff run`` was not rerun with the
+present testbench.
+
+With the parameter checks in place, ``yosys -p "read_slang
+logic/mode_control.sv; synth -top mode_control"`` finishes without an error
+or warning from the reader and gives the same 82-cell generic netlist as
+the RTL of commit fffcb4a. The same holds with the reader arguments of the
+stock flow (``-D SYNTHESIS --keep-hierarchy --compat=vcs
+--ignore-assertions``), under which a CHANGE_CYCLES of 12 still stops with
+its message. The flow itself was not rerun.
 
 9 Flow
 ======

@@ -22,14 +22,19 @@ module mode_control_scoreboard #(
     input logic ready
 );
 
-    localparam int  TRACK_FAST = 8;
-    localparam int  TRACK_SLOW = 32;
-    localparam int  HOLD       = 12;
-    localparam real TOLERANCE  = 0.001;
+    localparam int  TRACK_FAST    = 8;
+    localparam int  TRACK_SLOW    = 32;
+    localparam int  HOLD          = 12;
+    localparam real TOLERANCE     = 0.001;
 
-    // The reset and request synchronisers let the controller act up to two
-    // cycles after a count, so the checks that it must act wait that long.
-    localparam int  LATENCY    = 2;
+    // The controller leaves reset on the second rising edge after rst_n
+    // rises, and acts on the request as sampled two rising edges before. A
+    // request that moves within WINDOW of an edge may be sampled either way,
+    // so no check rests on that sample.
+    localparam int  RESET_EDGES   = 2;
+    localparam int  REQUEST_EDGES = 2;
+    localparam real WINDOW        = 0.15;
+    localparam int  EXPIRY_EDGE   = RESET_EDGES + STARTUP_CYCLES;
 
     int checks    = 0;
     int failures  = 0;
@@ -56,6 +61,9 @@ module mode_control_scoreboard #(
     real rise_time;
     real fall_time;
     real last_negedge;
+    real last_posedge;
+    real last_move;
+    int  edges;
     bit  released;
     bit  changed;
     bit  rise_seen;
@@ -66,14 +74,31 @@ module mode_control_scoreboard #(
     bit  previous_speed;
     bit  previous_track;
     bit  previous_ready;
-    bit  request_1, request_2, request_3;
+    bit  [REQUEST_EDGES:0] request_value;
+    bit  [REQUEST_EDGES:0] request_clean;
 
     initial begin
-        released = 0;
+        released     = 0;
+        edges        = 0;
         last_negedge = 0.0;
+        last_posedge = 0.0;
+        last_move    = -1.0e9;
     end
 
     always @(negedge clk) last_negedge = $realtime;
+    always @(posedge clk) last_posedge = $realtime;
+    always @(speed_req)   last_move    = $realtime;
+
+    // Request as sampled at each rising edge, newest in bit 0
+    always @(posedge clk) begin : request_sample
+        real t;
+        bit  value;
+        t     = $realtime;
+        value = speed_req;
+        #(WINDOW);
+        request_value = {request_value[REQUEST_EDGES-1:0], value};
+        request_clean = {request_clean[REQUEST_EDGES-1:0], last_move < t - WINDOW};
+    end
 
     // Reset
     always @(negedge rst_n) begin
@@ -82,13 +107,17 @@ module mode_control_scoreboard #(
         check(speed === 1'b0 && track === 1'b1 && ready === 1'b0, "outputs not at their reset values");
     end
 
-    always @(posedge rst_n) begin
-        release_time = $realtime;
-        released     = 1;
-        changed      = 0;
-        rise_seen    = 0;
-        fall_seen    = 0;
-        length_seen  = 0;
+    always @(posedge rst_n) begin : release_check
+        real phase;
+        phase = $realtime - last_posedge;
+        check(phase > WINDOW && phase < PERIOD - WINDOW, "rst_n released within the setup window of a clock edge");
+        release_time   = $realtime;
+        released       = 1;
+        edges          = 0;
+        changed        = 0;
+        rise_seen      = 0;
+        fall_seen      = 0;
+        length_seen    = 0;
         previous_speed = speed;
         previous_track = track;
         previous_ready = ready;
@@ -99,21 +128,15 @@ module mode_control_scoreboard #(
         if (rst_n === 1'b1 && released)
             check(clk === 1'b1 && near($realtime - last_negedge, PERIOD / 2), "output changed between clock edges");
 
-    // Each rising edge
+    // Each rising edge, numbered from the release of rst_n
     always @(posedge clk) begin : edge_check
-        real t, since_release, since_change;
+        real t;
         bit  speed_moved, track_rose, track_fell, ready_rose, ready_fell;
-        bit  settled, eligible, late;
-        bit  h1, h2, h3, in_reset;
+        bit  eligible, in_reset;
 
-        t  = $realtime;
+        t        = $realtime;
         in_reset = rst_n === 1'b0;
-        h1 = request_1;
-        h2 = request_2;
-        h3 = request_3;
-        request_3 = request_2;
-        request_2 = request_1;
-        request_1 = speed_req;
+        if (released) edges++;
 
         #1;
         if (rst_n !== 1'b1 || !released) begin
@@ -127,31 +150,28 @@ module mode_control_scoreboard #(
         check((^{speed, track, ready}) !== 1'bx, "output unknown");
         if ((^{speed, track, ready}) === 1'bx) disable edge_check;
 
-        since_release = t - release_time;
-        since_change  = t - change_time;
-        speed_moved   = speed != previous_speed;
-        track_rose    =  track && !previous_track;
-        track_fell    = !track &&  previous_track;
-        ready_rose    =  ready && !previous_ready;
-        ready_fell    = !ready &&  previous_ready;
-        settled       = h1 == h2 && h2 == h3;
-        late          = since_release >= (STARTUP_CYCLES + LATENCY) * PERIOD;
+        speed_moved = speed != previous_speed;
+        track_rose  =  track && !previous_track;
+        track_fell  = !track &&  previous_track;
+        ready_rose  =  ready && !previous_ready;
+        ready_fell  = !ready &&  previous_ready;
 
         // SPEED
-        if (since_release < STARTUP_CYCLES * PERIOD - TOLERANCE)
+        if (edges <= EXPIRY_EDGE)
             check(!speed, "SPEED high before the start-up count expired");
 
         if (speed_moved) begin
             changes++;
             check(track_fell, "SPEED changed outside a hold start");
-            check(h1 == speed || h2 == speed || h3 == speed, "SPEED moved against the request");
             check(!ready, "ready still high after a SPEED change");
             change_time = t;
             changed     = 1;
         end
 
-        if (track_fell && late && settled)
-            check(speed == h2, "SPEED did not follow a settled request at a hold start");
+        if (track_fell && edges > EXPIRY_EDGE && request_clean[REQUEST_EDGES])
+            check(speed == request_value[REQUEST_EDGES],
+                  speed_moved ? "SPEED changed against the request two edges before the hold start"
+                              : "SPEED did not follow the request two edges before the hold start");
 
         // ready
         if (ready_fell)
@@ -160,22 +180,16 @@ module mode_control_scoreboard #(
         if (ready_rose) begin
             ready_time = t;
             check(track_rose, "ready rose outside a track start");
-            check(since_release >= STARTUP_CYCLES * PERIOD - TOLERANCE, "ready rose before the start-up count");
-            if (changed)
-                check(since_change >= CHANGE_CYCLES * PERIOD - TOLERANCE, "ready rose before the change count");
         end
 
         // Samples
         if (track_rose) begin
             samples++;
-            eligible = since_release >= STARTUP_CYCLES * PERIOD - TOLERANCE
-                    && (!changed || since_change >= CHANGE_CYCLES * PERIOD - TOLERANCE);
-            if (ready) begin
-                valid++;
-                check(eligible, "sample marked valid although its track phase began within a count");
-            end else if (late) begin
-                check(!eligible, "ready stayed low at a track start after its count expired");
-            end
+            eligible = edges >= EXPIRY_EDGE
+                    && (!changed || t - change_time >= CHANGE_CYCLES * PERIOD - TOLERANCE);
+            if (ready) valid++;
+            check(ready == eligible, ready ? "ready high at a track start within a count"
+                                           : "ready low at a track start after its counts expired");
         end
 
         // Frame
@@ -188,6 +202,8 @@ module mode_control_scoreboard #(
         end
 
         if (track_fell) begin
+            if (!fall_seen)
+                check(edges == RESET_EDGES + TRACK_SLOW, "first hold start not a slow track phase after the release");
             if (rise_seen) begin
                 check(near(t - rise_time, (previous_speed ? TRACK_FAST : TRACK_SLOW) * PERIOD),
                       "track phase length against SPEED");
@@ -211,23 +227,30 @@ endmodule
 // Count boundaries
 // -----------------------------------------------------------------------------
 
-// One controller with counts overridden at instantiation, under random
-// requests and resets. A change count of 32 or 56 cycles ends exactly on the
-// second track start after a change to fast or to slow, and one cycle more
-// moves ready a whole frame later, so both sides of each count are seen.
+// One controller with counts overridden at instantiation, under rounds of a
+// reset followed by random requests. The request is held through each reset,
+// high in even rounds and low in odd ones, until the first frames after the
+// start-up count have passed.
 module count_case #(
     parameter int  CHANGE_CYCLES  = 32,
     parameter int  STARTUP_CYCLES = 44,
     parameter int  SEED           = 1,
     parameter real PERIOD         = 10.0
 ) (
-    input  logic clk,
     output logic done
 );
 
+    localparam int SLOW_FRAME = 44;
+    localparam int ROUNDS     = 16;
+    localparam int REQUESTS   = 250;
+
+    logic clk = 0;
     logic rst_n, speed_req;
     logic speed, track, ready;
     int   seed = SEED;
+
+    // Own clock, stopped once the rounds are over
+    initial while (done !== 1'b1) #(PERIOD / 2) clk = !clk;
 
     mode_control #(
         .CHANGE_CYCLES(CHANGE_CYCLES), .STARTUP_CYCLES(STARTUP_CYCLES)
@@ -244,24 +267,28 @@ module count_case #(
     );
 
     initial begin
-        int gap, n;
+        int round, gap, n;
         done      = 0;
         rst_n     = 0;
         speed_req = 1;
         repeat (3) @(posedge clk);
-        #6.1 rst_n = 1;
 
-        for (n = 0; n < 4000; n++) begin
-            gap = 1 + {$random(seed)} % 120;
-            repeat (gap) @(posedge clk);
-            #(0.3 + ({$random(seed)} % 95) * 0.1) speed_req = $random(seed);
-            if (n % 400 == 200) begin
-                #1.7 rst_n = 0;
-                repeat (2) @(posedge clk);
-                #(0.3 + ({$random(seed)} % 95) * 0.1) rst_n = 1;
+        for (round = 0; round < ROUNDS; round++) begin
+            #(0.3 + ({$random(seed)} % 95) * 0.1) rst_n = 1;
+            repeat (STARTUP_CYCLES + 2 * SLOW_FRAME) @(posedge clk);
+
+            for (n = 0; n < REQUESTS; n++) begin
+                gap = 1 + {$random(seed)} % 120;
+                repeat (gap) @(posedge clk);
+                #(0.3 + ({$random(seed)} % 95) * 0.1) speed_req = $random(seed);
             end
+
+            #1.7 rst_n = 0;
+            speed_req = round % 2 != 0;
+            repeat (2) @(posedge clk);
         end
 
+        #(0.3 + ({$random(seed)} % 95) * 0.1) rst_n = 1;
         speed_req = 0;
         repeat (STARTUP_CYCLES + 200) @(posedge clk);
         done = 1;
@@ -278,13 +305,15 @@ module mode_control_tb;
     localparam real PERIOD         = 10.0;
     localparam int  CHANGE_CYCLES  = 30;
     localparam int  STARTUP_CYCLES = 1200;
+    localparam int  TRACK_FAST     = 8;
+    localparam int  TRACK_SLOW     = 32;
     localparam int  FAST_FRAME     = 20;
     localparam int  SLOW_FRAME     = 44;
 
     logic clk = 0;
     logic rst_n, speed_req;
     logic speed, track, ready;
-    logic done_32, done_33, done_56, done_57;
+    logic [5:0] done;
 
     int   seed = 7;
     int   stalls = 0;
@@ -304,10 +333,18 @@ module mode_control_tb;
         .speed(speed), .track(track), .ready(ready)
     );
 
-    count_case #(.CHANGE_CYCLES(32), .STARTUP_CYCLES(43), .SEED(11)) case_32 (.clk(clk), .done(done_32));
-    count_case #(.CHANGE_CYCLES(33), .STARTUP_CYCLES(46), .SEED(12)) case_33 (.clk(clk), .done(done_33));
-    count_case #(.CHANGE_CYCLES(56), .STARTUP_CYCLES(44), .SEED(13)) case_56 (.clk(clk), .done(done_56));
-    count_case #(.CHANGE_CYCLES(57), .STARTUP_CYCLES(90), .SEED(14)) case_57 (.clk(clk), .done(done_57));
+    // Change counts of 32 and 56 cycles end exactly on the second track start
+    // after a change to fast and to slow, and 33 and 57 one cycle after it.
+    // The first hold start comes 34 edges after the release of rst_n and the
+    // first track start 46, so start-up counts of 31, 32 and 33 expire one
+    // edge before, on and one edge after that hold start, and 43, 44 and 45
+    // do the same around that track start.
+    count_case #(.CHANGE_CYCLES(13), .STARTUP_CYCLES(31), .SEED(11)) counts_13_31 (.done(done[0]));
+    count_case #(.CHANGE_CYCLES(32), .STARTUP_CYCLES(32), .SEED(12)) counts_32_32 (.done(done[1]));
+    count_case #(.CHANGE_CYCLES(33), .STARTUP_CYCLES(33), .SEED(13)) counts_33_33 (.done(done[2]));
+    count_case #(.CHANGE_CYCLES(56), .STARTUP_CYCLES(43), .SEED(14)) counts_56_43 (.done(done[3]));
+    count_case #(.CHANGE_CYCLES(57), .STARTUP_CYCLES(44), .SEED(15)) counts_57_44 (.done(done[4]));
+    count_case #(.CHANGE_CYCLES(30), .STARTUP_CYCLES(45), .SEED(16)) counts_30_45 (.done(done[5]));
 
     // -------------------------------------------------------------------------
     // Stimulus helpers
@@ -392,14 +429,15 @@ module mode_control_tb;
             end
         end
 
-        // A second request during a change, both ways
-        for (gap = 1; gap <= CHANGE_CYCLES + SLOW_FRAME + 4; gap++) begin
+        // A second request at every cycle of a change, both ways. The first
+        // request comes early in a track phase and is applied at its end.
+        for (gap = 0; gap <= CHANGE_CYCLES + SLOW_FRAME + 4; gap++) begin
             for (n = 0; n < 2; n++) begin
                 speed_req = n;
                 settle(400);
-                align(gap % 7, 3.3);
+                align(0, 3.3);
                 speed_req = !n;
-                repeat (gap) @(posedge clk);
+                repeat ((n ? TRACK_FAST : TRACK_SLOW) + gap) @(posedge clk);
                 #2.2 speed_req = n;
                 settle(600);
             end
@@ -449,14 +487,18 @@ module mode_control_tb;
         rst_n     = 0;
 
         run_main;
-        wait (done_32 && done_33 && done_56 && done_57);
+        wait (&done);
 
-        checks   = board.checks + case_32.board.checks + case_33.board.checks
-                 + case_56.board.checks + case_57.board.checks;
-        failures = board.failures + case_32.board.failures + case_33.board.failures
-                 + case_56.board.failures + case_57.board.failures + stalls;
-        empty    = (board.valid == 0) + (case_32.board.valid == 0) + (case_33.board.valid == 0)
-                 + (case_56.board.valid == 0) + (case_57.board.valid == 0);
+        checks   = board.checks
+                 + counts_13_31.board.checks + counts_32_32.board.checks + counts_33_33.board.checks
+                 + counts_56_43.board.checks + counts_57_44.board.checks + counts_30_45.board.checks;
+        failures = board.failures + stalls
+                 + counts_13_31.board.failures + counts_32_32.board.failures + counts_33_33.board.failures
+                 + counts_56_43.board.failures + counts_57_44.board.failures + counts_30_45.board.failures;
+        empty    = (board.valid == 0)
+                 + (counts_13_31.board.valid == 0) + (counts_32_32.board.valid == 0)
+                 + (counts_33_33.board.valid == 0) + (counts_56_43.board.valid == 0)
+                 + (counts_57_44.board.valid == 0) + (counts_30_45.board.valid == 0);
 
         $display("changes: %0d, samples: %0d, valid: %0d (default counts)", board.changes, board.samples, board.valid);
         if (empty != 0) begin

@@ -1,0 +1,450 @@
+=====================================================
+mysardrive: fully differential ADC driver, datasheet
+=====================================================
+
+1 Description
+=============
+
+mysardrive is a fully differential class-AB driver for the 10-bit
+charge-redistribution SAR ADC of one channel of a fine-pixel CCD readout
+chip. It takes the correlated-double-sampled pixel voltage through the CDS
+source's 1 kohm per side, inverts it with a gain of exactly 1 at the typical
+corner, and drives the 2 pF sampling array of the converter through its
+200 ohm switches. It is built in IHP SG13G2 on sg13_hv MOS, rppd resistors
+and cap_cmim capacitors, for a 3.0 to 3.6 V supply and -20 to 85 C.
+
+The first stage is a PMOS-input folded cascode, and the output stage is a
+Monticelli class-AB stage with Miller compensation and rppd nulling
+resistors. A continuous-time common-mode loop holds the outputs at half the
+supply. A beta-multiplier bias makes every current track 1/R, so the loop
+bandwidth follows the rppd and MIM corners. The SPEED pin selects a fast mode,
+which settles a 1 V step to 1 mV in 80 ns at a 5 MS/s array rate, or a slow
+mode at a third of the current. A small controller in the converter's 1.2 V
+domain, ``mode_control``, changes the mode only between samples and flags
+the samples that are valid.
+
+2 Block diagram
+===============
+
+The signal path and the blocks are shown below. The amplifier core is the
+drawn cell. The input resistor is the feedback resistor less the CDS
+source's 1 kohm, so the loop has a feedback factor of one half.
+
+::
+
+   CDS source, 1 kohm per side, 1.2 V CM
+      | INP, INN
+      v
+   feedback: Rin = 3 x 1 kohm, Rf = 4 x 1 kohm (rppd) <-----------------+
+      | SUMP, SUMN                                                      | OUTP, OUTN
+      v                                                                 |
+   core (drawn): PMOS folded cascode -> Monticelli class-AB output -----+--> 200 ohm TG -> 2 pF
+         CMFB to VDD/2 (SENSEP, SENSEN), 1.69 pF Miller with nulling      bottom-plate switch
+         speed switches at the bias masters, 0.87 pF slow-mode Miller     (SAR array)
+      ^ VBN, VBNP, VCN, VBNC, 10 uA each      ^ SPD, SPDB
+      |                                       |
+   bias: beta multiplier on rppd     shifter: SPEED (VDDD) -> VDD domain,
+         with self-disabling start-up         slow mode without VDDD
+                                              ^ SPEED
+                                              |
+   mode_control (VDDD): request synchroniser, frame, ready --> track, ready to the SAR
+
+3 Ports
+=======
+
+The top cell ``mysardrive`` has the ports below. There is no external bias
+pin.
+
+=========== ========= ===================== ==========================================
+Port        Direction Level                 Function
+=========== ========= ===================== ==========================================
+VDD         supply    3.0 to 3.6 V          analog supply
+VSS         supply    0 V                   ground of both supplies
+VDDD        supply    1.08 to 1.32 V        logic supply of the level shifter input
+SPEED       in        VDDD logic            1 = fast, 0 = slow; slow without VDDD
+INP, INN    in        1.2 V CM, 1.6 Vpp     from the CDS, each through its 1 kohm
+OUTP, OUTN  out       VDD/2 CM              to the SAR sampling switches
+=========== ========= ===================== ==========================================
+
+OUTP - OUTN = -(INP - INN) at the typical corner. The controller's ports are
+given in section 6.2.
+
+4 Operating conditions
+======================
+
+The figures of section 5 hold under the conditions below. The five corners
+of the specification span them.
+
+======================== ============================ ==========================================
+Condition                Value                        Note
+======================== ============================ ==========================================
+VDD                      3.0 to 3.6 V                 3.0 V at the slow corners, 3.6 V at the fast
+VDDD                     1.08 to 1.32 V               SPEED held low while VDDD ramps
+Temperature              -20 to 85 C
+Source                   1 kohm per side, 1.2 V CM    part of the input resistor
+Input                    +-0.8 V differential         1.6 Vpp full scale
+Load per side            200 ohm switch, 2 pF         bottom-plate sampling
+Array frame, fast        200 ns, 80 ns track          5 MS/s
+Array frame, slow        440 ns, 320 ns track         2.27 MS/s
+======================== ============================ ==========================================
+
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold
+(3.0 V, -20 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V, 85 C), with the
+rppd and MIM corners at wcs on the slow corners and bcs on the fast ones.
+The mismatch run is 30 fixed seeds at tt.
+
+5 Electrical characteristics
+============================
+
+The table gives each figure at its worst and best corner and at tt. Unless
+the source column says otherwise, every figure comes from the driver with
+its extracted core (``build/extracted/core_merged.spice``) and the bias,
+shifter and feedback cells as schematics, in the ``signoff run`` of
+``.ci/run`` named in section 10. Minimum and maximum are taken over the five
+corners, or over the 30 samples of the mismatch run where the condition says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 9 9 9 7 12
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Settling, fast mode
+     - 1 V differential step to 1 mV on the array
+     - 31.2
+     - 43.4
+     - 57.3
+     - ns
+     - extracted
+   * - Settling, slow mode
+     - as above
+     - 120.4
+     - 170.1
+     - 232.1
+     - ns
+     - extracted
+   * - THD, fast mode
+     - 1.6 Vpp at 1 MHz on the array
+     - -108.2
+     - -103.1
+     - -78.7
+     - dBc
+     - extracted
+   * - Phase margin, differential loop, fast
+     - worse of array switch closed and open
+     - 72.9
+     - 74.9
+     - 76.3
+     - deg
+     - extracted
+   * - Phase margin, common-mode loop, fast
+     - as above
+     - 60.8
+     - 63.5
+     - 65.5
+     - deg
+     - extracted
+   * - Phase margin, differential loop, slow
+     - as above
+     - 76.3
+     - 77.6
+     - 78.6
+     - deg
+     - extracted
+   * - Phase margin, common-mode loop, slow
+     - as above
+     - 55.9
+     - 58.8
+     - 61.5
+     - deg
+     - extracted
+   * - Rejection from VDD
+     - DC to 1 MHz, both modes, 30 mismatch samples
+     - 55.4
+     -
+     - 62.2
+     - dB
+     - extracted
+   * - Rejection from ground
+     - as above
+     - 60.4
+     -
+     - 70.0
+     - dB
+     - extracted
+   * - Rejection from VDD at 10 MHz
+     - both modes, 30 mismatch samples
+     - 38.9
+     -
+     - 41.4
+     - dB
+     - extracted
+   * - Rejection from ground at 10 MHz
+     - as above
+     - 41.2
+     -
+     - 49.0
+     - dB
+     - extracted
+   * - Output noise, fast mode
+     - .noise, 1 kHz to 100 MHz, differential, source included
+     - 143.0
+     - 161.3
+     - 183.0
+     - uV rms
+     - extracted
+   * - Supply current, fast mode
+     - idle input, from a transient
+     - 1.07
+     - 1.49
+     - 2.10
+     - mA
+     - extracted
+   * - Supply current, slow mode
+     - as above
+     - 0.36
+     - 0.51
+     - 0.73
+     - mA
+     - extracted
+   * - Output offset, sigma
+     - fast mode, no trim, 30 mismatch samples
+     -
+     - 3.93
+     -
+     - mV
+     - extracted
+   * - Held sample against minus the input, fast
+     - 5 MS/s, eight values across +-0.8 V, tt only
+     -
+     - 0.27
+     -
+     - mV
+     - extracted
+   * - Held sample against its straight line, fast
+     - as above
+     - 0.005
+     - 0.047
+     - 0.354
+     - mV
+     - extracted
+   * - Held sample against minus the input, slow
+     - 2.27 MS/s, tt only
+     -
+     - 0.14
+     -
+     - mV
+     - extracted
+   * - Held sample against its straight line, slow
+     - as above
+     - 0.004
+     - 0.009
+     - 0.666
+     - mV
+     - extracted
+   * - Recovery after a SPEED change
+     - differential output back within 1 mV, both ways
+     - 57.3
+     - 79.0
+     - 104.5
+     - ns
+     - extracted
+   * - Saturation margin, least device
+     - signal path, CMFB and bias mirrors, both modes
+     - 105.4
+     - 128.5
+     - 140.2
+     - mV
+     - extracted
+   * - Output common mode against VDD/2
+     - both modes, idle and at +-0.8 V
+     - 1.2
+     - 3.8
+     - 7.2
+     - mV
+     - extracted
+   * - Bias reference current after start-up
+     - 1 us and 1 ms VDD ramps, VDDD present, absent and late
+     - 7.7
+     - 9.8
+     - 13.1
+     - uA
+     - extracted
+   * - Time to ready after VDD in range
+     - every start-up ramp
+     - 2.67
+     - 4.91
+     - 6.13
+     - us
+     - extracted
+   * - Open-loop DC gain of the core
+     - fast mode, feedback network as load
+     - 87.5
+     -
+     -
+     - dB
+     - extracted
+   * - Loop unity-gain frequency, fast
+     - differential loop, array switch closed
+     - 19.7
+     - 24.7
+     - 31.5
+     - MHz
+     - model
+   * - SFDR, fast frame
+     - 4096 samples, 1.6 Vpp tone at 1.22 MHz
+     - 
+     - 113.4
+     - 
+     - dB
+     - model
+   * - SFDR, slow frame
+     - 4096 samples, 1.6 Vpp tone at 555 kHz
+     - 
+     - 89.4
+     - 
+     - dB
+     - model
+
+Supply current is limited at tt only. Its maximum over the corners lies at
+ff_hot, where the constant-gm bias gives the most current: 2.10 mA in fast
+mode and 0.73 mA in slow mode, from ``signoff sim`` of the idd bench at the
+five corners on the extracted core. The noise is an estimate from .noise on
+the continuous-time driver, since ngspice has no periodic noise analysis and
+its devices are silent in transient. The gain is exactly 1 only at the
+typical sheet resistance, because the CDS source's 1 kohm is fixed while
+the on-chip resistors move by +-10 %. At the resistor corners it lies within
+about +-3 %, which is why the held samples are held to minus the input at tt
+only.
+
+6 Modes and the mode controller
+===============================
+
+6.1 Modes
+---------
+
+SPEED scales every current of the first stage, the class-AB stacks and the
+CMFB by four together at the bias masters, and switches 0.87 pF of extra
+Miller capacitance in slow mode. The table gives the two modes at tt.
+
+============================== ============ ============ ======
+Figure                         Fast         Slow         Unit
+============================== ============ ============ ======
+Loop unity-gain frequency      24.7         7.6          MHz
+Phase margin, differential     74.9         77.6         deg
+Settling, 1 V to 1 mV          43.4         170.1        ns
+Slew rate, differential        54.4         11.2         V/us
+Supply current                 1.49         0.51         mA
+Array frame                    200          440          ns
+============================== ============ ============ ======
+
+The loop figures and the slew rate are the fitted model's, from the model
+bench at tt (``doc/notes/model.rst``). The rest are from the transistor
+benches.
+
+6.2 Mode controller
+-------------------
+
+``mode_control`` runs on the converter's 100 MHz bit clock in the VDDD
+domain (``logic/mode_control.sv``, ``doc/notes/mode_control.rst``). It has
+the ports below.
+
+=========== ====== ===========================================================
+Port        Dir    Function
+=========== ====== ===========================================================
+clk         in     100 MHz bit clock
+rst_n       in     asynchronous reset, active low
+speed_req   in     asynchronous request, 1 = fast mode
+speed       out    to the SPEED pin
+track       out    1 during the track phase (array switches closed)
+ready       out    1 at the track start of every valid sample
+=========== ====== ===========================================================
+
+The controller synchronises the request in two flip-flops and changes SPEED
+only at the start of a hold phase. ``ready`` falls with each change and stays
+low for 30 cycles (300 ns), which covers the 200 ns limit of the recovery
+after a SPEED change. It then rises only at the start of the next track
+phase, so no sample whose track phase began during a change is marked
+valid. The frame follows SPEED and changes only while ``ready`` is low. The
+timing is given below.
+
+===================================== ==================== ==================
+Timing                                Fast                 Slow
+===================================== ==================== ==================
+Track phase                           8 cycles, 80 ns      32 cycles, 320 ns
+Hold phase                            12 cycles, 120 ns    12 cycles, 120 ns
+Frame                                 20 cycles, 200 ns    44 cycles, 440 ns
+ready low after a change into mode    32 cycles, 320 ns    56 cycles, 560 ns
+ready low after reset                 at least 1200 cycles, 12 us (slow)
+===================================== ==================== ==================
+
+A sample is valid when ``ready`` was high at the start of its track phase.
+The controller's testbench checked 2,064,798 events with no failure, its
+reset test found no unknown output, and the stock OpenROAD flow for
+ihp-sg13g2 routed it with no violation in 107 cells (2003 um2), with 7.09 ns
+of setup slack and 0.125 ns of hold slack over the slow and fast corners
+with a 5 % derate. The mixed-signal run in section 5 of the controller note
+and the rows cosim_gain and cosim_linear hold the valid samples of a fast to
+slow and back run to the 2 mV pixel limit.
+
+7 Power-up
+==========
+
+The bias starts by itself on every VDD ramp from 1 us to 1 ms, with VDDD
+present, absent or 100 us late. Without VDDD the shifter sets slow mode. The
+outputs reach their common mode and the bias its current within 6.13 us of
+VDD entering 1 % of its final value, at worst at ss_cold.
+
+``rst_n`` of the controller must be held low until VDD is within 1 % of its
+final value, because the start-up count runs from its release. SPEED then
+stays low for 1200 cycles (12 us), whatever the request, and a fast request
+pending at the end is applied as an ordinary change with its own count.
+
+8 Layout
+========
+
+The core is drawn by ``layout/core.tcl`` in Magic from the kit's device
+generators and is 242 um by 229 um (55,516 um2). The input pair is a
+common centroid of single-finger units with dummies, the folded sinks and
+branch sources are interdigitated, and the Miller capacitors have their
+Metal5 bottom plates on the outputs. Every port of the core is a labelled
+pin on metal, SENSEP and SENSEN included. The core passes DRC in Magic and
+KLayout and LVS in netgen (``signoff/core.toml``). The bias, shifter and
+feedback cells are not drawn. The floorplan and the wiring capacitance of the
+critical nets are in ``doc/notes/core_layout.rst``.
+
+.. image:: core_layout.png
+   :width: 60 %
+
+9 Limits not met
+================
+
+The limits below are not met. Each stays in ``signoff/pending``.
+
+================= ============ ============ =============================================
+Row               Limit        Figure       Reason
+================= ============ ============ =============================================
+offset_sigma      2 mV         3.93 mV      stretch row; the input pair dominates and
+                                            would need about five times its area, which
+                                            breaks the 0.4 pF summing-node budget
+================= ============ ============ =============================================
+
+10 Typical curves
+=================
+
+The curves below are made by ``make plots`` (``doc/plots.py``), which runs
+each bench at tt on the extracted core and draws its output.
+
+.. image:: plots/step_settling.png
+.. image:: plots/loop_gain.png
+.. image:: plots/thd_spectrum.png
+.. image:: plots/noise_density.png
+.. image:: plots/psrr.png
+.. image:: plots/startup.png
+.. image:: plots/sfdr_spectrum.png
