@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,9 @@ MODES = ("fast", "slow")
 PROBE = ("v(outp)", "v(outn)", "i(vprobep)", "i(vproben)")
 HELD = "v(tp)-v(bp)-v(tn)+v(bn)"
 TIMEOUT = 1500
+
+# ngspice runs at once; each is one thread
+WORKERS = 3
 
 # Worst |Rf/(Rin + 1 kohm)| imbalance of the two sides over the 30-sample tt
 # mismatch run of the feedback cell (make imbalance). Matched halves have no
@@ -97,17 +101,29 @@ def build_deck(deck, header, core, model=None, params=None, tran=None, neighbour
     return "\n".join(body) + "\n"
 
 
+def simulate_all(runs):
+    """Run several decks at once, each as simulate(*run); the first error is raised."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, *run) for run in runs]
+    for future in futures:
+        future.result()
+
+
 def simulate(folder, name, text, outputs):
     """Run one deck in its own folder; every file in outputs must appear."""
     folder.mkdir(parents=True, exist_ok=True)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(
+    # Decks that share a folder run at once, so the init file is replaced
+    # whole rather than rewritten under a reader.
+    init = folder / f".spiceinit.{name}"
+    init.write_text(
         "set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 10n 10u 0\n"
         + "".join(f"osdi {KIT / 'osdi' / device}\n"
                   for device in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
         + f"osdi {folder.parent / 'mysardrive_amp.osdi'}\n")
+    os.replace(init, folder / ".spiceinit")
     try:
         run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                              text=True, timeout=TIMEOUT)
@@ -177,25 +193,27 @@ def fit_model(work, header, netlist, notes):
     transistor = work / "transistor"
     start = {mode: dict(START) for mode in MODES}
 
-    # transistor block runs
-    simulate(transistor, "loop", build_deck("benches/loop.sp", header, netlist), LOOP_OUTPUTS)
-    simulate(transistor, "slew", build_deck("benches/model/slew.sp", header, netlist),
-             [f"slew_{mode}.txt" for mode in MODES])
-    simulate(transistor, "transfer", build_deck("benches/model/transfer.sp", header, netlist),
-             [f"transfer_{mode}.txt" for mode in MODES])
-    simulate(transistor, "supply",
+    # transistor block runs, the compared step among them, and the loop
+    # network of the model at two output resistances
+    runs = [(transistor, "loop", build_deck("benches/loop.sp", header, netlist), LOOP_OUTPUTS),
+            (transistor, "slew", build_deck("benches/model/slew.sp", header, netlist),
+             [f"slew_{mode}.txt" for mode in MODES]),
+            (transistor, "step", build_deck("benches/step_fast.sp", header, netlist),
+             ["step.txt"]),
+            (transistor, "transfer", build_deck("benches/model/transfer.sp", header, netlist),
+             [f"transfer_{mode}.txt" for mode in MODES]),
+            (transistor, "supply",
              build_deck("benches/model/supply.sp", header, netlist,
                         params={"imbalance": IMBALANCE}),
-             [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])
-
-    # loop network of the model at two output resistances
+             [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])]
     ratios = {}
     for index, ro in enumerate(RO_RUNS):
         trial = {mode: dict(start[mode], ro=ro) for mode in MODES}
-        folder = work / f"model_loop_{index}"
-        simulate(folder, "loop", build_deck("benches/loop.sp", header, None,
-                                            model=card_parameters(trial)), LOOP_OUTPUTS)
-        ratios[index] = folder
+        ratios[index] = work / f"model_loop_{index}"
+        runs.append((ratios[index], "loop", build_deck("benches/loop.sp", header, None,
+                                                       model=card_parameters(trial)),
+                     LOOP_OUTPUTS))
+    simulate_all(runs)
 
     parameters = {}
     for mode in MODES:
@@ -227,22 +245,22 @@ def fit_model(work, header, netlist, notes):
         notes.append(f"{mode} DC gain from the transfer sweep {-1 / e1:.4g}")
         parameters[mode]["sr"] = slew(transistor, mode)
 
-    # slew calibrated on the model's own slew run
-    folder = work / "model_slew"
-    simulate(folder, "slew", build_deck("benches/model/slew.sp", header, None,
-                                        model=card_parameters(parameters)),
-             [f"slew_{mode}.txt" for mode in MODES])
-    for mode in MODES:
-        target = parameters[mode]["sr"]
-        parameters[mode]["sr"] = target * target / slew(folder, mode)
-
-    # supply coupling, input-referred through a unit coupling of the model
+    # slew calibrated on the model's own slew run, and the supply coupling
+    # taken input-referred through a unit coupling of the model
     unit = {mode: dict(parameters[mode], kvdd=1.0, kvss=1.0, fzvdd=1e15, fzvss=1e15,
                        fpvdd=1e15, fpvss=1e15) for mode in MODES}
+    simulate_all([(work / "model_slew", "slew",
+                   build_deck("benches/model/slew.sp", header, None,
+                              model=card_parameters(parameters)),
+                   [f"slew_{mode}.txt" for mode in MODES]),
+                  (work / "model_supply", "supply",
+                   build_deck("benches/model/supply.sp", header, None,
+                              model=card_parameters(unit)),
+                   [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])])
+    for mode in MODES:
+        target = parameters[mode]["sr"]
+        parameters[mode]["sr"] = target * target / slew(work / "model_slew", mode)
     folder = work / "model_supply"
-    simulate(folder, "supply", build_deck("benches/model/supply.sp", header, None,
-                                          model=card_parameters(unit)),
-             [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])
     for mode in MODES:
         for supply in ("vdd", "vss"):
             frequency, target = coupling(transistor, supply, mode)
@@ -261,17 +279,23 @@ def fit_model(work, header, netlist, notes):
 # Checks on the fitted model
 # ------------------------------------------------------------------------------
 
-def long_record(work, header, parameters, mode, notes):
+def long_record_run(work, header, parameters, mode):
+    """The simulate() arguments of one long record."""
     period, track, samples, cycles = RECORDS[mode]
-    folder = work / f"model_sfdr_{mode}"
     stop = (samples + LEAD_FRAMES) * period
     params = {"spd": 1 if mode == "fast" else 0, "period": f"{period:g}",
               "track": f"{track:g}", "samples": samples, "cycles": cycles,
               "lead": LEAD_FRAMES}
-    simulate(folder, "sfdr", build_deck("benches/model/sfdr.sp", header, None,
-                                        model=card_parameters(parameters), params=params,
-                                        tran=f"tran 10n {stop:g}", neighbours=False),
-             ["sfdr.txt"])
+    return (work / f"model_sfdr_{mode}", "sfdr",
+            build_deck("benches/model/sfdr.sp", header, None, model=card_parameters(parameters),
+                       params=params, tran=f"tran 10n {stop:g}", neighbours=False),
+            ["sfdr.txt"])
+
+
+def long_record(work, mode, notes):
+    """SFDR of one long record, as measure.sfdr prints it."""
+    period, track, samples, cycles = RECORDS[mode]
+    folder = work / f"model_sfdr_{mode}"
     first = LEAD_FRAMES * period + track + HOLD_READ
     notes.append(f"sfdr_{mode} first={first:g} period={period:g} count={samples} "
                  f"cycles={cycles}")
@@ -306,37 +330,38 @@ def main():
         parameters = fit_model(work, header, netlist, notes)
         (work / "model_card.spice").write_text(card(card_parameters(parameters)) + "\n")
 
-        # the fast-mode step, transistors and model in the same deck
-        simulate(work / "transistor", "step", build_deck("benches/step_fast.sp", header, netlist),
-                 ["step.txt"])
-        simulate(work / "model_step", "step",
-                 build_deck("benches/step_fast.sp", header, None,
-                            model=card_parameters(parameters)), ["step.txt"])
+        # The model's step (the transistors' ran with the block runs), the
+        # 1 MHz tone of thd_fast for the note's comparison, its own loops and
+        # the long records
+        model = card_parameters(parameters)
+        simulate_all([(work / "model_step", "step",
+                       build_deck("benches/step_fast.sp", header, None, model=model),
+                       ["step.txt"]),
+                      (work / "model_thd", "thd",
+                       build_deck("benches/thd_fast.sp", header, None, model=model),
+                       ["thd.txt"]),
+                      (work / "model_loop", "loop",
+                       build_deck("benches/loop.sp", header, None, model=model),
+                       LOOP_OUTPUTS)]
+                     + [long_record_run(work, header, parameters, mode) for mode in MODES])
         settle_transistor = step_settle(work / "transistor")
         settle_model = step_settle(work / "model_step")
 
-        # the 1 MHz tone of thd_fast on the model, for the note's comparison
-        simulate(work / "model_thd", "thd",
-                 build_deck("benches/thd_fast.sp", header, None,
-                            model=card_parameters(parameters)), ["thd.txt"])
         distortion = subprocess.run(
             [sys.executable, "-m", "measure.thd", str(work / "model_thd" / "thd.txt"),
              "--signal", HELD, "--freq", "1meg", "--start", "2u", "--periods", "5"],
             cwd=ROOT, capture_output=True, text=True, timeout=300)
-        if distortion.returncode != 0:
-            raise BenchError(distortion.stderr.strip() or "measure.thd failed")
-        thd = float(re.search(r"^thd_dbc = (\S+)$", distortion.stdout, re.M).group(1))
+        found = re.search(r"^thd_dbc = (\S+)$", distortion.stdout, re.M)
+        if distortion.returncode != 0 or not found:
+            raise BenchError(distortion.stderr.strip() or "measure.thd gave no thd_dbc")
+        thd = float(found.group(1))
 
-        # the fitted model's own loops
-        simulate(work / "model_loop", "loop",
-                 build_deck("benches/loop.sp", header, None,
-                            model=card_parameters(parameters)), LOOP_OUTPUTS)
         loops = {}
         for mode in MODES:
             frequency, ratio = return_ratio(work / "model_loop", "dm", mode, "closed")
             loops[mode] = crossing(frequency, ratio, f"model dm {mode}")
 
-        records = "".join(long_record(work, header, parameters, mode, notes) for mode in MODES)
+        records = "".join(long_record(work, mode, notes) for mode in MODES)
     except (OSError, BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

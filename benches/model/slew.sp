@@ -29,11 +29,11 @@ xln   outn tn bn vdd 0 vdd 0 vdd sar_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 700n
+tran 0.5n 700n
 wrdata slew_fast.txt v(outp) v(outn)
 alterparam spd = 0
 reset
-tran 0.1n 700n
+tran 0.5n 700n
 wrdata slew_slow.txt v(outp) v(outn)
 .endc
 .end

@@ -40,13 +40,14 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 
 ## Results
 
-All figures below come from the `signoff run signoff/mysardrive.toml` of
-`.ci/run` on a clean clone of commit 78e495b. Every bench simulates the
-extracted core (`make extract`), with the bias, shifter and feedback cells
-as schematics, at the five corners of the specification: tt (3.3 V, 27 C),
-ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and
-ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows marked
-"project" are the project's own.
+The figures below come from the `signoff run signoff/mysardrive.toml` of
+`.ci/run` on a clean clone of commit f1db09a. Every transistor bench
+simulates the extracted core (`make extract`), with the bias, shifter and
+feedback cells as schematics, at the five corners of the specification: tt
+(3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V,
+-20 C) and ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows
+marked "project" are the project's own. The datasheet, `doc/datasheet.rst`,
+gives every figure with its conditions and its typical curves.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
@@ -65,9 +66,17 @@ ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows marked
 | pixel_gain | <= 2 mV | 0.2737 mV | | tt only |
 | pixel_linear | <= 2 mV | 0.04739 mV | 0.3538 mV | ss_cold |
 | startup, reference current | >= 1 uA | 9.788 uA | 7.687 uA | ss_cold |
+| model_settle, model against transistors | <= 15 % | 8.58 % | 11.38 % | ff_hot |
+| ctrl_bench, controller testbench failures | 0 | 0 | | one run |
+| ctrl_reset, unknown outputs after reset | 0 | 0 | | one run |
+| ctrl_setup, routed setup slack, slow corner | >= 0 | 7.09 ns | | one run |
+| ctrl_hold, routed hold slack, fast corner | >= 0 | 0.1246 ns | | one run |
+| ctrl_drc, routing violations | 0 | 0 | | one run |
 | psrr_vdd_10m (stretch) | >= 30 dB | | 38.88 dB | worst of 30 samples at tt |
 | psrr_gnd_10m (stretch) | >= 30 dB | | 41.24 dB | worst of 30 samples at tt |
 | offset_sigma (stretch) | <= 2 mV | 3.93 mV | | missed, sigma of 30 samples at tt |
+| sfdr_fast, 4096 samples on the model (stretch) | none | 91.3 dB | 72.31 dB | ss_cold |
+| sfdr_slow, 4096 samples on the model (stretch) | none | 65.07 dB | 47.72 dB | ss_cold |
 | pixel_slow_gain (project) | <= 2 mV | 0.1409 mV | | tt only |
 | pixel_slow_linear (project) | <= 2 mV | 0.008553 mV | 0.666 mV | ss_cold |
 | mode_change (project) | <= 200 ns | 78.99 ns | 104.5 ns | ss_hot |
@@ -75,17 +84,25 @@ ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows marked
 | startup_ready (project) | <= 10 us | 4.907 us | 6.13 us | ss_cold |
 | headroom (project) | >= 100 mV | 128.5 mV | 105.4 mV | ss_cold |
 | output_cm (project) | <= 10 mV | 3.764 mV | 7.204 mV | ff_hot |
+| model_ugf_fast, model's fast loop (project) | <= 40 MHz | 24.7 MHz | 31.51 MHz | ff_cold |
+| cosim_linear, controller in the run (project) | <= 2 mV | 0.1176 mV | 0.6425 mV | ss_cold |
+| cosim_gain, controller in the run (project) | <= 2 mV | 0.2603 mV | | tt only |
+| cosim_valid, samples marked valid (project) | 24 | 24 | 24 | every corner |
 
 Supply current is limited at tt only. At ff_hot, where the constant-gm bias
 gives the most current, it is 2.10 mA in fast mode and 0.73 mA in slow mode
-(`idd`, schematic core, `doc/design_notes.rst` section 4).
+(`signoff sim` of the idd bench at the five corners on the extracted core).
+The SFDR figures are the Verilog-A model's, on an unfitted knee of its
+current limit (`doc/notes/model.rst`, section 6).
 
 The core alone is signed off by `signoff/core.toml`: DRC in Magic and
 KLayout, LVS in netgen, extraction, and an open-loop gain of at least 80 dB
 (87.5 dB at worst, ff_hot). It is 242 um by 229 um (`doc/notes/core_layout.rst`,
-`doc/core_layout.png`). The model, controller and datasheet are not built
-yet. Everything that is open, and why, stands in `signoff/pending`, which
-CI prints.
+`doc/core_layout.png`). The mode controller is synthesisable SystemVerilog
+(`logic/mode_control.sv`, `doc/notes/mode_control.rst`), the core's
+macromodel is Verilog-A (`model/mysardrive_amp.va`, `doc/notes/model.rst`).
+Everything that is open, and why, stands in `signoff/pending`, which CI
+prints.
 
 ## Sign-off
 
@@ -94,36 +111,30 @@ The project needs `signoff`, the sign-off command installed on the machine
 SIGNOFF OPEN means that everything that failed is on the open list in
 `signoff/pending`. The configuration `signoff/mysardrive.toml` includes the
 locked limits `signoff/mysardrive.limits.toml`, lists the leaf cells and the
-benches, and adds the project's own rows.
+benches, and adds the project's own rows and the planted faults.
 
 ## Commands
 
-The main job runs every bench of the driver at the typical corner and
-prints its figures:
+The main job runs every bench of `signoff/mysardrive.toml` at the typical
+corner on the machine's cores, in one `signoff sim` call, and ends with one
+table of every figure against its limit (`build/run/spec/table.md`):
 
     make run
 
-The tests run the measurement code's unit tests, then `signoff run` on each
-configuration in `signoff/`, and print `signoff/pending`. They need the
-drawn core and its extraction first:
+The tests run the unit tests of the measurement, fitting and flow code,
+then `signoff run` on each configuration in `signoff/`, and print
+`signoff/pending`. They need the drawn core, its extraction and the
+controller's build for the mixed-signal run first:
 
-    make layout-check extract
+    make layout-check extract cosim
     make test
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
 matched groups, `make extract` writes the extracted core that the benches
-simulate, and `make layout-png` renders `doc/core_layout.png`.
-
-`.ci/run` checks for the tools (ngspice, signoff, Magic, netgen, KLayout
-and the KLayout Python module), installs make, patch and the Python
-packages of `requirements.txt`, runs the two commands above and prints its
-wall time. From a clean clone of commit 78e495b with an empty HOME it took
-732 s on the 8-core machine; the 1 ms start-up ramps run with 0.5 us steps
-and the switches held closed to keep it short. `make blocks` runs the
-block testbenches at every corner and crossing, `make crossings` runs the
-driver's short benches at the crossings, and `make pedestal` runs the
-pixel bench with the bottom-plate switch held closed.
+simulate, `make cosim` builds the controller for ngspice's d_cosim, and
+`make layout-png` renders `doc/core_layout.png`. `make plots` runs the
+benches at tt and draws the datasheet's curves into `doc/plots/`.
 
 ## Layout of the repository
 
