@@ -385,19 +385,35 @@ ready low after reset                 at least 1200 cycles, 12 us (slow)
 ===================================== ==================== ==================
 
 A sample is valid when ``ready`` was high at the start of its track phase.
-The controller's testbench checked 2,064,798 events with no failure, its
-reset test found no unknown output, and the stock OpenROAD flow for
-ihp-sg13g2 routed it with no violation in 107 cells (2003 um2), with 7.09 ns
-of setup slack and 0.125 ns of hold slack over the slow and fast corners
-with a 5 % derate. The mixed-signal run in section 5 of the controller note
-and the rows cosim_gain and cosim_linear hold the valid samples of a fast to
-slow and back run to the 2 mV pixel limit.
+The table gives the controller's figures from the CI run of section 5.
+
+=============================== =========== =================================================
+Figure                          Value       Run
+=============================== =========== =================================================
+testbench failures              0           ctrl_sim, 2,276,313 checks
+unknown outputs after reset     0           ctrl_reset, Icarus
+setup slack                     7.09 ns     ctrl_flow, slow corner (1.08 V, 125 C), 5 % derate
+hold slack                      0.1246 ns   ctrl_flow, fast corner (1.32 V, -40 C), 5 % derate
+routing violations              0           ctrl_flow, after detailed routing
+standard cells                  107         2003 um2, fill left out
+=============================== =========== =================================================
+
+In the mixed-signal run (``cosim``), the controller runs in Icarus through
+ngspice's d_cosim in front of the transistor driver with its extracted core
+and the sampling array, through a change from fast to slow and back. It
+marks 24 samples valid at every corner, eight in each segment, and leaves
+the first frame after each change out. The worst valid sample lies within
+0.64 mV of the straight line fitted to its run (ss_cold) and within 0.26 mV
+of minus the input at tt, against the 2 mV pixel limit. The run shortens the
+start-up count to 16 cycles, because it starts from the driver's operating
+point rather than from a supply ramp.
 
 7 Power-up
 ==========
 
 The bias starts by itself on every VDD ramp from 1 us to 1 ms, with VDDD
-present, absent or 100 us late. Without VDDD the shifter sets slow mode. The
+present, absent or 100 us late. Without VDDD the shifter sets slow mode, and
+SPEED must be held low while VDDD ramps, as the controller does in reset. The
 outputs reach their common mode and the bias its current within 6.13 us of
 VDD entering 1 % of its final value, at worst at ss_cold.
 
@@ -422,29 +438,62 @@ critical nets are in ``doc/notes/core_layout.rst``.
 .. image:: core_layout.png
    :width: 60 %
 
-9 Limits not met
-================
+9 Limits not met and open points
+================================
 
-The limits below are not met. Each stays in ``signoff/pending``.
+One row of the specification is not met. It is a stretch row and gates
+nothing.
 
-================= ============ ============ =============================================
-Row               Limit        Figure       Reason
-================= ============ ============ =============================================
-offset_sigma      2 mV         3.93 mV      stretch row; the input pair dominates and
-                                            would need about five times its area, which
-                                            breaks the 0.4 pF summing-node budget
-================= ============ ============ =============================================
+================= ======== ========== =================================================
+Row               Limit    Figure     Reason
+================= ======== ========== =================================================
+offset_sigma      2 mV     3.93 mV    The input pair dominates. It would need about five
+                                      times its area, which breaks the 0.4 pF
+                                      summing-node budget. The design has no trim.
+================= ======== ========== =================================================
+
+Three points stay open in ``signoff/pending`` with every row met. Two
+mismatch samples of the psrr bench, the pixel bench at ss_cold and the core's
+gain bench reach their operating point only through ngspice's transient
+fallback, so their figures rest on levels settled in the run
+(``doc/failures/04-operating-point.rst``). The start-up bench stops on the
+schematic core at ss_cold, while the extracted core that is signed off runs
+every case (``doc/failures/03-startup-time-step.rst``). Each was tried three
+times. The long-record SFDR figures rest on a knee of the model's current
+limit that is fitted to no transistor run, so they describe the model and
+not the transistors (``doc/notes/model.rst``, section 6).
 
 10 Typical curves
 =================
 
-The curves below are made by ``make plots`` (``doc/plots.py``), which runs
-each bench at tt on the extracted core and draws its output.
+The curves are made by ``make plots`` (``doc/plots.py``), which runs each
+bench at tt on the extracted core, or the model bench for the long record,
+and draws what the bench wrote. Each picture names its bench and run.
+
+The step settling of both modes, as the error against the final value:
 
 .. image:: plots/step_settling.png
+
+The differential and common-mode loop gain in both modes:
+
 .. image:: plots/loop_gain.png
+
+The spectrum of the 1 MHz tone of thd_fast on the array:
+
 .. image:: plots/thd_spectrum.png
+
+The differential output noise density in fast mode:
+
 .. image:: plots/noise_density.png
+
+The rejection from VDD and ground against frequency, one mismatch sample:
+
 .. image:: plots/psrr.png
+
+Start-up on the 1 us and 1 ms VDD ramps:
+
 .. image:: plots/startup.png
-.. image:: plots/sfdr_spectrum.png
+
+The long-record spectrum on the model in both frames:
+
+.. image:: plots/sfdr.png

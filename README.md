@@ -25,6 +25,10 @@ current. It runs from 3.0 to 3.6 V over -20 to 85 C.
     |                                       |
  bias: beta multiplier on rppd     shifter: SPEED (VDDD) -> VDD domain,
        with self-disabling start-up         slow mode without VDDD
+                                            ^ SPEED
+                                            |
+ mode_control (VDDD, 100 MHz bit clock): request synchroniser, array frame,
+       ready flag -> track and ready to the SAR logic
 ```
 
 OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
@@ -142,9 +146,14 @@ benches at tt and draws the datasheet's curves into `doc/plots/`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `core.spice` is the drawn cell |
 | `layout/` | Magic script of the core, EXTBlock, unit joining, centroid check and picture |
+| `logic/` | the mode controller in SystemVerilog, its testbench and reset test, and their runner |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow, and its script |
+| `model/` | the Verilog-A macromodel of the core, its wrapper and the fitting code |
 | `benches/` | ngspice decks of the driver, one per bench; `common/` holds the CDS source and the array load |
+| `benches/model/` | block runs of the model bench, the long record and the feedback-ratio run |
+| `benches/cosim/` | the bench-side wrapper of the controller for d_cosim |
 | `benches/block/` | block testbenches, run by `benches/block/run.sh` at a corner of `corners/` |
-| `measure/` | settling, THD, rejection, loop-gain and pixel measurements (numpy, scipy) |
-| `tests/` | pytest cases of the measurements and layout scripts; `cases/` holds their inputs, `faults/` the planted faults |
+| `measure/` | settling, THD, rejection, loop-gain, pixel, SFDR and valid-sample measurements (numpy, scipy) |
+| `tests/` | pytest cases of the measurement, fitting, layout and flow code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review, design notes, block and layout notes, failure notes |
+| `doc/` | datasheet, design review, design notes, block, layout, model and controller notes, failure notes, plots |
