@@ -8,22 +8,20 @@ mapped to the netlist's instances by their nets first: each MOS of
 cells/core.spice has its own drain, gate, source and bulk nets. The figures
 come from measure.headroom, and its notes are given back in schematic names.
 """
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.append(str(Path(__file__).resolve().parent))
+
+from ngspice import BenchError, environment, run                 # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "headroom.sp"
 SCHEMATIC = ROOT / "cells" / "core.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 LISTS = ("core_p", "core_n", "out_p", "out_n")
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -92,35 +90,17 @@ def mapped_deck(mapping):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"headroom: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
+        header, netlist, folder = environment("headroom")
         mapping = device_map(netlist.read_text())
         deck = mapped_deck(mapping)
+
+        # title line, then the corner, the core and its schematic neighbours
+        neighbours = [f".include {ROOT / 'cells' / name}.spice"
+                      for name in ("bias", "shifter", "feedback")]
+        body = [deck[0], f".include {header}", f".include {netlist}"] + neighbours + deck[1:]
+        run(folder, "headroom", "\n".join(body) + "\n", timeout=1200)
     except (OSError, BenchError) as error:
         print(f"headroom: {error}", file=sys.stderr)
-        return 1
-
-    # title line, then the corner, the core and its schematic neighbours
-    neighbours = [f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "shifter", "feedback")]
-    body = [deck[0], f".include {header}", f".include {netlist}"] + neighbours + deck[1:]
-    (folder / "headroom.sp").write_text("\n".join(body) + "\n")
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 10n 10u 0\n"
-        + "".join(f"osdi {KIT / 'osdi' / name}\n"
-                  for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
-    run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=1200)
-    (folder / "headroom.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if re.match(r"^\s*error", line, re.IGNORECASE)]
-    if run.returncode != 0 or errors:
-        print(f"headroom: ngspice failed: {(errors or ['exit %d' % run.returncode])[0]}",
-              file=sys.stderr)
         return 1
 
     files = [str(folder / f"headroom_{speed}_{case}.txt")

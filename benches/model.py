@@ -8,7 +8,6 @@ shifter and feedback schematics. The model then stands in for the core in
 the same decks (model/core_model.spice), so that each fit compares like with
 like. Figures go to stdout as "name = value" lines.
 """
-import os
 import re
 import subprocess
 import sys
@@ -19,13 +18,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
 from measure.loop import load_pair, margins                      # noqa: E402
 from measure.settle import settling_time                         # noqa: E402
 from measure.wrdata import MeasureError, read                    # noqa: E402
 from model import fit                                            # noqa: E402
+from ngspice import BenchError, environment, run                 # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SOURCE = ROOT / "model" / "mysardrive_amp.va"
 WRAPPER = ROOT / "model" / "core_model.spice"
 NEIGHBOURS = [ROOT / "cells" / f"{name}.spice" for name in ("bias", "shifter", "feedback")]
@@ -55,10 +55,6 @@ HOLD_READ = 100e-9
 START = {"a0": 2e4, "gbw": 50e6, "fp2": 150e6, "fz": 1e12, "ro": RO_RUNS[0],
          "sr": 50e6, "vsw": 3.0, "c3": 0.0, "fcm": 10e6,
          "kvdd": 0.0, "fzvdd": 1e6, "fpvdd": 1e9, "kvss": 0.0, "fzvss": 1e6, "fpvss": 1e9}
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -110,34 +106,9 @@ def simulate_all(runs):
 
 
 def simulate(folder, name, text, outputs):
-    """Run one deck in its own folder; every file in outputs must appear."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    # Decks that share a folder run at once, so the init file is replaced
-    # whole rather than rewritten under a reader.
-    init = folder / f".spiceinit.{name}"
-    init.write_text(
-        "set num_threads=1\nset ng_nomodcheck\noptran 1 1 1 10n 10u 0\n"
-        + "".join(f"osdi {KIT / 'osdi' / device}\n"
-                  for device in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
-        + f"osdi {folder.parent / 'mysardrive_amp.osdi'}\n")
-    os.replace(init, folder / ".spiceinit")
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder.name}/{name}: ngspice ran past {TIMEOUT} s")
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
-    if run.returncode != 0 or errors:
-        raise BenchError(f"{folder.name}/{name}: ngspice failed: "
-                         f"{(errors or ['exit %d' % run.returncode])[0]}")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        raise BenchError(f"{folder.name}/{name}: no {', '.join(missing)}")
+    """Run one deck in its own folder, with the model's compiled file loaded."""
+    run(folder, name, text, outputs, osdi=[folder.parent / "mysardrive_amp.osdi"],
+        timeout=TIMEOUT)
 
 
 # ------------------------------------------------------------------------------
@@ -311,11 +282,9 @@ def long_record(work, mode, notes):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, work = environment("model")
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 2
     notes = []
     try:

@@ -100,9 +100,11 @@ The table gives each figure at its worst and best corner and at tt. Unless
 the source column says otherwise, every figure comes from the driver with
 its extracted core (``build/extracted/core_merged.spice``) and the bias,
 shifter and feedback cells as schematics, in the ``signoff run`` of
-``.ci/run`` named in section 10. Minimum and maximum are taken over the five
-corners, or over the 30 samples of the mismatch run where the condition says
-so.
+``.ci/run`` on a clean clone of commit 5e4bac2. The model's figures come
+from the same run, where the Verilog-A model is fitted to the extracted core
+at each corner (``doc/notes/model.rst``). Minimum and maximum are taken over
+the five corners, or over the 30 samples of the mismatch run where the
+condition says so.
 
 .. list-table::
    :header-rows: 1
@@ -290,32 +292,62 @@ so.
      -
      - dB
      - extracted
+   * - Held sample in the mixed-signal run, against its line
+     - controller in d_cosim, fast to slow and back, 24 valid samples
+     - 0.096
+     - 0.118
+     - 0.642
+     - mV
+     - extracted
+   * - Held sample in the mixed-signal run, against minus the input
+     - as above, tt only
+     -
+     - 0.26
+     -
+     - mV
+     - extracted
    * - Loop unity-gain frequency, fast
      - differential loop, array switch closed
+     - 19.9
+     - 24.9
+     - 31.7
+     - MHz
+     - extracted
+   * - Loop unity-gain frequency, fast, model
+     - as above, the fitted model in the loop bench
      - 19.7
      - 24.7
      - 31.5
      - MHz
      - model
+   * - Fast-mode settling, model against transistors
+     - 1 V step, worse edge, magnitude
+     - 7.0
+     - 8.9
+     - 11.6
+     - %
+     - model
    * - SFDR, fast frame
      - 4096 samples, 1.6 Vpp tone at 1.22 MHz
-     - 
-     - 113.4
-     - 
+     - 72.3
+     - 91.3
+     - 91.3
      - dB
      - model
    * - SFDR, slow frame
      - 4096 samples, 1.6 Vpp tone at 555 kHz
-     - 
-     - 89.4
-     - 
+     - 47.7
+     - 65.1
+     - 66.8
      - dB
      - model
 
 Supply current is limited at tt only. Its maximum over the corners lies at
 ff_hot, where the constant-gm bias gives the most current: 2.10 mA in fast
 mode and 0.73 mA in slow mode, from ``signoff sim`` of the idd bench at the
-five corners on the extracted core. The noise is an estimate from .noise on
+five corners on the extracted core (commit c62ce66). The SFDR figures are the
+model's, on a knee of its current limit that is fitted to no transistor run
+(section 9). The noise is an estimate from .noise on
 the continuous-time driver, since ngspice has no periodic noise analysis and
 its devices are silent in transient. The gain is exactly 1 only at the
 typical sheet resistance, because the CDS source's 1 kohm is fixed while
@@ -336,7 +368,7 @@ Miller capacitance in slow mode. The table gives the two modes at tt.
 ============================== ============ ============ ======
 Figure                         Fast         Slow         Unit
 ============================== ============ ============ ======
-Loop unity-gain frequency      24.7         7.6          MHz
+Loop unity-gain frequency      24.9         7.5          MHz
 Phase margin, differential     74.9         77.6         deg
 Settling, 1 V to 1 mV          43.4         170.1        ns
 Slew rate, differential        54.4         11.2         V/us
@@ -344,9 +376,8 @@ Supply current                 1.49         0.51         mA
 Array frame                    200          440          ns
 ============================== ============ ============ ======
 
-The loop figures and the slew rate are the fitted model's, from the model
-bench at tt (``doc/notes/model.rst``). The rest are from the transistor
-benches.
+The slew rates are the fitted model's, from the model bench at tt
+(``doc/notes/model.rst``). The rest are from the transistor benches.
 
 6.2 Mode controller
 -------------------

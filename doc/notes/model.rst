@@ -100,9 +100,8 @@ within 1 % (``tests/test_model_fit.py``).
 ============
 
 The table gives every parameter at every corner, with the block run it
-comes from (section 2). The figures are from ``signoff sim
-signoff/mysardrive.toml model`` at the five corners on the extracted core,
-commit c62ce66. Every fit met its tolerance there: the worst loop misfit
+comes from (section 2). The figures are from the ``signoff run`` of
+``.ci/run`` on a clean clone of commit 5e4bac2, on the extracted core. Every fit met its tolerance there: the worst loop misfit
 was 0.67 dB and 3.14 deg, and the worst supply-coupling misfit 1.55 dB and
 9.2 deg (slow mode, ground, ss_hot). The DC gain from the transfer sweep,
 which the model does not use, was 21,000 to 32,000.
@@ -116,7 +115,7 @@ fp2        fast   MHz   loop      216       200       197       229       229
 fz         fast   MHz   loop      -673      -504      -480      -896      -886     
 ro         fast   ohm   loop      216       238       247       195       193      
 fcm        fast   MHz   loop      10.44     8.46      8.74      12.95     12.57    
-sr         fast   V/us  slew      54.0      49.5      38.0      61.9      80.1     
+sr         fast   V/us  slew      54.4      49.2      37.7      61.3      80.7     
 vsw        fast   V     transfer  3.25      2.94      2.95      3.56      3.54     
 c3         fast   1/V2  transfer  -9.38e-04 4.52e-03  -6.90e-03 -3.08e-03 3.54e-03 
 kvdd       fast   dB    supply    -73.1     -73.8     -73.7     -72.5     -72.6    
@@ -131,7 +130,7 @@ fp2        slow   MHz   loop      87        78        76        99        101
 fz         slow   MHz   loop      -143      -118      -105      -181      -187     
 ro         slow   ohm   loop      422       501       512       355       361      
 fcm        slow   MHz   loop      5.71      4.55      4.76      7.25      6.92     
-sr         slow   V/us  slew      11.2      10.1      7.7       13.1      16.5     
+sr         slow   V/us  slew      11.2      10.1      7.7       13.1      16.7     
 vsw        slow   V     transfer  3.25      2.94      2.95      3.56      3.55     
 c3         slow   1/V2  transfer  -1.22e-02 -4.46e-02 -8.75e-02 1.46e-02  -2.59e-02
 kvdd       slow   dB    supply    -73.1     -73.8     -73.7     -72.4     -72.6    
@@ -154,16 +153,16 @@ same corner. For each edge of the step it takes the difference of the two
 settling times over the transistors' own, and prints the worse edge as
 settle_err_pct (magnitude) and settle_diff_pct (signed). The locked row
 model_settle holds the magnitude to 15 % at every corner. The table gives the
-figures of the run of section 3, the model's own loop, and thd_fast (the
-1.6 Vpp, 1 MHz tone of the transistor bench) on the model and, from the CI
-sign-off of commit 4da50e4, on the transistors.
+figures of the run of section 3: the model's own loop, and thd_fast (the
+1.6 Vpp, 1 MHz tone of the transistor bench) on the model and on the
+transistors.
 
 ====================== ====== ======== ======== ======== ======== ========
 Figure                 Unit   tt       ss_hot   ss_cold  ff_cold  ff_hot
 ====================== ====== ======== ======== ======== ======== ========
 settling, transistors  ns     43.39    53.91    57.37    33.19    31.21
-settling, model        ns     39.67    49.88    53.16    29.82    27.66
-settle_err_pct         %      8.58     7.49     7.40     10.15    11.38
+settling, model        ns     39.54    50.01    53.38    29.97    27.59
+settle_err_pct         %      8.88     7.24     7.02     9.71     11.62
 model loop, fast       MHz    24.70    19.75    20.16    31.51    30.85
 model margin, fast     deg    74.3     75.6     75.0     72.4     72.7
 model loop, slow       MHz    7.57     5.86     6.16     10.04    9.53
@@ -172,11 +171,11 @@ thd_fast, model        dBc    -105.2   -84.1    -72.3    -89.4    -82.6
 thd_fast, transistors  dBc    -103.1   -79.9    -78.7    -108.2   -99.5
 ====================== ====== ======== ======== ======== ======== ========
 
-The model settles 3.4 to 4.2 ns before the transistors at every corner,
-although its loop matches theirs within 0.7 dB and 3.1 deg. On the 2 V step
-of the slew run at ff_hot the transistors take 8.6 ns to go from 20 mV to
-2 mV of their final value and the model about 6 ns, whatever the knee of its
-current limit. The difference therefore lies in a recovery after slewing
+The model settles 3.2 to 4.0 ns before the transistors at every corner,
+although its loop matches theirs within 0.7 dB and 3.2 deg. On the 2 V step
+of the slew run at ff_hot, in a development run of the bench, the
+transistors took 8.6 ns to go from 20 mV to 2 mV of their final value and
+the model about 6 ns, with a knee of 2, 3, 4 or 6 in its current limit. The difference therefore lies in a recovery after slewing
 that the small-signal fit does not see. The model's thd_fast lies within
 6.4 dB of the transistors' at tt and the slow corners, and 17 to 19 dB
 above it at the fast corners. Which term of the model sets its distortion at

@@ -45,7 +45,7 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 ## Results
 
 The figures below come from the `signoff run signoff/mysardrive.toml` of
-`.ci/run` on a clean clone of commit f1db09a. Every transistor bench
+`.ci/run` on a clean clone of commit 5e4bac2. Every transistor bench
 simulates the extracted core (`make extract`), with the bias, shifter and
 feedback cells as schematics, at the five corners of the specification: tt
 (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V,
@@ -70,7 +70,7 @@ gives every figure with its conditions and its typical curves.
 | pixel_gain | <= 2 mV | 0.2737 mV | | tt only |
 | pixel_linear | <= 2 mV | 0.04739 mV | 0.3538 mV | ss_cold |
 | startup, reference current | >= 1 uA | 9.788 uA | 7.687 uA | ss_cold |
-| model_settle, model against transistors | <= 15 % | 8.58 % | 11.38 % | ff_hot |
+| model_settle, model against transistors | <= 15 % | 8.88 % | 11.62 % | ff_hot |
 | ctrl_bench, controller testbench failures | 0 | 0 | | one run |
 | ctrl_reset, unknown outputs after reset | 0 | 0 | | one run |
 | ctrl_setup, routed setup slack, slow corner | >= 0 | 7.09 ns | | one run |
@@ -79,8 +79,8 @@ gives every figure with its conditions and its typical curves.
 | psrr_vdd_10m (stretch) | >= 30 dB | | 38.88 dB | worst of 30 samples at tt |
 | psrr_gnd_10m (stretch) | >= 30 dB | | 41.24 dB | worst of 30 samples at tt |
 | offset_sigma (stretch) | <= 2 mV | 3.93 mV | | missed, sigma of 30 samples at tt |
-| sfdr_fast, 4096 samples on the model (stretch) | none | 91.3 dB | 72.31 dB | ss_cold |
-| sfdr_slow, 4096 samples on the model (stretch) | none | 65.07 dB | 47.72 dB | ss_cold |
+| sfdr_fast, 4096 samples on the model (stretch) | none | 91.29 dB | 72.3 dB | ss_cold |
+| sfdr_slow, 4096 samples on the model (stretch) | none | 65.08 dB | 47.72 dB | ss_cold |
 | pixel_slow_gain (project) | <= 2 mV | 0.1409 mV | | tt only |
 | pixel_slow_linear (project) | <= 2 mV | 0.008553 mV | 0.666 mV | ss_cold |
 | mode_change (project) | <= 200 ns | 78.99 ns | 104.5 ns | ss_hot |
@@ -133,12 +133,28 @@ controller's build for the mixed-signal run first:
     make layout-check extract cosim
     make test
 
+`.ci/run` checks for the tools (ngspice, signoff, Magic, netgen, KLayout,
+OpenVAF, Icarus, Yosys, OpenROAD, the KLayout Python module and the
+OpenROAD flow scripts), installs make, patch and the Python packages of
+`requirements.txt`, runs the two commands above and prints its wall time.
+From a clean clone of commit 5e4bac2 with an empty HOME it took 1658 s
+(27.6 min) on the 8-core machine: 4 min to install, draw, extract and run
+the unit tests and the core's sign-off, 16.8 min for the driver's benches
+and 7 min for the three planted faults of `signoff/mysardrive.toml`.
+
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
 matched groups, `make extract` writes the extracted core that the benches
 simulate, `make cosim` builds the controller for ngspice's d_cosim, and
 `make layout-png` renders `doc/core_layout.png`. `make plots` runs the
 benches at tt and draws the datasheet's curves into `doc/plots/`.
+
+Longer runs are make targets whose results are recorded in the notes.
+`make blocks` runs the block testbenches at every corner and crossing,
+`make crossings` runs the driver's short benches at the crossings of the
+specification's ranges, `make pedestal` runs the pixel bench with the
+bottom-plate switch held closed, and `make imbalance` runs the feedback
+cell's ratio over the 30-sample tt mismatch run that the model bench states.
 
 ## Layout of the repository
 
