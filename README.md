@@ -125,6 +125,9 @@ table of every figure against its limit (`build/run/spec/table.md`):
 
     make run
 
+On the 8-core machine it took 353 s (5.9 min) at commit cb9fa46, the
+layout and extraction included.
+
 The tests run the unit tests of the measurement, fitting and flow code,
 then `signoff run` on each configuration in `signoff/`, and print
 `signoff/pending`. They need the drawn core, its extraction and the
