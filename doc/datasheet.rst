@@ -100,7 +100,7 @@ The table gives each figure at its worst and best corner and at tt. Unless
 the source column says otherwise, every figure comes from the driver with
 its extracted core (``build/extracted/core_merged.spice``) and the bias,
 shifter and feedback cells as schematics, in the ``signoff run`` of
-``.ci/run`` on a clean clone of commit 5e4bac2. The model's figures come
+``.ci/run`` on a clean clone of commit b510acc. The model's figures come
 from the same run, where the Verilog-A model is fitted to the extracted core
 at each corner (``doc/notes/model.rst``). Minimum and maximum are taken over
 the five corners, or over the 30 samples of the mismatch run where the
@@ -405,15 +405,15 @@ phase, so no sample whose track phase began during a change is marked
 valid. The frame follows SPEED and changes only while ``ready`` is low. The
 timing is given below.
 
-===================================== ==================== ==================
+===================================== ==================== ===========================
 Timing                                Fast                 Slow
-===================================== ==================== ==================
+===================================== ==================== ===========================
 Track phase                           8 cycles, 80 ns      32 cycles, 320 ns
 Hold phase                            12 cycles, 120 ns    12 cycles, 120 ns
 Frame                                 20 cycles, 200 ns    44 cycles, 440 ns
 ready low after a change into mode    32 cycles, 320 ns    56 cycles, 560 ns
-ready low after reset                 at least 1200 cycles, 12 us (slow)
-===================================== ==================== ==================
+ready low after reset                 -                    at least 1200 cycles, 12 us
+===================================== ==================== ===========================
 
 A sample is valid when ``ready`` was high at the start of its track phase.
 The table gives the controller's figures from the CI run of section 5.

@@ -335,8 +335,9 @@ benches. The table gives the findings M1 to M13.
        fitted: sfdr_slow at tt was 65.0 dB, and 121.1 dB with ten times
        the slew rate. Only the 20 % to 80 % slope of a 2 V step is fitted.
      - serious
-     - Not fixed. The SFDR figures are stretch rows, and the note and the
-       datasheet say that they rest on an unfitted knee.
+     - Not fixed after three recorded attempts (``doc/notes/model.rst``
+       section 6). The SFDR figures are stretch rows, and the note and the
+       datasheet say that they rest on a knee fitted to no transistor record.
      - ``signoff/pending`` row model_knee.
    * - M4
      - The supply high-pass node sat on 6.3 pS against the solver's 1 pS

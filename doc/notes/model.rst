@@ -28,7 +28,7 @@ The model holds these states, each a node with a 1 pF unit capacitance:
   supply is high-passed at 1 Hz and shaped by ``k (1 + s / wz) / (1 + s / wp)``,
   and the result is added to the input.
 
-The output is inverting from SUMP to OUTP:
+The output is inverting from SUMP to OUTP::
 
     vod = -clip(y (1 + 2 |c3| y^2)^(-+1/2), vsw),  OUTP = cm + vod / 2,  OUTN = cm - vod / 2
 
@@ -101,9 +101,10 @@ within 1 % (``tests/test_model_fit.py``).
 
 The table gives every parameter at every corner, with the block run it
 comes from (section 2). The figures are from the ``signoff run`` of
-``.ci/run`` on a clean clone of commit 5e4bac2, on the extracted core. Every fit met its tolerance there: the worst loop misfit
-was 0.67 dB and 3.14 deg, and the worst supply-coupling misfit 1.55 dB and
-9.2 deg (slow mode, ground, ss_hot). The DC gain from the transfer sweep,
+``.ci/run`` on a clean clone of commit b510acc, on the extracted core. Every
+fit met its tolerance there: the worst loop misfit was 0.67 dB and 3.14 deg,
+and the worst supply-coupling misfit 1.55 dB and 9.2 deg (slow mode, ground,
+ss_hot). The DC gain from the transfer sweep,
 which the model does not use, was 21,000 to 32,000.
 
 ========== ====== ===== ========= ========= ========= ========= ========= =========
@@ -202,13 +203,21 @@ phase, and ``measure/sfdr.py`` takes the SFDR of the record without a window.
 6 Limits of the model
 =====================
 
-The knee of the input stage's current limit is not fitted. Only the mean
-slope from 20 % to 80 % of the 2 V step is. The long records in slow mode
-depend on it: in a review run on an earlier card at tt, sfdr_slow moved from
-65.0 dB to 121.1 dB when the slew rate alone was raised tenfold. The SFDR
-figures are therefore the model's, not a prediction of the transistors',
-and the open point stands in ``signoff/pending`` as model_knee.
-
+The knee of the input stage's current limit is fitted to no transistor run in
+the long record's own regime. Only the mean slope from 20 % to 80 % of the 2 V
+step is fitted, and the slow-mode records depend on the knee: in a review run
+on an earlier card at tt, sfdr_slow moved from 65.0 dB to 121.1 dB when the
+slew rate alone was raised tenfold. Three attempts are recorded. A tanh input
+stage gave -90.4 dBc in thd_fast at tt against the transistors' -103.1 dBc (a
+development run on the tt card). The knee of order 4 now in the model gives
+-105.2 dBc there (section 4). Knees of order 2, 3, 4 and 6 were set against
+the transistors' 2 V step path at ff_hot, with rms differences of 45, 33, 32
+and 29 mV in fast mode and 79, 64, 42 and 59 mV in slow mode, so 4 to 6 fit
+that path best (development runs at commit 749ab18, the order-4 run at the
+slew rate before its calibration). A transistor record of the same tone, which
+would settle the point, takes tens of minutes a corner, too long for every
+corner in CI. The SFDR figures are therefore the model's, and the point stands
+in ``signoff/pending`` as model_knee.
 
 The model has no noise, no supply current and no start-up. Its common-mode
 loop is a single integrator, so it has no common-mode phase margin to compare.

@@ -45,7 +45,7 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 ## Results
 
 The figures below come from the `signoff run signoff/mysardrive.toml` of
-`.ci/run` on a clean clone of commit 5e4bac2. Every transistor bench
+`.ci/run` on a clean clone of commit b510acc. Every transistor bench
 simulates the extracted core (`make extract`), with the bias, shifter and
 feedback cells as schematics, at the five corners of the specification: tt
 (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V,
@@ -95,7 +95,8 @@ gives every figure with its conditions and its typical curves.
 
 Supply current is limited at tt only. At ff_hot, where the constant-gm bias
 gives the most current, it is 2.10 mA in fast mode and 0.73 mA in slow mode
-(`signoff sim` of the idd bench at the five corners on the extracted core).
+(`signoff sim` of the idd bench at the five corners on the extracted core,
+commit c62ce66).
 The SFDR figures are the Verilog-A model's, on an unfitted knee of its
 current limit (`doc/notes/model.rst`, section 6).
 
@@ -140,10 +141,10 @@ controller's build for the mixed-signal run first:
 OpenVAF, Icarus, Yosys, OpenROAD, the KLayout Python module and the
 OpenROAD flow scripts), installs make, patch and the Python packages of
 `requirements.txt`, runs the two commands above and prints its wall time.
-From a clean clone of commit 5e4bac2 with an empty HOME it took 1658 s
-(27.6 min) on the 8-core machine: 4 min to install, draw, extract and run
-the unit tests and the core's sign-off, 16.8 min for the driver's benches
-and 7 min for the three planted faults of `signoff/mysardrive.toml`.
+From a clean clone of commit b510acc with an empty HOME it took 1425 s
+(23.8 min) on the 8-core machine: 3.5 min to install, draw, extract and run
+the unit tests and the core's sign-off, 13.8 min for the driver's benches
+and 6.5 min for the three planted faults of `signoff/mysardrive.toml`.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
