@@ -91,6 +91,10 @@ def mapped_deck(mapping):
 def main():
     try:
         header, netlist, folder = environment("headroom")
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 2
+    try:
         mapping = device_map(netlist.read_text())
         deck = mapped_deck(mapping)
 

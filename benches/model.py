@@ -142,9 +142,13 @@ def slew(folder, mode):
                fit.slew_rate(table.scale, signal, 400e-9, 700e-9))
 
 
+# supply: (file prefix of the supply bench, AC source node)
+SUPPLIES = {"vdd": ("vdd", "v(vdd)"), "vss": ("gnd", "v(vss)")}
+
+
 def coupling(folder, supply, mode):
-    node = "v(vdd)" if supply == "vdd" else "v(vss)"
-    table = read(folder / f"{'vdd' if supply == 'vdd' else 'gnd'}_{mode}.txt", "frequency")
+    prefix, node = SUPPLIES[supply]
+    table = read(folder / f"{prefix}_{mode}.txt", "frequency")
     return table.scale, table.complex("v(outp)-v(outn)") / table.complex(node)
 
 
@@ -162,7 +166,6 @@ def step_settle(folder):
 
 def fit_model(work, header, netlist, notes):
     transistor = work / "transistor"
-    start = {mode: dict(START) for mode in MODES}
 
     # transistor block runs, the compared step among them, and the loop
     # network of the model at two output resistances
@@ -179,7 +182,7 @@ def fit_model(work, header, netlist, notes):
              [f"{name}_{mode}.txt" for name in ("vdd", "gnd") for mode in MODES])]
     ratios = {}
     for index, ro in enumerate(RO_RUNS):
-        trial = {mode: dict(start[mode], ro=ro) for mode in MODES}
+        trial = {mode: dict(START, ro=ro) for mode in MODES}
         ratios[index] = work / f"model_loop_{index}"
         runs.append((ratios[index], "loop", build_deck("benches/loop.sp", header, None,
                                                        model=card_parameters(trial)),
@@ -193,20 +196,20 @@ def fit_model(work, header, netlist, notes):
             frequency, targets[state] = return_ratio(transistor, "dm", mode, state)
             model_ratios = [return_ratio(ratios[index], "dm", mode, state)[1]
                             for index in (0, 1)]
-            gains = fit.amplifier(frequency, start[mode]["a0"], start[mode]["gbw"],
-                                  start[mode]["fp2"], start[mode]["fz"])
+            gains = fit.amplifier(frequency, START["a0"], START["gbw"], START["fp2"],
+                                  START["fz"])
             lines[state] = fit.network_line(model_ratios, RO_RUNS, gains)
         ugf, _ = crossing(frequency, targets["closed"], f"transistor dm {mode}")
         loop, misfit_db, misfit_deg = fit.fit_loop(frequency, targets, lines, fmax=10 * ugf)
         notes.append(f"{mode} loop fit to {10 * ugf / 1e6:.3g} MHz, worst misfit "
                      f"{misfit_db:.2f} dB, {misfit_deg:.2f} deg")
-        parameters[mode] = dict(start[mode], **loop)
+        parameters[mode] = dict(START, **loop)
 
         cm_frequency, cm_target = return_ratio(transistor, "cm", mode, "closed")
         cm_ugf, _ = crossing(cm_frequency, cm_target, f"transistor cm {mode}")
         _, cm_model = return_ratio(ratios[0], "cm", mode, "closed")
         parameters[mode]["fcm"] = fit.common_mode_frequency(cm_frequency, cm_model,
-                                                            start[mode]["fcm"], cm_ugf)
+                                                            START["fcm"], cm_ugf)
 
         table = read(transistor / f"transfer_{mode}.txt", "v-sweep")
         e1, e3, swing = fit.transfer_terms(table.real("v(outp)-v(outn)"),
