@@ -305,3 +305,38 @@ The start-up bench ran at the four corners of the table with every row met.
 
 The bias and shifter block benches ran at the same crossings and at the
 five corners (``make blocks``, see ``doc/notes/``).
+
+10 Feedback resistor
+====================
+
+The feedback network sets about half of the output noise power at ff_hot,
+where the loop is fastest and the resistors hottest, so a smaller Rf is the
+lever for a faster loop. It also lowers the load that each output drives and
+raises the DC current from each output into the CDS source, which is
+(VDD/2 - 1.2 V) / 2 Rf per side and counts in both supply-current limits.
+
+The study below ran the driver with Rf of 2, 3 and 4 kohm (Rin = Rf - 1 kohm,
+1 kohm rppd units) and every other cell unchanged, on the schematic core of
+commit be38bc5 (``python3 benches/rf_study/run.py 2 3 4``, which writes each
+feedback cell into ``build/rf_study`` and runs ``signoff sim`` through
+``benches/rf_study/rf_study.toml``).
+
+============================== ========= ========= ========= ==========
+Figure                         2 kohm    3 kohm    4 kohm    Limit
+============================== ========= ========= ========= ==========
+noise_fast, ff_hot (uV rms)    152.9     168.0     182.8     200
+settle_full, ss_cold (ns)      82.5      77.3      73.8      65
+thd_fast, ss_cold (dBc)        -73.4     -77.4     -79.1     -60
+idd fast, tt (mA)              1.549     1.507     1.487     2.0
+idd slow, tt (mA)              0.591     0.536     0.510     0.6
+idd fast, ff_hot (mA)          2.196     2.135     2.105     none
+idd slow, ff_hot (mA)          0.844     0.765     0.727     none
+============================== ========= ========= ========= ==========
+
+With the same core, a smaller Rf alone settles the full-scale step more
+slowly, because the heavier load takes current from the slewing output
+stage. Its gain is in noise: 3 kohm frees 15 uV of the ff_hot budget for a
+faster loop. 2 kohm would free 30 uV, but it leaves 9 uA of slow-mode
+current margin at tt, and the tt figure moves with the CDS common mode. Rf
+is therefore 3 kohm, and the faster loop of section 11 spends the noise
+margin.

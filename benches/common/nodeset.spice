@@ -3,9 +3,10 @@
 * ==============================================================================
 * The shifter latch, the speed switches it drives, the bias start-up, the
 * reference lines and the outputs converge poorly together from a cold
-* start. The deck defines spd, 1 for fast mode and 0 for slow.
+* start. The deck defines spd, 1 for fast mode and 0 for slow. VBN and VCN
+* sit lower in slow mode.
 .nodeset v(xdut.spd)={spd*vdd} v(xdut.spdb)={(1-spd)*vdd}
 + v(xdut.xshift.slow)={(1-spd)*vdd} v(xdut.xshift.fast)={spd*vdd}
 + v(xdut.xbias.sense)={vdd}
 + v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.vbn)=0.8 v(xdut.vbnp)=0.8 v(xdut.vcn)=1.1 v(xdut.vbnc)=0.8
++ v(xdut.vbn)={0.8-0.13*(1-spd)} v(xdut.vbnp)=0.8 v(xdut.vcn)={1.1-0.11*(1-spd)} v(xdut.vbnc)=0.8
