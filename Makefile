@@ -5,7 +5,7 @@ CONFIG  := signoff/mysardrive.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run plots test pytest signoff pending blocks crossings pedestal imbalance layout extract layout-check layout-png cosim
+.PHONY: run plots test test-pytest $(SIGNOFF_RUNS) pytest pending blocks crossings pedestal imbalance layout extract layout-check layout-png cosim
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
@@ -69,22 +69,37 @@ build/cosim/driver_cosim.vvp: benches/cosim/driver_cosim.sv logic/mode_control.s
 # ------------------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
 # ------------------------------------------------------------------------------
-test:
+# Each part records its exit status in build/test and lets the next part run,
+# so one failure does not hide the others. test then fails if any part failed,
+# and prints the open list last. The parts are prerequisites, not recursive
+# makes, because make runs a recipe line holding $(MAKE) even under -n.
+TEST_DIR     := build/test
+TEST_JOBS    ?= $$(nproc)
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,test-signoff-%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+test: test-pytest $(SIGNOFF_RUNS)
 	@status=0; \
-	python3 -m pytest -q tests || status=1; \
-	$(MAKE) -s signoff || status=1; \
-	$(MAKE) -s pending; \
+	for part in test-pytest $(SIGNOFF_RUNS); do \
+		result=$$(cat $(TEST_DIR)/$$part.status 2>/dev/null); \
+		if [ "$$result" = 0 ]; then echo "$$part: passed"; \
+		else echo "$$part: failed (exit status $${result:-not recorded})"; status=1; fi; \
+	done; \
+	echo; echo "signoff/pending:"; \
+	cat signoff/pending || status=1; \
 	exit $$status
+
+test-pytest:
+	@mkdir -p $(TEST_DIR)
+	python3 -m pytest -q tests; echo $$? > $(TEST_DIR)/$@.status
+
+# the drawn core, its centroid check, the extraction and the controller's
+# build for the mixed-signal run come first
+$(SIGNOFF_RUNS): test-signoff-%: layout-check extract cosim
+	@mkdir -p $(TEST_DIR)
+	signoff run -j $(TEST_JOBS) signoff/$*.toml; echo $$? > $(TEST_DIR)/$@.status
 
 pytest:
 	python3 -m pytest -q tests
-
-signoff: cosim
-	@set -e; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; \
-		signoff run $$config; \
-	done
 
 pending:
 	@echo "signoff/pending:"
