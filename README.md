@@ -120,6 +120,16 @@ benches, and adds the project's own rows and the planted faults.
 
 ## Commands
 
+The commands below need these tools and settings:
+
+- ngspice, signoff, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys,
+  OpenROAD, make and patch;
+- Python 3 with numpy, scipy and pytest (`requirements.txt`, which adds
+  matplotlib for the plots);
+- `PDK_ROOT`, the folder that holds the ihp-sg13g2 kit;
+- `FLOW_HOME`, the `flow` folder of the OpenROAD flow scripts;
+- `PYTHON_EXE`, a Python that can import the KLayout module (`klayout.db`).
+
 The main job runs every bench of `signoff/mysardrive.toml` at the typical
 corner on the machine's cores, in one `signoff sim` call, and ends with one
 table of every figure against its limit (`build/run/spec/table.md`):
@@ -129,22 +139,25 @@ table of every figure against its limit (`build/run/spec/table.md`):
 On the 8-core machine it took 353 s (5.9 min) at commit cb9fa46, the
 layout and extraction included.
 
-The tests run the unit tests of the measurement, fitting and flow code,
-then `signoff run` on each configuration in `signoff/`, and print
-`signoff/pending`. They need the drawn core, its extraction and the
-controller's build for the mixed-signal run first:
+The tests draw the core and check its common centroid, extract it and
+build the controller for the mixed-signal run. They then run the unit tests
+of the measurement, fitting and flow code and `signoff run` on each
+configuration in `signoff/`, and print `signoff/pending` last:
 
-    make layout-check extract cosim
     make test
 
-`.ci/run` checks for the tools (ngspice, signoff, Magic, netgen, KLayout,
-OpenVAF, Icarus, Yosys, OpenROAD, the KLayout Python module and the
-OpenROAD flow scripts), installs make, patch and the Python packages of
-`requirements.txt`, runs the two commands above and prints its wall time.
-From a clean clone of commit b510acc with an empty HOME it took 1425 s
-(23.8 min) on the 8-core machine: 3.5 min to install, draw, extract and run
-the unit tests and the core's sign-off, 13.8 min for the driver's benches
-and 6.5 min for the three planted faults of `signoff/mysardrive.toml`.
+Every part runs even when an earlier one fails, and the command fails when
+any part did. Sign-off uses every core of the machine unless `TEST_JOBS`
+sets a count (`make test TEST_JOBS=2`).
+
+`.ci/run` checks for the tools and settings above, installs make, patch and
+the Python packages of `requirements.txt`, runs `make test` and prints its
+wall time. From a clean clone of commit b510acc with an empty HOME it took
+1425 s (23.8 min) on the 8-core machine: 3.5 min to install, draw, extract
+and run the unit tests and the core's sign-off, 13.8 min for the driver's
+benches and 6.5 min for the three planted faults of
+`signoff/mysardrive.toml`. That run built the core by a separate make call
+before `make test`.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
@@ -173,7 +186,7 @@ cell's ratio over the 30-sample tt mismatch run that the model bench states.
 | `benches/model/` | block runs of the model bench, the long record and the feedback-ratio run |
 | `benches/cosim/` | the bench-side wrapper of the controller for d_cosim |
 | `benches/block/` | block testbenches, run by `benches/block/run.sh` at a corner of `corners/` |
-| `measure/` | settling, THD, rejection, loop-gain, pixel, SFDR and valid-sample measurements (numpy, scipy) |
+| `measure/` | settling, THD, rejection, loop-gain, pixel, overrange, SFDR and valid-sample measurements (numpy, scipy) |
 | `tests/` | pytest cases of the measurement, fitting, layout and flow code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `doc/` | datasheet, design review, design notes, block, layout, model and controller notes, failure notes, plots |
