@@ -40,11 +40,11 @@ cwvbnc  vbnc  0 20f
 
 * operating-point hint: the shifter latch, the speed switches it drives,
 * the bias start-up, the reference lines and the outputs converge poorly
-* together from a cold start
+* together from a cold start. VBN and VCN sit lower in slow mode.
 .nodeset v(spd)={spd*vdd} v(spdb)={(1-spd)*vdd}
 + v(xshift.slow)={(1-spd)*vdd} v(xshift.fast)={spd*vdd} v(xbias.sense)={vdd}
 + v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(vbn)=0.8 v(vbnp)=0.8 v(vcn)=1.1 v(vbnc)=0.8
++ v(vbn)={0.8-0.13*(1-spd)} v(vbnp)=0.8 v(vcn)={1.1-0.11*(1-spd)} v(vbnc)=0.8
 
 * ------------------------------------------------------------------------------
 * Probes
