@@ -85,9 +85,9 @@ model.
 
 Matched halves have no differential supply coupling, so a fit on them would
 get a null input, and the fit fails on one. The transistor supply run raises
-the p side's source resistance by 4 kohm times 0.178 %, the worst imbalance of
+the p side's source resistance by 3 kohm times 0.164 %, the worst imbalance of
 Rf / (Rin + 1 kohm) between the two sides over the 30-sample tt mismatch run of
-the feedback cell (``make imbalance``, -0.178 % to 0.121 %). The model's
+the 3 kohm feedback cell (``make imbalance``, -0.164 % to 0.155 %). The model's
 rejection therefore stands for the resistor ratio at its worst sample. The
 core's own mismatch, which sets the worst psrr_vdd sample on the transistors,
 is not in it.
@@ -144,7 +144,7 @@ fpvss      slow   MHz   supply    19.2      12.6      15.2      32.4      24.0
 
 The rejection terms are input-referred, so the rejection at the output is
 about 6 dB worse than ``kvdd`` and ``kvss`` at low frequency, close to the
-0.25 e of section 2 for e = 0.178 %.
+0.25 e of section 2 for e = 0.164 %.
 
 4 Agreement
 ===========
