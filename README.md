@@ -146,8 +146,8 @@ configuration in `signoff/`, and print `signoff/pending` last:
 
     make test
 
-Every part runs even when an earlier one fails, and the command fails when
-any part did. Sign-off uses every core of the machine unless `TEST_JOBS`
+A failed build stops the command at once. After that, every part runs even
+when an earlier one fails, and the command fails when any part did. Sign-off uses every core of the machine unless `TEST_JOBS`
 sets a count (`make test TEST_JOBS=2`).
 
 `.ci/run` checks for the tools and settings above, installs make, patch and
