@@ -404,3 +404,105 @@ benches. The table gives the findings M1 to M13.
      - Elaboration-time errors for CHANGE_CYCLES of 12 or less and
        STARTUP_CYCLES below 1, in Icarus and in Yosys.
      - ``tests/test_logic_simulate.py``.
+
+5 Drawn core
+============
+
+A review of the drawn core read the layout script and its extraction and
+ran cases that the benches did not run: the full-scale step, overrange
+samples, the slow-mode common-mode loop over mismatch at ff_cold, and the
+extracted core with the coupling of each twin net averaged with its twin's.
+The third round of the plan review (T1 to T9) followed from it. The table
+gives the findings of the drawn core (D1 to D7) and the third-round cases
+that belong to the driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1, T3
+     - A 1.6 V differential step settled to 1 mV in 75.4 ns at ss_cold,
+       2.6 ns before the bottom plate opens; the outputs slewed at about
+       18 V/us each cold.
+     - serious
+     - Rf of 3 kohm from a recorded study, and a 300 uA first stage whose
+       input pair is narrowed so that the loop stays near 25 MHz at ss_cold
+       and under 40 MHz at ff_cold (``doc/design_notes.rst`` sections 10
+       and 11).
+     - settle_full at every corner (65 ns).
+   * - D2, T3
+     - After a +-2.0 V overrange sample the next in-range sample was off
+       its line by 11 to 129 mV at the slow corners, because the outputs
+       were still slewing when the bottom plate opened.
+     - serious
+     - As D1; the slew current is half the tail current.
+     - overrange at every corner (1 mV).
+   * - D3, T2
+     - The slow-mode common-mode margin at ff_cold was 55.85 deg on the
+       extracted core and 53.06 deg at the worst of 30 seeds, because vbc
+       carried 161 fF of wiring and dump and mirr coupled by 29 fF.
+     - serious
+     - The CMFB is drawn as one island beside the folded sinks, with dump
+       and mirr apart, and its sinks are short so that the vbc pole sits
+       far above the common-mode loop.
+     - pm_cm_slow_mismatch (10 seeds at ff_cold) and pm_cm_slow.
+   * - D4, T1
+     - Twin nets had different neighbours: gpp had 55.3 fF to VSS against
+       12.5 fF on gpn, srcp 46.3 fF to tail against 1.2 fF. The worst VDD
+       rejection sample fell from 65.4 dB on the schematic to 55.4 dB.
+     - serious
+     - The core is redrawn as a mirror image, with VDD and VSS reaching
+       both halves the same way and no signal beside tail or ctail.
+     - The twin table of ``doc/notes/core_layout.rst`` (5 %), and psrr.
+   * - D5
+     - The input pair's rows held 12 and 8 units in two bands, each guard
+       ring had one via, and the output drains ran on 0.26 um lines. The
+       extraction is capacitance only, so no bench saw the drop or the
+       current density.
+     - minor
+     - One band of equal pair rows, rings tied along their length, and
+       rails and output wires sized for a stated current density.
+     - The centroid check and ``layout/current_density.py`` in CI.
+   * - D6
+     - The 1 Tohm shunt on every node served only the rppd bodies, and it
+       would hide a floating gate.
+     - minor
+     - The bodies are kept with their resistors in the extraction, and the
+       shunt is removed from both configurations.
+     - The extracted netlist has no node without a device.
+   * - D7
+     - ``make test`` failed on a fresh clone, ``make -n test`` ran pytest,
+       and the README named no requirement. Magic without the kit loads
+       its minimum technology and exits 0.
+     - minor
+     - ``make test`` builds what it needs, no recipe runs under ``-n``, the
+       README lists the requirements, and ``make layout`` stops when Magic
+       has not loaded the kit.
+     - ``.ci/run`` from a clean clone.
+   * - T4
+     - Rf of 2 kohm lifts the slow-mode current to 0.591 mA at tt.
+     - serious
+     - Rf of 3 kohm (0.536 mA before the first-stage change).
+     - idd_slow, and the study of ``doc/design_notes.rst`` section 10.
+   * - T8
+     - A ``started`` register left out of reset passes the reset test,
+       because Icarus takes the else branch of an ``if`` on X.
+     - minor
+     - Not built yet: the flow script is to check that every flip-flop of
+       the routed netlist is a reset type.
+     - Listed in ``signoff/pending``.
+   * - T5, T6, T7
+     - Reference buffer span, output devices and decay condition.
+     - serious
+     - Not built yet: they belong to the reference buffer.
+     - Listed in ``signoff/pending``.
+   * - T9
+     - The model settles 6.5 % faster on a 0.1 V step.
+     - minor
+     - Not built yet: the model's closed-loop fit.
+     - Listed in ``signoff/pending``.

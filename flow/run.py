@@ -124,8 +124,10 @@ def run_flow(root, work):
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
+    # two cores at most, since the flow shares the machine with the other benches
+    cores = min(2, os.cpu_count() or 1)
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}",
-               f"WORK_HOME={work}", "NUM_CORES=2"]
+               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     with open(work / "flow.log", "w") as log:
         try:
             completed = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=SECONDS)
