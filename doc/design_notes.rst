@@ -340,3 +340,66 @@ faster loop. 2 kohm would free 30 uV, but it leaves 9 uA of slow-mode
 current margin at tt, and the tt figure moves with the CDS common mode. Rf
 is therefore 3 kohm, and the faster loop of section 11 spends the noise
 margin.
+
+11 Slew and loop for the full-scale step
+========================================
+
+The full-scale step and the return from an overrange sample are slew
+limited at ss_cold. While the summing nodes are pulled apart, the input
+pair steers the whole tail to one side, and each output-gate pair moves
+with the branch current (half the tail) into its two Miller capacitors.
+The first core moved its outputs at about 18 V/us each cold and settled a
+1.6 V step in 73.8 ns on the schematic (section 10).
+
+The slew current was raised without raising the loop's bandwidth or the
+noise that comes with it. Every current of the first stage grew by 1.5
+(tail 300 uA, branch sources 150 uA, sinks 300 uA), and the input pair was
+narrowed from 150 um to 120 um, so its gm grew far less than its current
+and the fast loop spans 24.5 to 39.2 MHz over the corners. The Miller
+capacitors fell from 1.69 to 1.64 pF. The slow-mode current stays within
+its limit because Rf is 3 kohm and the slow-mode split of the masters is
+unchanged.
+
+The extra sink current goes to the CMFB-controlled part (180 of 300 uA, six
+times the vbc diode), because the fixed part does not track the PMOS
+currents over the corners. A larger fixed part left 11.5 mV of output
+common-mode error at ss_cold, and 4 % of nominal imbalance left 16 mV at
+tt. The CMFB-controlled sinks and their diode are 0.6 um long, so the vbc
+pole sits far above the common-mode loop despite the larger sinks, and the
+degeneration is 2.7 kohm, which sets the loop near 40 % of the
+differential bandwidth. At 0.5 um the sinks added 5 uV of flicker noise at
+ff_hot, and at 1 um the slow-mode common-mode margin fell to 51 deg at
+ff_cold. The output NMOS is 0.65 um long, which raises the lower
+output-gate node and gives the NMOS cascodes back their headroom in slow
+mode at ff_hot. The slow-mode VCN triode unit is 3.15 um, between the VBN
+master's margin at ss_cold and the cascodes' at ff_hot.
+
+A slow mode at a fifth of the fast-mode current, instead of a quarter,
+held the slow-mode current at 0.50 mA, but it left the PMOS cascodes with
+97 mV at ff_hot and the VBN master with 100 mV at ss_cold, so it was not
+taken. The sizes were chosen from a series of schematic runs of the short
+benches (settle_full, overrange, loop, noise, headroom and idd at their
+worst corners). The table gives the result at the five corners, on the
+schematic of commit 852d688 (``signoff sim signoff/mysardrive.toml ...
+--schematic``), against the first core on its schematic.
+
+=============================== =========== =========== =============== ==========
+Figure                          first core  this core   worst at        Limit
+=============================== =========== =========== =============== ==========
+settle_full (ns)                73.8        52.7        ss_cold         65
+overrange recovery (mV)         n/a         0.46        ss_cold         1
+settle_fast (ns)                57.1        41.6        ss_cold         80
+settle_slow (ns)                227.9       166.9       ss_cold         320
+fast loop, ss_cold (MHz)        20.3 [1]    24.8                        none
+fast loop, ff_cold (MHz)        n/a         39.2                        40 [2]
+pm_cm_slow (deg)                65.8        65.5        ff_cold         55
+pm_cm_fast (deg)                69.8        69.7        ff_hot          55
+noise_fast (uV rms)             182.8       189.2       ff_hot          200
+thd_fast (dBc)                  -79.1       -79.8       ss_cold         -60
+idd fast / slow, tt (mA)        1.49 / 0.51 1.68 / 0.58                 2.0 / 0.6
+headroom (mV)                   105.4       103.3       ss_cold         100
+output_cm (mV)                  7.2         8.6         ff_hot          10
+mode_change (ns)                96.3        86.4        ss_hot          200
+=============================== =========== =========== =============== ==========
+
+[1] extracted first core. [2] model_ugf_fast caps the model's fast loop.
