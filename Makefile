@@ -40,19 +40,28 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set, so Magic cannot load the IHP kit" >&2; exit 1; }
+	@test -f $(MAGIC_RC) || { echo "layout: no Magic rcfile at $(MAGIC_RC)" >&2; exit 1; }
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
 	timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 \
 		|| { tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_DIR)/core_magic.gds $(LAYOUT_DIR)/core.gds
+	@grep -q "^core.tcl: technology ihp-sg13g2" $(LAYOUT_DIR)/magic.log \
+		|| { echo "layout: Magic did not load the ihp-sg13g2 technology" >&2; tail -n 5 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep -q "^core.tcl: done" $(LAYOUT_DIR)/magic.log \
+		|| { echo "layout: core.tcl did not finish" >&2; tail -n 20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_DIR)/core_magic.gds $(LAYOUT_DIR)/core.gds $(LAYOUT_DIR)/bodies.txt
 
-# extracted core for the driver's benches, parallel units joined
+# extracted core for the benches: rppd bodies folded into their resistors,
+# parallel units joined
 extract: layout
-	signoff extract signoff/core.toml core
-	python3 layout/merge_units.py build/extracted/core.spice build/extracted/core_merged.spice
+	signoff extract -D extracted= signoff/core.toml core
+	python3 layout/fold_bodies.py build/extracted/core.spice $(LAYOUT_DIR)/bodies.txt build/extracted/core_folded.spice
+	python3 layout/merge_units.py build/extracted/core_folded.spice build/extracted/core_merged.spice
 
 layout-check: layout
 	python3 layout/centroid.py --gds $(LAYOUT_DIR)/core.gds --work $(LAYOUT_DIR)/centroid
+	$(PYTHON_EXE) layout/current_density.py $(LAYOUT_DIR)/core.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/core.gds doc/core_layout.png

@@ -1,14 +1,24 @@
 # ==============================================================================
-# core.tcl    amplifier core drawn from the kit's device generators
+# core.tcl    amplifier core drawn as a mirror image
 # ==============================================================================
 # Run from the project root: magic -dnull -noconsole -rcfile RC layout/core.tcl
-# Writes build/layout/core_magic.gds and the .mag views beside it.
+# Writes build/layout/core_magic.gds, core.lef, bodies.txt and the .mag views.
+
+# Without the kit Magic falls back to its "minimum" technology and would
+# still exit 0, so the script stops here with its own status.
+if {[tech name] ne "ihp-sg13g2"} {
+    puts "core.tcl: Magic loaded technology '[tech name]', not ihp-sg13g2 (is PDK_ROOT set?)"
+    exit 2
+}
+puts "core.tcl: technology [tech name]"
+
+if {[catch {
 
 # ------------------------------------------------------------------------------
 # Device table
 # ------------------------------------------------------------------------------
 # MOS: w is the total width, ng the unit count; each unit is one finger.
-# rppd: w and total l; long bars are split into series segments.
+# rppd: w and total l; bars are split into an even number of series segments.
 # cap_cmim: w and l. Nets follow the schematic's terminal order.
 
 set devices {
@@ -99,161 +109,248 @@ set devices {
 set ports {VDD VSS SUMP SUMN OUTP OUTN SENSEP SENSEN SPD SPDB VBN VBNP VCN VBNC}
 
 # ------------------------------------------------------------------------------
+# Twins
+# ------------------------------------------------------------------------------
+# Net pairs, the OUTP half's net first. dump/mirr and dg1/dg2 are the CMFB's
+# own pair; routing them as twins keeps them on opposite sides.
+set net_twins {
+    OUTP   OUTN      gpp    gpn       gnp    gnn       srcp   srcn
+    foldp  foldn     ycpp   ycpn      ycnp   ycnn      xsp    xsn
+    SUMN   SUMP      SENSEP SENSEN    dump   mirr      dg1    dg2
+}
+
+# Device pairs drawn as mirror images, the OUTP half's device first
+set device_twins {
+    xmop   xmop2     xmon   xmon2     xmncp  xmncn     xmpcp  xmpcn
+    xmfpp  xmfpn     xmfnp  xmfnn     xtgnp  xtgnn     xtgpp  xtgpn
+    xtiep  xtien     xrzpp  xrzpn     xrznp  xrznn     xccpp  xccpn
+    xccnp  xccnn     xcxp   xcxn      xrsp   xrsn      xcsp   xcsn
+    xcrp   xcrn      xrd1   xrd2      xrg1   xrg2      xmc1   xmc2
+    xmpl1  xmpl2     xm2    xm1       xmsfp  xmsfn     xmscp  xmscn
+    xmbp   xmbn
+}
+
+# Nets that get a supply track on each side wherever they run
+set guarded_nets {tail ctail}
+
+# ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
+set grid           0.005
 set unit_gap       0.30
 set island_gap     3.00
 set ring_clear     0.80
 set ring_width     0.60
+set ring_via_pitch 1.00
 set well_margin    0.70
-set track_pitch    0.56
 set track_width    0.26
+set track_space    0.30
 set stub_width     0.26
 set via_size       0.34
-set spine_pitch    0.60
 set spine_width    0.30
+set spine_space    0.35
+set spine_margin   2.00
 set channel_margin 0.40
 set bar_gap        1.00
 set segment_max    15.0
 set cap_gap        1.00
+set cap_tab        6.50
+set pin_drop       2.00
 
+# Supplies and outputs are drawn wide enough for their worst current
+# (layout/currents.toml); the rest use the minimum track and spine.
+set wide_nets {VDD 1.40 VSS 1.40 OUTP 0.80 OUTN 0.80}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
 foreach {name kind w l ng nets} $devices {
     dict set table $name [dict create kind $kind w $w l $l ng $ng nets $nets]
+}
+foreach {first second} $device_twins {
+    foreach key {kind w l ng} {
+        if {[dict get $table $first $key] != [dict get $table $second $key]} {
+            error "twins $first and $second differ in $key"
+        }
+    }
 }
 
 proc field {name key} { dict get $::table $name $key }
 
+proc segments {name} {
+    set count [expr {int(ceil([field $name l] / $::segment_max - 1e-9))}]
+    return [expr {max(2, $count + $count % 2)}]
+}
+
+# MOS units, raised above ng where a device is shared out
+set units {}
+proc unit_count {name} {
+    switch [field $name kind] {
+        n - p {
+            if {[dict exists $::units $name]} { return [dict get $::units $name] }
+            return [field $name ng]
+        }
+        r { return [segments $name] }
+        default { return 1 }
+    }
+}
+
+# A device shared out over parts takes more, narrower units where its count
+# does not divide. LVS joins parallel units, so only the total width counts.
+proc share {name parts} {
+    set count [field $name ng]
+    set factor 1
+    while {($count * $factor) % $parts} { incr factor }
+    dict set ::units $name [expr {$count * $factor}]
+    return [expr {$count * $factor / $parts}]
+}
+
+proc twin_net {net} {
+    set i [lsearch -exact $::net_twins $net]
+    if {$i < 0} { return $net }
+    return [lindex $::net_twins [expr {$i ^ 1}]]
+}
+
+proc twin_device {name} {
+    set i [lsearch -exact $::device_twins $name]
+    if {$i < 0} { return $name }
+    return [lindex $::device_twins [expr {$i ^ 1}]]
+}
+
+proc is_twin {net} { expr {[lsearch -exact $::net_twins $net] >= 0} }
+proc home_left {net} { expr {[lsearch -exact $::net_twins $net] % 2 == 0} }
+
 # ------------------------------------------------------------------------------
 # Arrangements
 # ------------------------------------------------------------------------------
-# A balanced run of k units of a and k of b has both centroids at its middle.
-# An odd count takes a dummy in its three-unit head (a b b - a a b).
-proc balanced {a b k} {
-    set run {}
-    if {$k % 2} {
-        set run [list $a $b $b dummy $a $a $b]
-        incr k -3
-    }
-    for {set i 0} {$i < $k / 2} {incr i} {
-        lappend run $a $b $b $a
-    }
-    return $run
-}
-
-proc swapped {run a b} {
-    set out {}
-    foreach slot $run {
-        if {$slot eq $a} { lappend out $b } elseif {$slot eq $b} { lappend out $a } else { lappend out $slot }
-    }
-    return $out
-}
-
-# Two rows of a matched pair, each balanced, so the pair shares one centroid
-# in both axes; an even split that would leave both rows odd is shifted by
-# one unit to keep the dummy out of the rows.
-proc pair_rows {a b} {
-    set k [field $a ng]
-    set lower [expr {($k + 1) / 2}]
-    set upper [expr {$k / 2}]
-    if {$lower == $upper && $lower % 2} { incr lower; incr upper -1 }
-    return [list [balanced $a $b $lower] [swapped [balanced $a $b $upper] $a $b]]
-}
-
-proc unit_run {name {count ""}} {
-    if {$count eq ""} { set count [field $name ng] }
+proc run {name {count ""}} {
+    if {$count eq ""} { set count [unit_count $name] }
     return [lrepeat $count $name]
 }
 
-# Spine order: each critical net, in this order, sits between two quiet nets
-# where there are enough of them. The OUTP half's nets take the left side.
-set critical_nets {SUMP SUMN foldn foldp gpp gpn gnp gnn OUTP OUTN srcp srcn}
-set left_nets  {SUMN foldp gpp gnp OUTP srcp xsp ycpp ycnp}
-set right_nets {SUMP foldn gpn gnn OUTN srcn xsn ycpn ycnn}
-set quiet_nets {VDD VSS VBN VBNP VCN VBNC SPD SPDB vbp vcp vbc vbcd vref vcms
-                ctail tail dnc dn1x dn2x dn4x cnx cny cnb2 sp1 sn1 vsp vsn cpy}
-
-# OUTN-side twin of an OUTP-side slot list, in mirror order
-set twin {xmon xmon2 xmop xmop2 xmncp xmncn xmpcp xmpcn xmfnp xmfnn xmfpp xmfpn
-          xtgnp xtgnn xtgpp xtgpn xtiep xtien xrzpp xrzpn xrznp xrznn xccpp xccpn
-          xccnp xccnn xcxp xcxn xrsp xrsn xrd1 xrd2 xrg1 xrg2 xmpl1 xmpl2
-          xcsp xcsn xcrp xcrn}
-proc mirrored {slots} {
-    set out {}
-    foreach slot [lreverse $slots] {
-        set i [lsearch -exact $::twin $slot]
-        if {$i >= 0} { lappend out [lindex $::twin [expr {$i ^ 1}]] } else { lappend out $slot }
+# Two rows of a matched pair's OUTP half, outer unit first. The lower row
+# runs a b b a from the axis and the upper row swaps it, so every column
+# holds one unit of each side; the mirror image takes the other half with
+# the sides swapped, and both sides share one centroid in both axes.
+proc matched {a b} {
+    if {[field $a ng] != [field $b ng]} { error "$a and $b differ in unit count" }
+    set half [share $a 2]
+    share $b 2
+    set lower {}
+    for {set i 0} {$i < $half} {incr i} {
+        lappend lower [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}]
     }
-    return $out
+    set upper [lmap slot $lower {expr {$slot eq $a ? $b : $a}}]
+    return [list [lreverse $lower] [lreverse $upper]]
+}
+
+proc mirrored {slots} {
+    lmap slot [lreverse $slots] {twin_device $slot}
+}
+
+# Island: kind (n p r c), well net, slots left to right as {name flip},
+# joint ring group. A flipped slot is the mirror image of its twin.
+proc island {kind well slots {group ""}} {
+    dict create kind $kind well $well group $group slots [lmap slot $slots {list $slot 0}]
+}
+
+# Centre island: OUTP half, a middle drawn as listed, and the mirror image
+proc centre {kind well left {middle {}} {group ""}} {
+    set slots [concat [lmap slot $left {list $slot 0}] [lmap slot $middle {list $slot 0}] \
+                      [lmap slot [mirrored $left] {list $slot 1}]]
+    dict create kind $kind well $well group $group slots $slots
+}
+
+proc mirror_island {island} {
+    set slots [lmap slot [lreverse [dict get $island slots]] {
+        list [twin_device [lindex $slot 0]] [expr {![lindex $slot 1]}]
+    }]
+    dict set island slots $slots
+    dict set island well [twin_net [dict get $island well]]
+    return $island
 }
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Bands from bottom to top; each band is {left centre right}, each side a list
-# of islands {kind well slots}. The centre island sits on the core's axis.
-set sinks      [pair_rows xmsfn xmsfp]
-set sinks_c    [pair_rows xmscn xmscp]
-set pair       [pair_rows xm1 xm2]
-set branch     [pair_rows xmbn xmbp]
+# Bands from bottom to top. A normal band sends drains and sources up and
+# gates down; a flipped one the other way, so a flipped band under a normal
+# one shares a gate channel with it, and a matched pair's two rows sit in
+# one guard ring around both (group). A band has a centre island on the
+# axis and side islands listed outward from it, mirrored on the right, or
+# a whole row of islands drawn as listed (bias only).
+set tail_row   [share xmt 4]
+set ctail_half [share xmct 2]
+set pair       [matched xm2 xm1]
+set sinks_f    [matched xmsfp xmsfn]
+set sinks_c    [matched xmscp xmscn]
+set branch     [matched xmbp xmbn]
 
-# The tail units fill both branch rows evenly, the wider row taking fewer.
-set tail_units [field xmt ng]
-set branch_low [llength [lindex $branch 0]]
-set branch_top [llength [lindex $branch 1]]
-set tail_top   [expr {($tail_units + $branch_low - $branch_top) / 4}]
-set tail_low   [expr {$tail_units / 2 - $tail_top}]
-set diodes     [concat [unit_run xdp2] [unit_run xmst]]
-
-set output_n   [concat xtiep [unit_run xtgnp] [unit_run xmon] xmfnp [unit_run xmncp]]
-set output_p   [concat [unit_run xtgpp] [unit_run xmop] [unit_run xmpcp]]
-set bank_low   [concat dummy [unit_run xmt $tail_low] [lindex $branch 0] [unit_run xmt $tail_low] dummy]
-set bank_top   [concat dummy [unit_run xmt $tail_top] [lindex $branch 1] [unit_run xmt $tail_top] dummy]
-set resistors  {xrzpp xrznp xrsp xrg1 xrd1}
+proc band {orient args} { dict create orient $orient {*}$args }
 
 set bands [list \
-    [list \
-        [list [list n VSS [concat dummy [unit_run xmct] dummy]]] \
-        [list n VSS [concat dummy $output_n [mirrored $output_n] dummy]] \
-        [list [list n VSS [concat dummy [unit_run xmc1] [unit_run xmc2] dummy]]]] \
-    [list \
-        [list [list n VSS [concat dummy [unit_run xdcc] [unit_run xmdc] [unit_run xmsb] dummy]]] \
-        [list n VSS [concat dummy [lindex $sinks 0] [lindex $sinks_c 0] dummy]] \
-        [list [list n VSS [concat dummy xcnb xcnb2 xms3 xms4 dummy]]]] \
-    [list \
-        [list [list n VSS [concat dummy [unit_run xdnc] [unit_run xdn1] [unit_run xdn1x] xsw1 xdn2 [unit_run xdn2x] xsw2 [unit_run xmn2] dummy]]] \
-        [list n VSS [concat dummy [lindex $sinks 1] [lindex $sinks_c 1] dummy]] \
-        [list [list n VSS [concat dummy xdn4 [unit_run xdn4x] xsw4 xmn4 xsw3 xcnt1 [unit_run xcnt2] xsw5 dummy]]]] \
-    [list \
-        [list [list p VDD [concat dummy xcpt xcpb xms1 $diodes dummy]] [list p sp1 xms2]] \
-        [list p VDD $bank_low] \
-        [list [list p VDD [concat dummy [unit_run xmpl1] [unit_run xmco] [unit_run xmpl2] dummy]]]] \
-    [list \
-        [list [list p gpp xmfpp]] \
-        [list p VDD $bank_top] \
-        [list [list p gpn xmfpn]]] \
-    [list {} [list p VDD [concat dummy $output_p [mirrored $output_p] dummy]] {}] \
-    [list \
-        [list [list r VSS $resistors]] \
-        [list p tail [concat dummy [lindex $pair 0] dummy]] \
-        [list [list r VSS [mirrored $resistors]]]] \
-    [list \
-        [list [list c - {xcrp xcsp}]] \
-        [list p tail [concat dummy [lindex $pair 1] dummy]] \
-        [list [list c - {xcsn xcrn}]]] \
-    [list {} [list c - {xccpp xccnp xcxp xcxn xccnn xccpn}] {}] \
+    [band normal whole [list \
+        [island n VSS [concat dummy [run xdnc] [run xdn1] [run xdn1x] xsw1 xdn2 [run xdn2x] xsw2 \
+                                    [run xmn2] xdn4 xdn4x xsw4 xmn4 dummy]] \
+        [island n VSS [concat dummy xcnt1 [run xcnt2] xsw3 xcnb xsw5 xcnb2 xms3 xms4 [run xmsb] dummy]] \
+        [island p VDD [concat dummy [run xdp2] [run xmst] xcpt xcpb xms1 dummy]] \
+        [island p sp1 xms2]]] \
+    [band flipped \
+        centre [centre n VSS [concat dummy [lindex $sinks_c 0] [lindex $sinks_f 0]] {} sinks] \
+        sides [list [island n VSS [concat dummy [run xmncp] dummy]]]] \
+    [band normal \
+        centre [centre n VSS [concat dummy [lindex $sinks_c 1] [lindex $sinks_f 1]] {} sinks] \
+        sides [list [island n VSS [concat dummy xtiep [run xtgnp] [run xmon] xmfnp dummy]]]] \
+    [band flipped \
+        centre [centre n VSS [concat dummy [run xmct $ctail_half] [run xmc1]] \
+                             [concat [run xdcc] [run xmdc]]] \
+        sides [list [island r VSS xrg1] [island r VSS xrsp]]] \
+    [band normal \
+        centre [centre p VDD [list dummy xmpl1] xmco] \
+        sides [list [island r VSS xrd1] [island c - {xcsp xcrp}]]] \
+    [band flipped \
+        centre [centre p VDD [concat dummy [lindex $branch 0]] {} branch] \
+        sides [list [island p VDD [concat dummy [run xmpcp] dummy]]]] \
+    [band normal \
+        centre [centre p VDD [concat dummy [lindex $branch 1]] {} branch] \
+        sides [list [island p VDD [concat dummy [run xtgpp] [run xmop] dummy]] [island p gpp xmfpp]]] \
+    [band flipped \
+        centre [centre p tail [concat dummy [lindex $pair 0]] {} pair] \
+        sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail] \
+                    [island r VSS {xrzpp xrznp}]]] \
+    [band normal \
+        centre [centre p tail [concat dummy [lindex $pair 1]] {} pair] \
+        sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail]]] \
+    [band normal \
+        centre [centre c - {xccpp xccnp xcxp}]] \
 ]
+
+# Islands of each band, left to right, with their side (left centre right)
+proc band_islands {band} {
+    set out {}
+    if {[dict exists $band whole]} {
+        foreach item [dict get $band whole] { lappend out [list $item whole] }
+        return $out
+    }
+    set sides [expr {[dict exists $band sides] ? [dict get $band sides] : {}}]
+    foreach item [lreverse $sides] { lappend out [list $item left] }
+    if {[dict exists $band centre]} { lappend out [list [dict get $band centre] centre] }
+    foreach item $sides { lappend out [list [mirror_island $item] right] }
+    return $out
+}
 
 # every unit of every device in the table placed exactly once
 set placed {}
 foreach band $bands {
-    foreach island [concat [lindex $band 0] [list [lindex $band 1]] [lindex $band 2]] {
-        foreach slot [lindex $island 2] {
-            if {$slot ne "dummy"} { dict incr placed $slot }
+    foreach entry [band_islands $band] {
+        foreach slot [dict get [lindex $entry 0] slots] {
+            set name [lindex $slot 0]
+            if {$name ne "dummy"} { dict incr placed $name }
         }
     }
 }
 dict for {name entry} $table {
-    set expected [expr {[dict get $entry kind] in {n p} ? [dict get $entry ng] : 1}]
+    set expected [expr {[dict get $entry kind] in {n p} ? [unit_count $name] : 1}]
     set found [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
     if {$found != $expected} {
         error "$name: $found units in the floorplan, $expected in the table"
@@ -266,29 +363,45 @@ foreach name [dict keys $placed] {
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
+proc snap {value} {
+    expr {round($value / $::grid) * $::grid}
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+               [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
     paint $layer
 }
 
-proc via {layer x y {size ""}} {
-    if {$size eq ""} { set size $::via_size }
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+proc via {layer x y {width ""} {height ""}} {
+    if {$width eq ""} { set width $::via_size }
+    if {$height eq ""} { set height $width }
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-proc unit_params {name} {
+proc net_width {net default} {
+    if {[dict exists $::wide_nets $net]} { return [dict get $::wide_nets $net] }
+    return $default
+}
+
+proc generator {kind} {
+    dict get {n sg13g2::sg13_hv_nmos p sg13g2::sg13_hv_pmos r sg13g2::rppd c sg13g2::cap_cmim} $kind
+}
+
+proc unit_params {name orient} {
     set kind [field $name kind]
     set l [field $name l]
     switch $kind {
         n - p {
-            set w [expr {[field $name w] / double([field $name ng])}]
-            return [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1 \
-                        viasrc 0 viadrn 0 viagate 0]
+            set w [expr {[field $name w] / double([unit_count $name])}]
+            set top [expr {$orient eq "flipped" ? 1 : 0}]
+            return [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {1 - $top}] \
+                        full_metal 1 viasrc 0 viadrn 0 viagate 0]
         }
         r {
-            set seg [expr {$l / double([segments $name])}]
-            return [list w [field $name w] l $seg m 1 nx 1 bar 0 guard 0 snake 0 vias 0]
+            set length [expr {$l / double([segments $name])}]
+            return [list w [field $name w] l $length m 1 nx 1 bar 0 guard 0 snake 0 vias 0]
         }
         c {
             # the generator stops at 30 um a side, so larger plates become
@@ -301,22 +414,7 @@ proc unit_params {name} {
     }
 }
 
-proc generator {kind} {
-    switch $kind {
-        n { return sg13g2::sg13_hv_nmos }
-        p { return sg13g2::sg13_hv_pmos }
-        r { return sg13g2::rppd }
-        c { return sg13g2::cap_cmim }
-    }
-}
-
-proc segments {name} {
-    if {[field $name kind] ne "r"} { return 1 }
-    return [expr {max(1, int(ceil([field $name l] / $::segment_max - 1e-9)))}]
-}
-
-# Place one generator cell with its lower left corner at x y; return its
-# name, its box and the places of its terminal labels.
+# Place one generator cell with its lower left corner at x y
 set serial 0
 proc place {name kind params x y} {
     set inst "${name}_[incr ::serial]"
@@ -327,32 +425,32 @@ proc place {name kind params x y} {
     if {abs($x1 - $x) > 1e-6 || abs($y1 - $y) > 1e-6} {
         # capacitor arrays are not drawn from their lower left corner
         move to $x $y
-        select cell $inst
-    }
-    set bbox [box values]
-    set terms {}
-    set labels [dict get {n {D G S} p {D G S} r {R1 R2} c {C1 C2}} $kind]
-    foreach label $labels {
-        goto $inst/$label
-        lassign [box values] lx ly
-        dict set terms $label [list $lx $ly]
     }
     select clear
-    return [list $inst $bbox $terms]
+    return $inst
 }
 
-# Width and height of one unit, measured once per size far from the core
+# Size of one cell and its terminals from its lower left corner, measured
+# once per size far from the core
 set extents {}
-proc extent {name kind} {
-    set params [unit_params $name]
+proc extent {name orient} {
+    set kind [field $name kind]
+    set params [unit_params $name $orient]
     set key "$kind $params"
     if {![dict exists $::extents $key]} {
-        lassign [place probe $kind $params 5000 5000] inst bbox terms
-        lassign $bbox x1 y1 x2 y2
+        set inst [place probe $kind $params 5000 5000]
+        select cell $inst
+        lassign [box values] x1 y1 x2 y2
+        set terms {}
+        foreach label [dict get {n {D G S} p {D G S} r {R1 R2} c {}} $kind] {
+            goto $inst/$label
+            lassign [box values] lx ly
+            dict set terms $label [list [expr {$lx - $x1}] [expr {$ly - $y1}]]
+        }
         select cell $inst
         delete
         select clear
-        dict set ::extents $key [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        dict set ::extents $key [list [expr {$x2 - $x1}] [expr {$y2 - $y1}] $terms]
     }
     return [dict get $::extents $key]
 }
@@ -363,489 +461,861 @@ proc extent {name kind} {
 # A dummy takes the size of the real unit before it, or after it at the
 # start of a row.
 proc island_slots {island} {
-    lassign $island kind well slots
-    set model [lindex $slots [lsearch -not -exact $slots dummy]]
+    set slots [dict get $island slots]
+    set names [lmap slot $slots {lindex $slot 0}]
+    set model [lindex $names [lsearch -not -exact $names dummy]]
     set out {}
     foreach slot $slots {
-        if {$slot ne "dummy"} { set model $slot }
-        set size [expr {$slot eq "dummy" ? $model : $slot}]
-        set count [expr {$slot eq "dummy" ? 1 : [segments $slot]}]
-        lappend out [list $slot $size $count]
+        lassign $slot name flip
+        if {$name ne "dummy"} { set model $name }
+        lappend out [list $name [expr {$name eq "dummy" ? $model : $name}] $flip]
     }
     return $out
 }
 
-proc island_size {island} {
-    lassign $island kind well slots
-    set gap [expr {$kind eq "c" ? $::cap_gap : ($kind eq "r" ? $::bar_gap : $::unit_gap)}]
-    set width 0.0
+proc slot_width {kind size orient} {
+    lassign [extent $size $orient] w h
+    if {$kind eq "r"} {
+        set count [segments $size]
+        return [expr {$count * $w + ($count - 1) * $::bar_gap}]
+    }
+    return $w
+}
+
+proc gap_of {kind} {
+    dict get [list n $::unit_gap p $::unit_gap r $::bar_gap c $::cap_gap] $kind
+}
+
+# {width height frame_x frame_bottom offsets}: offsets are the slots' x
+# from the island's left edge. Widths are rounded to twice the grid so that
+# a centred island has both edges on the grid.
+proc island_size {island orient} {
+    set kind [dict get $island kind]
+    set gap [gap_of $kind]
+    set x 0.0
     set height 0.0
+    set offsets {}
     foreach slot [island_slots $island] {
-        lassign $slot name size count
-        lassign [extent $size $kind] w h
-        set width [expr {$width + $count * ($w + $gap)}]
+        lassign $slot name size flip
+        lappend offsets $x
+        lassign [extent $size $orient] w h
+        set x [expr {$x + [slot_width $kind $size $orient] + $gap}]
         set height [expr {max($height, $h)}]
     }
-    set width [expr {$width - $gap}]
+    set inner [expr {$x - $gap}]
     if {$kind eq "c"} {
-        return [list $width $height 0.0]
+        set frame_x 0.0
+        set frame_bottom $::cap_tab
+        set frame_top 0.0
+    } else {
+        set frame_x [expr {$::ring_clear + $::ring_width + ($kind eq "p" ? $::well_margin : 0.0)}]
+        set frame_bottom $frame_x
+        set frame_top $frame_x
     }
-    set frame [expr {$::ring_clear + $::ring_width + ($kind eq "p" ? $::well_margin : 0.0)}]
-    return [list [expr {$width + 2 * $frame}] [expr {$height + 2 * $frame}] $frame]
-}
-
-proc band_islands {band} {
-    lassign $band left centre right
-    set placed {}
-    lassign [island_size $centre] cw ch
-    set x [expr {-$cw / 2.0}]
-    lappend placed [list $centre $x]
-    set edge $x
-    foreach island [lreverse $left] {
-        lassign [island_size $island] w h
-        set edge [expr {$edge - $::island_gap - $w}]
-        lappend placed [list $island $edge]
-    }
-    set edge [expr {-$x}]
-    foreach island $right {
-        lassign [island_size $island] w h
-        lappend placed [list $island [expr {$edge + $::island_gap}]]
-        set edge [expr {$edge + $::island_gap + $w}]
-    }
-    return $placed
+    set width [expr {$inner + 2 * $frame_x}]
+    set step [expr {2 * $::grid}]
+    set padded [expr {ceil($width / $step - 1e-6) * $step}]
+    set frame_x [expr {$frame_x + ($padded - $width) / 2.0}]
+    return [list $padded [expr {$height + $frame_bottom + $frame_top}] $frame_x $frame_bottom $offsets]
 }
 
 # ------------------------------------------------------------------------------
-# Terminals
+# Plan: every island's x, every drawing step and terminal, band-relative y
 # ------------------------------------------------------------------------------
-# Every terminal is {band net x y direction}: up to the channel above, down
-# to the channel below. Gates leave through their lower contact, drains and sources
-# through the middle of their strips.
-set terminals {}
-proc terminal {band net x y direction} {
-    lappend ::terminals [list $band $net $x $y $direction]
+# Terminal: {band net x dy direction}; up and down are Metal2 stubs to the
+# channel above or below, up4 and down4 Metal4 stubs from capacitor tabs.
+set plan_terminals {}
+set plan_draw {}
+set plan_rings {}
+set band_height {}
+set core_left 0.0
+set core_right 0.0
+
+proc terminal {band net x dy direction} {
+    lappend ::plan_terminals [list $band $net $x $dy $direction]
 }
 
-proc mos_unit {band name size kind well x y} {
+proc draw {args} { lappend ::plan_draw $args }
+
+proc plan_mos {band name size kind orient flip well x dy} {
+    lassign [extent $size $orient] w h terms
     if {$name eq "dummy"} {
         lassign [list $well $well $well] d g s
     } else {
         lassign [field $name nets] d g s
     }
-    lassign [place $name $kind [unit_params $size] $x $y] inst bbox terms
-    lassign [dict get $terms D] dx dy
-    lassign [dict get $terms S] sx sy
-    lassign [dict get $terms G] gx gy
-    via via1 $dx $dy
-    via via1 $sx $sy
-    terminal $band $d $dx $dy up
-    terminal $band $s $sx $sy up
-    set h [expr {$::via_size / 2.0}]
-    set vy [expr {$gy - 0.55}]
-    rect metal1 [expr {$gx - $h}] $gy [expr {$gx + $h}] $vy
-    via via1 $gx $vy
-    terminal $band $g $gx $vy down
-    return $bbox
+    # a mirrored unit is the same cell, its drain and source labels swapped
+    if {$flip} { lassign [list $s $d] d s }
+    lassign [dict get $terms D] dx ddy
+    lassign [dict get $terms S] sx sdy
+    lassign [dict get $terms G] gx gdy
+    set up [expr {$orient eq "normal"}]
+    set gate_dy [expr {$dy + ($up ? $gdy - 0.55 : $gdy + 0.55)}]
+    set side [expr {$up ? "up" : "down"}]
+    set back [expr {$up ? "down" : "up"}]
+    terminal $band $d [expr {$x + $dx}] [expr {$dy + $ddy}] $side
+    terminal $band $s [expr {$x + $sx}] [expr {$dy + $sdy}] $side
+
+    # a gate on its own drain or source is strapped inside the unit
+    set jumper ""
+    if {$g eq $d} {
+        set jumper [list [expr {$x + $dx}] [expr {$dy + $ddy}]]
+    } elseif {$g eq $s} {
+        set jumper [list [expr {$x + $sx}] [expr {$dy + $sdy}]]
+    } else {
+        terminal $band $g [expr {$x + $gx}] $gate_dy $back
+    }
+    draw mos $band $name $size $kind $orient $x $dy \
+        [list [expr {$x + $dx}] [expr {$dy + $ddy}]] [list [expr {$x + $sx}] [expr {$dy + $sdy}]] \
+        [list [expr {$x + $gx}] [expr {$dy + $gdy}] $gate_dy] $jumper
+    return $w
 }
 
-# Series bars joined alternately at the top and the bottom; an odd count
-# ends at the top.
-proc resistor {band name x y} {
+# Series bars joined alternately at the top and the bottom; the count is
+# even, so both ends are at the bottom. A mirrored resistor runs right to
+# left. Every joint is labelled, and bodies.txt names each bar's body with
+# its two nets for the extraction (layout/fold_bodies.py).
+proc plan_resistor {band name orient flip x dy} {
     lassign [field $name nets] first last
     set count [segments $name]
-    lassign [extent $name r] w h
-    set previous {}
+    lassign [extent $name $orient] w h terms
+    lassign [dict get $terms R1] tx ty
+    lassign [dict get $terms R2] bx by
+    set nodes [list $first]
+    for {set j 1} {$j < $count} {incr j} { lappend nodes "${name}_$j" }
+    lappend nodes $last
     for {set i 0} {$i < $count} {incr i} {
-        lassign [place $name r [unit_params $name] $x $y] inst bbox terms
-        lassign [dict get $terms R1] tx ty
-        lassign [dict get $terms R2] bx by
-        if {$i == 0} {
-            via via1 $bx $by
-            terminal $band $first $bx $by down
-        } else {
-            lassign $previous px py
-            set half 0.15
-            if {$i % 2} { set yy $ty } else { set yy $by }
-            rect metal1 $px [expr {$yy - $half}] [expr {$i % 2 ? $tx : $bx}] [expr {$yy + $half}]
-        }
-        set previous [expr {$i % 2 ? [list $bx $by] : [list $tx $ty]}]
-        if {$i == $count - 1} {
-            lassign $previous ex ey
-            via via1 $ex $ey
-            terminal $band $last $ex $ey [expr {$i % 2 ? "down" : "up"}]
-        }
-        set x [expr {$x + $w + $::bar_gap}]
+        set position [expr {$flip ? $count - 1 - $i : $i}]
+        set bar_x [expr {$x + $position * ($w + $::bar_gap)}]
+        lappend bars $bar_x
+        draw bar $band $name $orient $bar_x $dy [lindex $nodes $i] [lindex $nodes [expr {$i + 1}]] \
+            "${name}_body$i" [expr {$dy + $h / 2.0}]
     }
-    return $x
+    terminal $band $first [expr {[lindex $bars 0] + $bx}] [expr {$dy + $by}] down
+    terminal $band $last [expr {[lindex $bars end] + $bx}] [expr {$dy + $by}] down
+    draw via1 $band [expr {[lindex $bars 0] + $bx}] [expr {$dy + $by}]
+    draw via1 $band [expr {[lindex $bars end] + $bx}] [expr {$dy + $by}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {$i % 2} { set yy [expr {$dy + $by}]; set px $bx } else { set yy [expr {$dy + $ty}]; set px $tx }
+        draw joint $band [expr {[lindex $bars $i] + $px}] [expr {[lindex $bars [expr {$i + 1}]] + $px}] \
+            $yy [lindex $nodes [expr {$i + 1}]]
+    }
+    return [expr {$count * $w + ($count - 1) * $::bar_gap}]
 }
 
-# MIM capacitor: the bottom plate (Metal5) leaves on the left, the top plate
-# (TopMetal1) on the right, both down to Metal4 stubs into the channel below.
-proc capacitor {band name x y} {
+# MIM capacitor: the bottom plate (Metal5) leaves on the outer side, the
+# top plate (TopMetal1) on the inner side, both down to Metal4 stubs into
+# the channel below.
+proc plan_capacitor {band name flip x dy} {
     lassign [field $name nets] top bottom
-    set params [unit_params $name]
-    lassign [place $name c $params $x $y] inst bbox terms
-    lassign $bbox x1 y1 x2 y2
-
-    # an array's plates are joined here: Metal5 under the whole array, a
-    # TopMetal1 strap through each row and one down the first column
-    set nx [dict get $params nx]
-    set ny [dict get $params ny]
-    if {$nx * $ny > 1} {
-        rect metal5 $x1 $y1 $x2 $y2
-        set pitch_x [expr {($x2 - $x1) / $nx}]
-        set pitch_y [expr {($y2 - $y1) / $ny}]
-        set cx [expr {$x1 + $pitch_x / 2.0}]
-        for {set row 0} {$row < $ny} {incr row} {
-            set cy [expr {$y1 + ($row + 0.5) * $pitch_y}]
-            rect metal6 $cx [expr {$cy - 1.0}] [expr {$x2 - $pitch_x / 2.0}] [expr {$cy + 1.0}]
-        }
-        rect metal6 [expr {$cx - 1.0}] [expr {$y1 + $pitch_y / 2.0}] [expr {$cx + 1.0}] [expr {$y2 - $pitch_y / 2.0}]
+    lassign [extent $name normal] w h
+    if {$flip} {
+        set bx [expr {$x + $w - 2.0}]
+        set tx [expr {$x + 3.0}]
+    } else {
+        set bx [expr {$x + 2.0}]
+        set tx [expr {$x + $w - 3.0}]
     }
-    set bx [expr {$x1 + 2.0}]
-    rect metal5 [expr {$bx - 1.0}] [expr {$y1 + 1.0}] [expr {$bx + 1.0}] [expr {$y1 - 2.5}]
-    via via4 $bx [expr {$y1 - 1.8}] 0.6
-    terminal $band $bottom $bx [expr {$y1 - 1.8}] down4
-    set tx [expr {$x2 - 3.0}]
-    rect metal6 [expr {$tx - 1.0}] [expr {$y1 + 4.0}] [expr {$tx + 1.0}] [expr {$y1 - 4.5}]
-    via via5 $tx [expr {$y1 - 3.5}] 1.2
-    rect metal5 [expr {$tx - 1.0}] [expr {$y1 - 2.5}] [expr {$tx + 1.0}] [expr {$y1 - 6.0}]
-    via via4 $tx [expr {$y1 - 5.3}] 0.6
-    terminal $band $top $tx [expr {$y1 - 5.3}] down4
-    return $bbox
+    terminal $band $bottom $bx [expr {$dy - 1.8}] down4
+    terminal $band $top $tx [expr {$dy - 5.3}] down4
+    draw cap $band $name $flip $x $dy $bx $tx
+    return $w
 }
 
-# Guard ring: substrate taps around NMOS and resistors, n-well taps (and the
-# well itself) around PMOS. Its via sits in the upper left corner, clear of
-# every unit's strap.
-proc ring {band kind net x1 y1 x2 y2} {
-    set w $::ring_width
-    set inner [expr {($w - 0.34) / 2.0}]
-    set diff [expr {$kind eq "p" ? "hvntap" : "hvptap"}]
-    set tap [expr {$kind eq "p" ? "hvntapc" : "hvptapc"}]
-    foreach layer [list $diff metal1 $tap] inset [list 0.0 0.0 $inner] {
-        set a1 [expr {$x1 + $inset}]
-        set b1 [expr {$y1 + $inset}]
-        set a2 [expr {$x2 - $inset}]
-        set b2 [expr {$y2 - $inset}]
-        set t [expr {$w - 2 * $inset}]
-        rect $layer $a1 $b1 $a2 [expr {$b1 + $t}]
-        rect $layer $a1 [expr {$b2 - $t}] $a2 $b2
-        rect $layer $a1 $b1 [expr {$a1 + $t}] $b2
-        rect $layer [expr {$a2 - $t}] $b1 $a2 $b2
+proc plan_island {band island side x0 orient} {
+    set kind [dict get $island kind]
+    set well [dict get $island well]
+    lassign [island_size $island $orient] width height frame_x frame_bottom offsets
+    foreach slot [island_slots $island] offset $offsets {
+        lassign $slot name size flip
+        set x [expr {$x0 + $frame_x + $offset}]
+        switch $kind {
+            n - p { plan_mos $band $name $size $kind $orient $flip $well $x $frame_bottom }
+            r { plan_resistor $band $name $orient $flip $x $frame_bottom }
+            c { plan_capacitor $band $name $flip $x $frame_bottom }
+        }
     }
-    if {$kind eq "p"} {
-        set m $::well_margin
-        rect nwell [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    if {$kind ne "c"} {
+        lappend ::plan_rings [list $band $kind $well [dict get $island group] $side $x0 [expr {$x0 + $width}] $height]
     }
-    set vx [expr {$x1 + $w / 2.0}]
-    set vy [expr {$y2 - $w / 2.0}]
-    via via1 $vx $vy
-    terminal $band $net $vx $vy up
+    set ::core_left [expr {min($::core_left, $x0)}]
+    set ::core_right [expr {max($::core_right, $x0 + $width)}]
+    return $height
+}
+
+# Probe units are drawn in this cell and deleted at once.
+load core
+
+for {set i 0} {$i < [llength $bands]} {incr i} {
+    set band [lindex $bands $i]
+    set orient [dict get $band orient]
+    set entries [band_islands $band]
+    set sizes [lmap entry $entries {island_size [lindex $entry 0] $orient}]
+    set widths [lmap size $sizes {lindex $size 0}]
+
+    # x of each island: a whole row centred as one; otherwise the centre
+    # island on the axis and the sides outward from it, right mirroring left
+    set xs {}
+    if {[dict exists $band whole]} {
+        set total [expr {[tcl::mathop::+ {*}$widths] + ([llength $widths] - 1) * $island_gap}]
+        set x [expr {-$total / 2.0}]
+        foreach w $widths {
+            lappend xs $x
+            set x [expr {$x + $w + $island_gap}]
+        }
+    } else {
+        set centre_index [lsearch -index 1 $entries centre]
+        set centre_width [expr {$centre_index >= 0 ? [lindex $widths $centre_index] : 0.0}]
+        set count [llength $entries]
+        set lefts [lsearch -all -index 1 $entries left]
+        set edge [expr {-$centre_width / 2.0 + ($centre_index >= 0 ? 0.0 : $island_gap / 2.0)}]
+        set left_x {}
+        foreach index [lreverse $lefts] {
+            set edge [expr {$edge - $island_gap - [lindex $widths $index]}]
+            dict set left_x $index $edge
+        }
+        set right_rank 0
+        foreach index [lsearch -all -index 1 $entries right] {
+            set mate [lindex $lefts end-$right_rank]
+            dict set left_x $index [expr {-[dict get $left_x $mate] - [lindex $widths $index]}]
+            incr right_rank
+        }
+        if {$centre_index >= 0} { dict set left_x $centre_index [expr {-$centre_width / 2.0}] }
+        for {set k 0} {$k < $count} {incr k} { lappend xs [dict get $left_x $k] }
+    }
+
+    set height 0.0
+    foreach entry $entries x $xs {
+        lassign $entry island side
+        set height [expr {max($height, [plan_island $i $island $side $x $orient])}]
+    }
+    lappend band_height $height
+}
+
+# ------------------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------------------
+# One ring around an island, or around both rows of a group and the gate
+# channel between them. Its terminals leave at the four corners.
+set rings {}
+foreach entry $plan_rings {
+    lassign $entry band kind well group side x1 x2 height
+    set joined -1
+    if {$group ne ""} {
+        for {set k 0} {$k < [llength $rings]} {incr k} {
+            lassign [lindex $rings $k] lower upper other_kind other_well other_group other_side ox1
+            if {$other_group eq $group && $other_side eq $side && abs($ox1 - $x1) < 1e-6 && $upper == $band - 1} {
+                set joined $k
+            }
+        }
+    }
+    if {$joined >= 0} {
+        lset rings $joined 1 $band
+    } else {
+        lappend rings [list $band $band $kind $well $group $side $x1 $x2]
+    }
+}
+
+foreach ring $rings {
+    lassign $ring lower upper kind well group side x1 x2
+    set inset [expr {$kind eq "p" ? $well_margin : 0.0}]
+    set half [expr {$ring_width / 2.0}]
+    set top_dy [expr {[lindex $band_height $upper] - $inset - $half}]
+    set bottom_dy [expr {$inset + $half}]
+    foreach x [list [expr {$x1 + $inset + $half}] [expr {$x2 - $inset - $half}]] {
+        terminal $upper $well $x $top_dy up
+        terminal $lower $well $x $bottom_dy down
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Channels
 # ------------------------------------------------------------------------------
-# Channel i lies below band i. Its lower tracks take the stubs rising from
-# band i-1, its upper tracks the stubs falling from band i, so no two stubs
-# ever share a column span. A net in both halves gets two tracks and a spine.
-# The first estimate gives every net of a half channel its own track.
+# Channel i lies below band i. Its lower half takes the stubs rising from
+# band i-1, its upper half those falling from band i, so no two stubs meet.
+set band_count [llength $bands]
+set channel_count [expr {$band_count + 1}]
 
-# Probe units for the extents are drawn in this cell and deleted at once.
-load core
-
-proc band_nets {band direction} {
-    set nets {}
-    foreach entry [band_islands $band] {
-        lassign $entry island x
-        lassign $island kind well slots
-        if {$kind ne "c" && $direction eq "up"} { lappend nets $well }
-        foreach slot $slots {
-            if {$slot eq "dummy"} {
-                lappend nets $well
-                continue
-            }
-            set nets_list [field $slot nets]
-            switch $kind {
-                n - p {
-                    if {$direction eq "up"} {
-                        lappend nets [lindex $nets_list 0] [lindex $nets_list 2]
-                    } else {
-                        lappend nets [lindex $nets_list 1]
-                    }
-                }
-                r {
-                    set count [segments $slot]
-                    lappend nets [expr {$direction eq "down" ? [lindex $nets_list 0] : ""}]
-                    set last_dir [expr {$count % 2 ? "up" : "down"}]
-                    if {$last_dir eq $direction} { lappend nets [lindex $nets_list 1] }
-                }
-                c {
-                    if {$direction eq "down"} { lappend nets {*}$nets_list }
-                }
-            }
-        }
-    }
-    return [lsort -unique [lsearch -all -inline -not -exact $nets ""]]
+proc channel_key {terminal} {
+    lassign $terminal band net x dy direction
+    if {$direction in {up up4}} { return [list [expr {$band + 1}] lower] }
+    return [list $band upper]
 }
 
-set count [llength $bands]
-set channel_height {}
-for {set i 0} {$i <= $count} {incr i} {
-    set lower [expr {$i > 0 ? [llength [band_nets [lindex $bands [expr {$i - 1}]] up]] : 0}]
-    set upper [expr {$i < $count ? [llength [band_nets [lindex $bands $i] down]] : 0}]
-    lappend channel_height [list $lower $upper]
+set uses {}
+foreach t $plan_terminals {
+    lassign $t band net x
+    set key [channel_key $t]
+    dict lappend uses $key $net $x
 }
 
-# ------------------------------------------------------------------------------
-# Placement
-# ------------------------------------------------------------------------------
-# Placement runs twice. The first pass sizes every channel from the spans of
-# its tracks, packed left to right; the second draws with those heights.
-set channel_packed {}
-foreach pass {sizing final} {
-    if {$pass eq "final"} {
-        load core
-        cellname delete core_sizing
-        set channel_height $channel_packed
+# Spines: every port, and every net in more than one half channel. A net
+# and its twin both have one or neither.
+set spread {}
+dict for {key pairs} $uses {
+    foreach {net x} $pairs { dict set spread $net $key 1 }
+}
+set spine_nets $ports
+dict for {net keys} $spread {
+    if {[dict size $keys] > 1 && $net ni $spine_nets} { lappend spine_nets $net }
+}
+foreach net $spine_nets {
+    if {[twin_net $net] ni $spine_nets} { lappend spine_nets [twin_net $net] }
+}
+
+# Left side from the core outward. tail and ctail sit between the supplies,
+# then twin nets and quiet nets alternate. The right side is the same list
+# through the twin map, so every spine has the same neighbours as its twin.
+set left_spines {}
+foreach net {tail VDD ctail VSS} {
+    if {$net in $spine_nets} { lappend left_spines $net }
+}
+set signal {}
+set quiet {}
+foreach net [lsort $spine_nets] {
+    if {$net in $left_spines} { continue }
+    if {[is_twin $net]} {
+        if {[home_left $net]} { lappend signal $net }
     } else {
-        load core_sizing
-    }
-    set terminals {}
-
-    set y 0.0
-    set channel_base {}
-    set core_left 0.0
-    set core_right 0.0
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $channel_height $i] lower upper
-        lappend channel_base $y
-        set y [expr {$y + 2 * $channel_margin + ($lower + $upper) * $track_pitch}]
-        set band [lindex $bands $i]
-        set band_top $y
-        foreach entry [band_islands $band] {
-            lassign $entry island x0
-            lassign $island kind well slots
-            lassign [island_size $island] iw ih frame
-            set core_left [expr {min($core_left, $x0)}]
-            set core_right [expr {max($core_right, $x0 + $iw)}]
-            set band_top [expr {max($band_top, $y + $ih)}]
-            set gap [expr {$kind eq "c" ? $cap_gap : ($kind eq "r" ? $bar_gap : $unit_gap)}]
-            set x [expr {$x0 + $frame}]
-            set base [expr {$y + $frame}]
-            foreach slot [island_slots $island] {
-                lassign $slot name size n
-                lassign [extent $size $kind] w h
-                switch $kind {
-                    n - p {
-                        mos_unit $i $name $size $kind $well $x $base
-                        set x [expr {$x + $w + $gap}]
-                    }
-                    r {
-                        set x [resistor $i $name $x $base]
-                    }
-                    c {
-                        capacitor $i $name $x $base
-                        set x [expr {$x + $w + $gap}]
-                    }
-                }
-            }
-            if {$kind ne "c"} {
-                set inset [expr {$kind eq "p" ? $well_margin : 0.0}]
-                ring $i $kind $well [expr {$x0 + $inset}] [expr {$y + $inset}] \
-                    [expr {$x0 + $iw - $inset}] [expr {$y + $ih - $inset}]
-            }
-        }
-        puts "band $i: [format %.1f $y] to [format %.1f $band_top] um"
-        set y $band_top
-    }
-    lappend channel_base $y
-
-
-    # tracks: {channel half net} -> {xmin xmax}
-    set tracks {}
-    foreach t $terminals {
-        lassign $t band net x y dir
-        if {$dir eq "up"} {
-            set key [list [expr {$band + 1}] lower $net]
-        } else {
-            set key [list $band upper $net]
-        }
-        if {[dict exists $tracks $key]} {
-            lassign [dict get $tracks $key] xmin xmax
-            dict set tracks $key [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
-        } else {
-            dict set tracks $key [list $x $x]
-        }
-    }
-
-    # Spines on Metal4 beside the bands: OUTP-side nets on the left, their
-    # OUTN-side twins on the right, any other net on the side of its
-    # terminals' mean. On each side, signal spines alternate with quiet ones.
-    set uses {}
-    foreach key [dict keys $tracks] { dict lappend uses [lindex $key 2] $key }
-    set mean {}
-    foreach t $terminals {
-        lassign $t band net x
-        dict lappend mean $net $x
-    }
-    set spine_x {}
-    foreach side {left right} {
-        set quiet {}
-        set signal {}
-        foreach net [concat $critical_nets [lsort [dict keys $uses]]] {
-            if {[llength [dict get $uses $net]] < 2 || $net in $signal || $net in $quiet} { continue }
-            if {$net in $left_nets} {
-                set home left
-            } elseif {$net in $right_nets} {
-                set home right
-            } else {
-                set xs [dict get $mean $net]
-                set home [expr {[tcl::mathop::+ {*}$xs] < 0 ? "left" : "right"}]
-            }
-            if {$home ne $side} { continue }
-            if {$net in $quiet_nets} { lappend quiet $net } else { lappend signal $net }
-        }
-        set step [expr {$side eq "left" ? -$spine_pitch : $spine_pitch}]
-        set sx [expr {$side eq "left" ? $core_left - 2.0 : $core_right + 2.0}]
-        while {[llength $quiet] || [llength $signal]} {
-            foreach group {quiet signal} {
-                set pending [set $group]
-                if {[llength $pending]} {
-                    dict set spine_x [lindex $pending 0] $sx
-                    set sx [expr {$sx + $step}]
-                    set $group [lrange $pending 1 end]
-                }
-            }
-        }
-    }
-
-    # left-edge packing of each half channel
-    set track_index {}
-    set packed {}
-    for {set i 0} {$i <= $count} {incr i} {
-        set sizes {}
-        foreach half {lower upper} {
-            set spans {}
-            dict for {key span} $tracks {
-                lassign $key channel side net
-                if {$channel != $i || $side ne $half} { continue }
-                lassign $span xmin xmax
-                if {[dict exists $spine_x $net]} {
-                    set xmin [expr {min($xmin, [dict get $spine_x $net])}]
-                    set xmax [expr {max($xmax, [dict get $spine_x $net])}]
-                }
-                set xmax [expr {max($xmax, $xmin + 2.0)}]
-                lappend spans [list [expr {$xmin - 0.2}] [expr {$xmax + 0.2}] $key]
-            }
-            set ends {}
-            foreach span [lsort -real -index 0 $spans] {
-                lassign $span low high key
-                set slot -1
-                for {set k 0} {$k < [llength $ends]} {incr k} {
-                    if {[lindex $ends $k] + 0.5 < $low} { set slot $k; break }
-                }
-                if {$slot < 0} {
-                    set slot [llength $ends]
-                    lappend ends $high
-                } else {
-                    lset ends $slot $high
-                }
-                dict set track_index $key $slot
-            }
-            lappend sizes [llength $ends]
-        }
-        lappend packed $sizes
-    }
-    if {$pass eq "sizing"} {
-        set channel_packed $packed
-    } elseif {$packed ne $channel_height} {
-        error "channel packing changed between passes: $channel_height, then $packed"
+        lappend quiet $net
     }
 }
-puts "channel tracks: $channel_height"
-puts "islands [format %.1f $core_left] to [format %.1f $core_right] um, [dict size $spine_x] spines"
+while {[llength $signal] || [llength $quiet]} {
+    foreach group {signal quiet} {
+        set pending [set $group]
+        if {[llength $pending]} {
+            lappend left_spines [lindex $pending 0]
+            set $group [lrange $pending 1 end]
+        }
+    }
+}
+
+set spine_x {}
+set edge [expr {min($core_left, -$core_right) - $spine_margin}]
+foreach net $left_spines {
+    set w [net_width $net $spine_width]
+    set x [expr {$edge - $w / 2.0}]
+    dict set spine_x [list $net left] $x
+    dict set spine_x [list [twin_net $net] right] [expr {-$x}]
+    set edge [expr {$edge - $w - $spine_space}]
+}
+set outer_edge [expr {-$edge}]
+
+proc spine_of {net side} {
+    set key [list $net $side]
+    if {[dict exists $::spine_x $key]} { return [dict get $::spine_x $key] }
+    return ""
+}
+
+# Track items. An item is one slot's worth: a list of pieces {net x1 x2
+# spines}, spines being the x of the spines the piece joins.
+proc piece {net x1 x2 spines} { list $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $spines }
+
+proc symmetric_piece {net reach} {
+    set spines {}
+    foreach side {left right} {
+        set x [spine_of $net $side]
+        if {$x ne ""} { lappend spines $x; set reach [expr {max($reach, abs($x))}] }
+    }
+    piece $net [expr {-$reach}] $reach $spines
+}
+
+proc symmetric_set {xs} {
+    set a [lsort -real [lmap x $xs {format %.3f $x}]]
+    set b [lsort -real [lmap x $xs {format %.3f [expr {-$x}]}]]
+    expr {$a eq $b}
+}
+
+# Sort one half channel's nets into guarded blocks (twin pairs that cross
+# the axis, tail, ctail), mirrored or symmetric tracks, and local tracks
+# of the bias row that are neither.
+proc half_items {pairs shield} {
+    set xs {}
+    foreach {net x} $pairs { dict lappend xs $net $x }
+    set guarded {}
+    set middle {}
+    set local {}
+    set done {}
+    foreach net [lsort [dict keys $xs]] {
+        if {$net in $done || $net eq $shield} { continue }
+        set twin [twin_net $net]
+        lappend done $net $twin
+        set own [dict get $xs $net]
+        set other [expr {[dict exists $xs $twin] ? [dict get $xs $twin] : {}}]
+        if {[is_twin $net]} {
+            if {![home_left $net]} { lassign [list $net $twin $own $other] twin net other own }
+            set all [concat $own [lmap x $other {expr {-$x}}]]
+            set low [tcl::mathfunc::min {*}$all]
+            set high [tcl::mathfunc::max {*}$all]
+            if {$high > -$::island_gap / 2.0} {
+                # crossing pair, or a terminal on the axis: both span the
+                # axis and both spines
+                set reach [expr {max(-$low, $high)}]
+                foreach side {left right} {
+                    foreach member [list $net $twin] {
+                        set x [spine_of $member $side]
+                        if {$x ne ""} { set reach [expr {max($reach, abs($x))}] }
+                    }
+                }
+                set spine [spine_of $net left]
+                set twin_spine [spine_of $twin right]
+                lappend guarded [list [list [piece $net -$reach $reach [expr {$spine eq "" ? {} : [list $spine]}]]] \
+                                      [list [piece $twin -$reach $reach [expr {$twin_spine eq "" ? {} : [list $twin_spine]}]]]]
+            } else {
+                set spine [spine_of $net left]
+                if {$spine ne ""} { set low [expr {min($low, $spine)}] }
+                set joins [expr {$spine eq "" ? {} : [list $spine]}]
+                set twin_joins [expr {$spine eq "" ? {} : [list [expr {-$spine}]]}]
+                lappend middle [list [piece $net $low $high $joins] [piece $twin [expr {-$high}] [expr {-$low}] $twin_joins]]
+            }
+            continue
+        }
+        set reach [tcl::mathfunc::max {*}[lmap x $own {expr {abs($x)}}]]
+        set near [tcl::mathfunc::min {*}[lmap x $own {expr {abs($x)}}]]
+        set item [list [symmetric_piece $net $reach]]
+        if {$net in $::guarded_nets} {
+            lappend guarded [list $item]
+        } elseif {[spine_of $net left] ne ""} {
+            if {$near > $::island_gap} {
+                # split: a track on each side, each to its own spine
+                set left [spine_of $net left]
+                lappend middle [list [piece $net $left [expr {-$near}] [list $left]] \
+                                     [piece $net $near [expr {-$left}] [list [expr {-$left}]]]]
+            } else {
+                lappend middle $item
+            }
+        } elseif {[symmetric_set $own]} {
+            lappend middle $item
+        } else {
+            set low [tcl::mathfunc::min {*}$own]
+            set high [tcl::mathfunc::max {*}$own]
+            lappend local [list [piece $net $low $high {}]]
+        }
+    }
+    return [list $guarded $middle $local]
+}
+
+# First-fit packing of items into slots; an item's pieces take one slot
+proc pack {items} {
+    set slots {}
+    set items [lsort -real -index {0 1} $items]
+    foreach item $items {
+        set placed 0
+        for {set k 0} {$k < [llength $slots]} {incr k} {
+            set free 1
+            foreach new $item {
+                lassign $new net a1 a2
+                foreach old [lindex $slots $k] {
+                    lassign $old other b1 b2
+                    if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} { set free 0 }
+                }
+            }
+            if {$free} {
+                lset slots $k [concat [lindex $slots $k] $item]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend slots $item }
+    }
+    return $slots
+}
+
+# twin: holds a twin net; symmetric: its mirror image is itself; local
+proc slot_kind {slot} {
+    foreach piece $slot {
+        if {[is_twin [lindex $piece 0]]} { return twin }
+    }
+    foreach piece $slot {
+        lassign $piece net x1 x2
+        set found 0
+        foreach other $slot {
+            lassign $other name y1 y2
+            if {$name eq $net && abs($y1 + $x2) < 1e-3 && abs($y2 + $x1) < 1e-3} { set found 1 }
+        }
+        if {!$found} { return local }
+    }
+    return symmetric
+}
+
+proc shield_slot {net} {
+    list [symmetric_piece $net $::outer_edge]
+}
+
+# Shield net of a half channel: the supply of the band its stubs come from
+proc band_supply {band} {
+    foreach entry [band_islands [lindex $::bands $band]] {
+        if {[dict get [lindex $entry 0] kind] eq "p"} { return VDD }
+    }
+    return VSS
+}
+
+# Items of every half channel: guarded blocks, middle and local items
+set items {}
+for {set c 0} {$c < $channel_count} {incr c} {
+    foreach half {lower upper} {
+        set key [list $c $half]
+        if {![dict exists $uses $key]} { continue }
+        set band [expr {$half eq "lower" ? $c - 1 : $c}]
+        set shield [band_supply $band]
+        set pairs [dict get $uses $key]
+        lassign [half_items $pairs $shield] guarded middle local
+        if {![llength $guarded] && $shield in [dict keys $pairs]} {
+            lappend middle [list [symmetric_piece $shield 0.0]]
+        }
+        dict set items $key [list $shield $guarded $middle $local]
+    }
+}
+
+# A net with a spine on each side needs one track across the axis. Where
+# it has none, its split tracks nearest the axis are joined.
+proc is_split {item} {
+    expr {[llength $item] == 2 && [lindex $item 0 0] eq [lindex $item 1 0] && ![is_twin [lindex $item 0 0]]}
+}
+foreach net $left_spines {
+    if {[is_twin $net] || [spine_of $net right] eq ""} { continue }
+    set crossing 0
+    set best ""
+    dict for {key entry} $items {
+        lassign $entry shield guarded middle local
+        if {$net eq $shield && [llength $guarded]} { set crossing 1 }
+        foreach item [concat $middle [concat {*}$guarded]] {
+            foreach piece $item {
+                lassign $piece name x1 x2
+                if {$name eq $net && $x1 < 0 && $x2 > 0} { set crossing 1 }
+            }
+        }
+        for {set k 0} {$k < [llength $middle]} {incr k} {
+            set item [lindex $middle $k]
+            if {[is_split $item] && [lindex $item 0 0] eq $net} {
+                set near [expr {-[lindex $item 0 2]}]
+                if {$best eq "" || $near < [lindex $best 2]} { set best [list $key $k $near] }
+            }
+        }
+    }
+    if {$crossing} { continue }
+    if {$best eq ""} { error "$net has spines on both sides and no track between them" }
+    lassign $best key k near
+    lassign [dict get $items $key] shield guarded middle local
+    lset middle $k [list [symmetric_piece $net $near]]
+    dict set items $key [list $shield $guarded $middle $local]
+}
+
+# Slots of one channel from the bottom up
+proc channel_slots {channel} {
+    set halves {}
+    foreach half {lower upper} {
+        set key [list $channel $half]
+        if {![dict exists $::items $key]} { lappend halves {}; continue }
+        lassign [dict get $::items $key] shield guarded middle local
+        set near {}
+        if {[llength $guarded]} {
+            lappend near [shield_slot $shield]
+            foreach block $guarded {
+                foreach slot $block { lappend near $slot }
+                lappend near [shield_slot $shield]
+            }
+        }
+        set slots [concat $near [pack $middle] [pack $local]]
+        if {$half eq "upper"} { set slots [lreverse $slots] }
+        lappend halves $slots
+    }
+    set all [concat [lindex $halves 0] [lindex $halves 1]]
+
+    # a local track never lies next to a twin track: a supply goes between
+    set out {}
+    set shield [band_supply [expr {max(0, $channel - 1)}]]
+    foreach slot $all {
+        if {[llength $out]} {
+            set kinds [lsort [list [slot_kind [lindex $out end]] [slot_kind $slot]]]
+            if {$kinds eq {local twin}} { lappend out [shield_slot $shield] }
+        }
+        if {[llength $out] && [lindex $out end] eq $slot && [llength $slot] == 1} { continue }
+        lappend out $slot
+    }
+    return $out
+}
+
+proc track_slot_width {slot} {
+    set w $::track_width
+    foreach piece $slot {
+        set w [expr {max($w, [net_width [lindex $piece 0] $::track_width])}]
+    }
+    return $w
+}
+
+set channel_slot {}
+set channel_height {}
+for {set c 0} {$c < $channel_count} {incr c} {
+    set slots [channel_slots $c]
+    dict set channel_slot $c $slots
+    set h [expr {2 * $channel_margin}]
+    foreach slot $slots { set h [expr {$h + [track_slot_width $slot] + $track_space}] }
+    if {[llength $slots]} { set h [expr {$h - $track_space}] }
+    lappend channel_height $h
+}
+
+# ------------------------------------------------------------------------------
+# Heights
+# ------------------------------------------------------------------------------
+set band_y {}
+set channel_y {}
+set y 0.0
+for {set c 0} {$c < $channel_count} {incr c} {
+    lappend channel_y $y
+    set y [expr {$y + [lindex $channel_height $c]}]
+    if {$c < $band_count} {
+        lappend band_y $y
+        puts "band $c: [format %.1f $y] to [format %.1f [expr {$y + [lindex $band_height $c]}]] um"
+        set y [expr {$y + [lindex $band_height $c]}]
+    }
+}
+
+# track of each piece: {channel half net} -> list of {y x1 x2}
+set track_at {}
+for {set c 0} {$c < $channel_count} {incr c} {
+    set ty [expr {[lindex $channel_y $c] + $channel_margin}]
+    set first 1
+    foreach slot [dict get $channel_slot $c] {
+        set w [track_slot_width $slot]
+        if {!$first} { set ty [expr {$ty + $track_space}] }
+        set first 0
+        set centre [expr {$ty + $w / 2.0}]
+        foreach piece $slot {
+            lassign $piece net x1 x2 spines
+            dict lappend track_at [list $c $net] [list $centre $x1 $x2 $spines $w]
+        }
+        set ty [expr {$ty + $w}]
+    }
+}
+puts "channel heights: [lmap h $channel_height {format %.2f $h}]"
+
+# Track of a terminal: the piece of its net in its channel that covers it,
+# nearest the terminal's own band
+proc track_for {terminal} {
+    lassign $terminal band net x dy direction
+    lassign [channel_key $terminal] channel half
+    set best ""
+    foreach entry [dict get $::track_at [list $channel $net]] {
+        lassign $entry ty x1 x2
+        if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} { continue }
+        if {$best eq "" || ($half eq "lower" ? $ty < $best : $ty > $best)} { set best $ty }
+    }
+    if {$best eq ""} { error "no track of $net covers x = $x in channel $channel" }
+    return $best
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+set bodies {}
+set half_stub [expr {$stub_width / 2.0}]
+foreach step $plan_draw {
+    set args [lassign $step kind band]
+    set base [lindex $band_y $band]
+    switch $kind {
+        mos {
+            lassign $args name size type orient x dy drain source gate jumper
+            place $name $type [unit_params $size $orient] $x [expr {$base + $dy}]
+            foreach point [list $drain $source] {
+                lassign $point px py
+                via via1 $px [expr {$base + $py}]
+            }
+            lassign $gate gx gy gvy
+            set h [expr {$via_size / 2.0}]
+            rect metal1 [expr {$gx - $h}] [expr {$base + $gy}] [expr {$gx + $h}] [expr {$base + $gvy}]
+            via via1 $gx [expr {$base + $gvy}]
+            if {$jumper ne ""} {
+                lassign $jumper jx jy
+                rect metal2 [expr {$jx - $half_stub}] [expr {$base + $jy}] [expr {$jx + $half_stub}] [expr {$base + $gvy}]
+                rect metal2 [expr {min($jx - $half_stub, $gx - $h)}] [expr {$base + $gvy - $h}] \
+                            [expr {max($jx + $half_stub, $gx + $h)}] [expr {$base + $gvy + $h}]
+            }
+        }
+        bar {
+            lassign $args name orient x dy first second label body_dy
+            place $name r [unit_params $name $orient] $x [expr {$base + $dy}]
+            lassign [extent $name $orient] w
+            lappend bodies [list $label $first $second [expr {$x + $w / 2.0}] [expr {$base + $body_dy}]]
+        }
+        via1 {
+            lassign $args x dy
+            via via1 $x [expr {$base + $dy}]
+        }
+        joint {
+            lassign $args x1 x2 dy node
+            set yy [expr {$base + $dy}]
+            rect metal1 $x1 [expr {$yy - 0.15}] $x2 [expr {$yy + 0.15}]
+            box values [snap [expr {($x1 + $x2) / 2.0}]] [snap $yy] [snap [expr {($x1 + $x2) / 2.0}]] [snap $yy]
+            label $node c metal1
+        }
+        cap {
+            lassign $args name flip x dy bx tx
+            set y1 [expr {$base + $dy}]
+            set params [unit_params $name normal]
+            set inst [place $name c $params $x $y1]
+            if {$flip} {
+                select cell $inst
+                sideways
+                select clear
+            }
+            lassign [extent $name normal] w h
+            set x2 [expr {$x + $w}]
+            set y2 [expr {$y1 + $h}]
+
+            # an array's plates are joined here: Metal5 under the whole
+            # array, a TopMetal1 strap through each row and one down the
+            # outer column
+            set nx [dict get $params nx]
+            set ny [dict get $params ny]
+            if {$nx * $ny > 1} {
+                rect metal5 $x $y1 $x2 $y2
+                set pitch_x [expr {$w / $nx}]
+                set pitch_y [expr {$h / $ny}]
+                set cx [expr {$flip ? $x2 - $pitch_x / 2.0 : $x + $pitch_x / 2.0}]
+                for {set row 0} {$row < $ny} {incr row} {
+                    set cy [expr {$y1 + ($row + 0.5) * $pitch_y}]
+                    rect metal6 [expr {$x + $pitch_x / 2.0}] [expr {$cy - 1.0}] [expr {$x2 - $pitch_x / 2.0}] [expr {$cy + 1.0}]
+                }
+                rect metal6 [expr {$cx - 1.0}] [expr {$y1 + $pitch_y / 2.0}] [expr {$cx + 1.0}] [expr {$y2 - $pitch_y / 2.0}]
+            }
+            rect metal5 [expr {$bx - 1.0}] [expr {$y1 + 1.0}] [expr {$bx + 1.0}] [expr {$y1 - 2.5}]
+            via via4 $bx [expr {$y1 - 1.8}] 0.6
+            rect metal6 [expr {$tx - 1.0}] [expr {$y1 + 4.0}] [expr {$tx + 1.0}] [expr {$y1 - 4.5}]
+            via via5 $tx [expr {$y1 - 3.5}] 1.2
+            rect metal5 [expr {$tx - 1.0}] [expr {$y1 - 2.5}] [expr {$tx + 1.0}] [expr {$y1 - 6.0}]
+            via via4 $tx [expr {$y1 - 5.3}] 0.6
+        }
+    }
+}
+
+# Guard rings: substrate taps around NMOS and resistors, n-well taps (and
+# the well itself) around PMOS, Metal1 all the way round, and a Metal2
+# strap with a via every micron down each side
+foreach ring $rings {
+    lassign $ring lower upper kind well group side x1 x2
+    set inset [expr {$kind eq "p" ? $well_margin : 0.0}]
+    set a1 [expr {$x1 + $inset}]
+    set a2 [expr {$x2 - $inset}]
+    set b1 [expr {[lindex $band_y $lower] + $inset}]
+    set b2 [expr {[lindex $band_y $upper] + [lindex $band_height $upper] - $inset}]
+    set w $ring_width
+    set inner [expr {($w - 0.34) / 2.0}]
+    set diff [expr {$kind eq "p" ? "hvntap" : "hvptap"}]
+    set tap [expr {$kind eq "p" ? "hvntapc" : "hvptapc"}]
+    foreach layer [list $diff metal1 $tap] offset [list 0.0 0.0 $inner] {
+        set c1 [expr {$a1 + $offset}]
+        set d1 [expr {$b1 + $offset}]
+        set c2 [expr {$a2 - $offset}]
+        set d2 [expr {$b2 - $offset}]
+        set t [expr {$w - 2 * $offset}]
+        rect $layer $c1 $d1 $c2 [expr {$d1 + $t}]
+        rect $layer $c1 [expr {$d2 - $t}] $c2 $d2
+        rect $layer $c1 $d1 [expr {$c1 + $t}] $d2
+        rect $layer [expr {$c2 - $t}] $d1 $c2 $d2
+    }
+    if {$kind eq "p"} {
+        set m $well_margin
+        rect nwell [expr {$a1 - $m}] [expr {$b1 - $m}] [expr {$a2 + $m}] [expr {$b2 + $m}]
+    }
+    foreach sx [list [expr {$a1 + $w / 2.0}] [expr {$a2 - $w / 2.0}]] {
+        rect metal2 [expr {$sx - $w / 2.0}] $b1 [expr {$sx + $w / 2.0}] $b2
+        set count [expr {int(floor(($b2 - $b1 - $w) / $ring_via_pitch))}]
+        for {set k 0} {$k <= $count} {incr k} {
+            via via1 $sx [expr {$b1 + $w / 2.0 + $k * ($b2 - $b1 - $w) / max(1, $count)}]
+        }
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-set track_y {}
-dict for {key slot} $track_index {
-    lassign $key channel half net
-    set offset [expr {$half eq "lower" ? 0 : [lindex $channel_height $channel 0]}]
-    dict set track_y $key [expr {[lindex $channel_base $channel] + $channel_margin + ($offset + $slot) * $track_pitch}]
-}
-
 # stubs
-set half_stub [expr {$stub_width / 2.0}]
-foreach t $terminals {
-    lassign $t band net x y dir
-    if {$dir eq "up"} {
-        set ty [dict get $track_y [list [expr {$band + 1}] lower $net]]
-    } else {
-        set ty [dict get $track_y [list $band upper $net]]
-    }
-    if {$dir eq "down4"} {
-        rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
-        via via3 $x $ty
+foreach t $plan_terminals {
+    lassign $t band net x dy direction
+    set y [expr {[lindex $band_y $band] + $dy}]
+    set ty [track_for $t]
+    if {$direction in {up4 down4}} {
+        set half [expr {max(0.6, [net_width $net 0.0]) / 2.0}]
+        set cover [expr {$direction eq "down4" ? 0.3 : -0.3}]
+        rect metal4 [expr {$x - $half}] [expr {$y + $cover}] [expr {$x + $half}] $ty
+        via via3 $x $ty [expr {2 * $half}] [expr {max($via_size, min(2 * $half, [net_width $net $track_width]))}]
     } else {
         rect metal2 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] $ty
         via via2 $x $ty
     }
 }
 
-# tracks
-set half_track [expr {$track_width / 2.0}]
-dict for {key span} $tracks {
-    lassign $span xmin xmax
-    set net [lindex $key 2]
-    set ty [dict get $track_y $key]
-    if {[dict exists $spine_x $net]} {
-        set spine [dict get $spine_x $net]
-        set xmin [expr {min($xmin, $spine)}]
-        set xmax [expr {max($xmax, $spine)}]
-        via via3 $spine $ty
+# tracks, and the spines they join
+set spine_y {}
+dict for {key entries} $track_at {
+    lassign $key channel net
+    foreach entry $entries {
+        lassign $entry ty x1 x2 spines w
+        set h [expr {$w / 2.0}]
+        rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $h}] [expr {$x2 + 0.2}] [expr {$ty + $h}]
+        foreach sx $spines {
+            set sw [net_width $net $spine_width]
+            via via3 $sx $ty [expr {max($sw, $via_size)}] [expr {max($w, $via_size)}]
+            dict lappend spine_y [list $net $sx] $ty
+        }
     }
-    if {$xmax - $xmin < 2.0} { set xmax [expr {$xmin + 2.0}] }
-    rect metal3 [expr {$xmin - 0.2}] [expr {$ty - $half_track}] [expr {$xmax + 0.2}] [expr {$ty + $half_track}]
 }
 
-# spines
-dict for {net x} $spine_x {
-    set ys [lmap key [dict get $uses $net] {dict get $track_y $key}]
-    set h [expr {$spine_width / 2.0}]
-    rect metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+# spines; a port's spine runs down to the cell's lower edge, where its pin is
+set pin_y [expr {-$pin_drop}]
+dict for {key ys} $spine_y {
+    lassign $key net sx
+    set w [net_width $net $spine_width]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    if {$net in $ports} { set low $pin_y }
+    rect metal4 [expr {$sx - $w / 2.0}] $low [expr {$sx + $w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
+set index 0
 foreach net $ports {
-    if {[dict exists $spine_x $net]} {
-        set x [dict get $spine_x $net]
-        set key [lindex [dict get $uses $net] 0]
-        set ty [dict get $track_y $key]
-        box values $x $ty $x $ty
+    incr index
+    set found 0
+    foreach side {left right} {
+        set sx [spine_of $net $side]
+        if {$sx eq "" || ![dict exists $spine_y [list $net $sx]]} { continue }
+        set w [net_width $net $spine_width]
+        box values [snap [expr {$sx - $w / 2.0}]] [snap $pin_y] [snap [expr {$sx + $w / 2.0}]] [snap [expr {$pin_y + $w}]]
         label $net c metal4
-    } else {
-        set key [lindex [dict get $uses $net] 0]
-        set ty [dict get $track_y $key]
-        lassign [dict get $tracks $key] xmin xmax
-        box values $xmin $ty $xmin $ty
-        label $net c metal3
+        port make $index
+        set found 1
     }
-    port make
+    if {!$found} { error "port $net has no spine" }
 }
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 select top cell
-puts "core box [box values]"
+lassign [box values] bx1 by1 bx2 by2
+puts "core box [format %.2f $bx1] [format %.2f $by1] [format %.2f $bx2] [format %.2f $by2],\
+ [format %.1f [expr {$bx2 - $bx1}]] um by [format %.1f [expr {$by2 - $by1}]] um"
+puts "spines: [llength $left_spines] a side"
 file mkdir build/layout
 cd build/layout
+set handle [open bodies.txt w]
+foreach body $bodies {
+    lassign $body label first second x y
+    puts $handle "$label $first $second [format %.3f $x] [format %.3f $y]"
+}
+close $handle
 writeall force
 gds write core_magic.gds
+lef write core.lef
+cd ../..
+
+} message]} {
+    puts "core.tcl: error: $message"
+    puts $errorInfo
+    exit 1
+}
+puts "core.tcl: done"
 quit -noprompt
