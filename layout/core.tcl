@@ -125,13 +125,16 @@ set device_twins {
     xmfpp  xmfpn     xmfnp  xmfnn     xtgnp  xtgnn     xtgpp  xtgpn
     xtiep  xtien     xrzpp  xrzpn     xrznp  xrznn     xccpp  xccpn
     xccnp  xccnn     xcxp   xcxn      xrsp   xrsn      xcsp   xcsn
-    xcrp   xcrn      xrd1   xrd2      xrg1   xrg2      xmc1   xmc2
+    xrd1   xrd2      xrg1   xrg2      xmc1   xmc2
     xmpl1  xmpl2     xm2    xm1       xmsfp  xmsfn     xmscp  xmscn
     xmbp   xmbn
 }
 
-# Nets that get a supply track on each side wherever they run
+# Nets that get a supply track on each side wherever they run. A twin pair
+# that crosses the axis gets a quiet bias line on each side instead, narrow
+# where a supply would have to be drawn for its full current.
 set guarded_nets {tail ctail}
+set quiet_shield VCN
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -154,8 +157,10 @@ set channel_margin 0.40
 set bar_gap        1.00
 set segment_max    15.0
 set cap_gap        1.00
-set cap_tab        6.50
+set cap_tab        3.20
+set cap_via        2.40
 set pin_drop       2.00
+set local_reach    20.0
 
 # Supplies and outputs are drawn wide enough for their worst current
 # (layout/currents.toml); the rest use the minimum track and spine.
@@ -191,14 +196,17 @@ proc unit_count {name} {
             return [field $name ng]
         }
         r { return [segments $name] }
-        default { return 1 }
+        default {
+            if {[dict exists $::units $name]} { return [dict get $::units $name] }
+            return 1
+        }
     }
 }
 
 # A device shared out over parts takes more, narrower units where its count
 # does not divide. LVS joins parallel units, so only the total width counts.
 proc share {name parts} {
-    set count [field $name ng]
+    set count [expr {[field $name kind] eq "c" ? 1 : [field $name ng]}]
     set factor 1
     while {($count * $factor) % $parts} { incr factor }
     dict set ::units $name [expr {$count * $factor}]
@@ -211,7 +219,10 @@ proc twin_net {net} {
     return [lindex $::net_twins [expr {$i ^ 1}]]
 }
 
+# "dummy=NAME" is a dummy whose mirror image is NAME, for a device that
+# has no twin but sits off the axis
 proc twin_device {name} {
+    if {[string match dummy=* $name]} { return [string range $name 6 end] }
     set i [lsearch -exact $::device_twins $name]
     if {$i < 0} { return $name }
     return [lindex $::device_twins [expr {$i ^ 1}]]
@@ -280,6 +291,8 @@ proc mirror_island {island} {
 # axis and side islands listed outward from it, mirrored on the right, or
 # a whole row of islands drawn as listed (bias only).
 set tail_row   [share xmt 4]
+set vref_cap   [share xcrp 2]
+share xcrn 2
 set ctail_half [share xmct 2]
 set pair       [matched xm2 xm1]
 set sinks_f    [matched xmsfp xmsfn]
@@ -304,20 +317,20 @@ set bands [list \
     [band flipped \
         centre [centre n VSS [concat dummy [run xmct $ctail_half] [run xmc1]] \
                              [concat [run xdcc] [run xmdc]]] \
-        sides [list [island r VSS xrg1] [island r VSS xrsp]]] \
+        sides [list [island r VSS xrg1] [island c - [concat [run xcrp $vref_cap] [run xcrn $vref_cap]]]]] \
     [band normal \
-        centre [centre p VDD [list dummy xmpl1] xmco] \
-        sides [list [island r VSS xrd1] [island c - {xcsp xcrp}]]] \
+        centre [centre p VDD [list dummy dummy=xmco xmpl1]] \
+        sides [list [island r VSS xrsp] [island r VSS xrd1] [island c - xcsp]]] \
     [band flipped \
         centre [centre p VDD [concat dummy [lindex $branch 0]] {} branch] \
         sides [list [island p VDD [concat dummy [run xmpcp] dummy]]]] \
     [band normal \
         centre [centre p VDD [concat dummy [lindex $branch 1]] {} branch] \
-        sides [list [island p VDD [concat dummy [run xtgpp] [run xmop] dummy]] [island p gpp xmfpp]]] \
+        sides [list [island p VDD [concat dummy [run xtgpp] [run xmop] dummy]] [island p gpp xmfpp] \
+                    [island r VSS {xrzpp xrznp}]]] \
     [band flipped \
         centre [centre p tail [concat dummy [lindex $pair 0]] {} pair] \
-        sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail] \
-                    [island r VSS {xrzpp xrznp}]]] \
+        sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail]]] \
     [band normal \
         centre [centre p tail [concat dummy [lindex $pair 1]] {} pair] \
         sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail]]] \
@@ -345,12 +358,12 @@ foreach band $bands {
     foreach entry [band_islands $band] {
         foreach slot [dict get [lindex $entry 0] slots] {
             set name [lindex $slot 0]
-            if {$name ne "dummy"} { dict incr placed $name }
+            if {![string match dummy* $name]} { dict incr placed $name }
         }
     }
 }
 dict for {name entry} $table {
-    set expected [expr {[dict get $entry kind] in {n p} ? [unit_count $name] : 1}]
+    set expected [expr {[dict get $entry kind] eq "r" ? 1 : [unit_count $name]}]
     set found [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
     if {$found != $expected} {
         error "$name: $found units in the floorplan, $expected in the table"
@@ -407,6 +420,7 @@ proc unit_params {name orient} {
             # the generator stops at 30 um a side, so larger plates become
             # an array of equal units
             set w [field $name w]
+            set l [expr {$l / double([unit_count $name])}]
             set nx [expr {int(ceil($w / 30.0 - 1e-9))}]
             set ny [expr {int(ceil($l / 30.0 - 1e-9))}]
             return [list w [expr {double($w) / $nx}] l [expr {double($l) / $ny}] nx $nx ny $ny]
@@ -463,10 +477,14 @@ proc extent {name orient} {
 proc island_slots {island} {
     set slots [dict get $island slots]
     set names [lmap slot $slots {lindex $slot 0}]
-    set model [lindex $names [lsearch -not -exact $names dummy]]
+    set model [lindex $names [lsearch -not -glob $names dummy*]]
     set out {}
     foreach slot $slots {
         lassign $slot name flip
+        if {[string match dummy=* $name]} {
+            lappend out [list dummy [string range $name 6 end] $flip]
+            continue
+        }
         if {$name ne "dummy"} { set model $name }
         lappend out [list $name [expr {$name eq "dummy" ? $model : $name}] $flip]
     }
@@ -616,8 +634,8 @@ proc plan_capacitor {band name flip x dy} {
         set bx [expr {$x + 2.0}]
         set tx [expr {$x + $w - 3.0}]
     }
-    terminal $band $bottom $bx [expr {$dy - 1.8}] down4
-    terminal $band $top $tx [expr {$dy - 5.3}] down4
+    terminal $band $bottom $bx [expr {$dy - $::cap_via}] down4
+    terminal $band $top $tx [expr {$dy - $::cap_via}] down4
     draw cap $band $name $flip $x $dy $bx $tx
     return $w
 }
@@ -696,7 +714,8 @@ for {set i 0} {$i < [llength $bands]} {incr i} {
 # Rings
 # ------------------------------------------------------------------------------
 # One ring around an island, or around both rows of a group and the gate
-# channel between them. Its terminals leave at the four corners.
+# channel between them. It is tied at its outer corners on the side where
+# the drains and sources leave, where its net has a track anyway.
 set rings {}
 foreach entry $plan_rings {
     lassign $entry band kind well group side x1 x2 height
@@ -723,8 +742,12 @@ foreach ring $rings {
     set top_dy [expr {[lindex $band_height $upper] - $inset - $half}]
     set bottom_dy [expr {$inset + $half}]
     foreach x [list [expr {$x1 + $inset + $half}] [expr {$x2 - $inset - $half}]] {
-        terminal $upper $well $x $top_dy up
-        terminal $lower $well $x $bottom_dy down
+        if {[dict get [lindex $bands $upper] orient] eq "normal"} {
+            terminal $upper $well $x $top_dy up
+        }
+        if {[dict get [lindex $bands $lower] orient] eq "flipped"} {
+            terminal $lower $well $x $bottom_dy down
+        }
     }
 }
 
@@ -829,7 +852,7 @@ proc symmetric_set {xs} {
 # Sort one half channel's nets into guarded blocks (twin pairs that cross
 # the axis, tail, ctail), mirrored or symmetric tracks, and local tracks
 # of the bias row that are neither.
-proc half_items {pairs shield} {
+proc half_items {pairs shield half} {
     set xs {}
     foreach {net x} $pairs { dict lappend xs $net $x }
     set guarded {}
@@ -837,7 +860,7 @@ proc half_items {pairs shield} {
     set local {}
     set done {}
     foreach net [lsort [dict keys $xs]] {
-        if {$net in $done || $net eq $shield} { continue }
+        if {$net in $done} { continue }
         set twin [twin_net $net]
         lappend done $net $twin
         set own [dict get $xs $net]
@@ -859,8 +882,11 @@ proc half_items {pairs shield} {
                 }
                 set spine [spine_of $net left]
                 set twin_spine [spine_of $twin right]
-                lappend guarded [list [list [piece $net -$reach $reach [expr {$spine eq "" ? {} : [list $spine]}]]] \
-                                      [list [piece $twin -$reach $reach [expr {$twin_spine eq "" ? {} : [list $twin_spine]}]]]]
+                set block [list [list [piece $net -$reach $reach [expr {$spine eq "" ? {} : [list $spine]}]]] \
+                                [list [piece $twin -$reach $reach [expr {$twin_spine eq "" ? {} : [list $twin_spine]}]]]]
+                # the OUTP half's net is nearer the band in lower halves and
+                # farther in upper ones, so longer stubs fall to each in turn
+                lappend guarded [list $::quiet_shield [expr {$half eq "upper" ? [lreverse $block] : $block}]]
             } else {
                 set spine [spine_of $net left]
                 if {$spine ne ""} { set low [expr {min($low, $spine)}] }
@@ -874,7 +900,7 @@ proc half_items {pairs shield} {
         set near [tcl::mathfunc::min {*}[lmap x $own {expr {abs($x)}}]]
         set item [list [symmetric_piece $net $reach]]
         if {$net in $::guarded_nets} {
-            lappend guarded [list $item]
+            lappend guarded [list $shield [list $item]]
         } elseif {[spine_of $net left] ne ""} {
             if {$near > $::island_gap} {
                 # split: a track on each side, each to its own spine
@@ -884,7 +910,7 @@ proc half_items {pairs shield} {
             } else {
                 lappend middle $item
             }
-        } elseif {[symmetric_set $own]} {
+        } elseif {[symmetric_set $own] || $reach < $::local_reach} {
             lappend middle $item
         } else {
             set low [tcl::mathfunc::min {*}$own]
@@ -938,6 +964,27 @@ proc slot_kind {slot} {
     return symmetric
 }
 
+# Two neighbouring slots that hold one and the same net, with the same
+# spines, become one slot over the union of their pieces; "" otherwise.
+proc joined_slot {first second} {
+    set nets [lsort -unique [lmap piece [concat $first $second] {lindex $piece 0}]]
+    if {[llength $nets] != 1} { return "" }
+    set pieces [lsort -real -index 1 [concat $first $second]]
+    set out {}
+    foreach piece $pieces {
+        lassign $piece net x1 x2 spines
+        if {[llength $out]} {
+            lassign [lindex $out end] last_net y1 y2 last_spines
+            if {$x1 <= $y2 + 1e-6} {
+                lset out end [list $net $y1 [expr {max($x2, $y2)}] [lsort -unique -real [concat $spines $last_spines]]]
+                continue
+            }
+        }
+        lappend out $piece
+    }
+    return $out
+}
+
 proc shield_slot {net} {
     list [symmetric_piece $net $::outer_edge]
 }
@@ -959,10 +1006,16 @@ for {set c 0} {$c < $channel_count} {incr c} {
         set band [expr {$half eq "lower" ? $c - 1 : $c}]
         set shield [band_supply $band]
         set pairs [dict get $uses $key]
-        lassign [half_items $pairs $shield] guarded middle local
-        if {![llength $guarded] && $shield in [dict keys $pairs]} {
-            lappend middle [list [symmetric_piece $shield 0.0]]
-        }
+        lassign [half_items $pairs $shield $half] guarded middle local
+
+        # a net that shields a block lands on its nearest shield
+        set shields [lsort -unique [lmap block $guarded {lindex $block 0}]]
+        set middle [lmap item $middle {
+            if {[lindex $item 0 0] in $shields && [llength [lsearch -all -index 0 -not $item [lindex $item 0 0]]] == 0} {
+                continue
+            }
+            set item
+        }]
         dict set items $key [list $shield $guarded $middle $local]
     }
 }
@@ -978,8 +1031,8 @@ foreach net $left_spines {
     set best ""
     dict for {key entry} $items {
         lassign $entry shield guarded middle local
-        if {$net eq $shield && [llength $guarded]} { set crossing 1 }
-        foreach item [concat $middle [concat {*}$guarded]] {
+        if {$net in [lmap block $guarded {lindex $block 0}]} { set crossing 1 }
+        foreach item [concat $middle {*}[lmap block $guarded {lindex $block 1}]] {
             foreach piece $item {
                 lassign $piece name x1 x2
                 if {$name eq $net && $x1 < 0 && $x2 > 0} { set crossing 1 }
@@ -1009,12 +1062,13 @@ proc channel_slots {channel} {
         if {![dict exists $::items $key]} { lappend halves {}; continue }
         lassign [dict get $::items $key] shield guarded middle local
         set near {}
-        if {[llength $guarded]} {
-            lappend near [shield_slot $shield]
-            foreach block $guarded {
-                foreach slot $block { lappend near $slot }
-                lappend near [shield_slot $shield]
+        foreach block $guarded {
+            lassign $block net slots
+            if {![llength $near] || [lindex $near end] ne [shield_slot $net]} {
+                lappend near [shield_slot $net]
             }
+            foreach slot $slots { lappend near $slot }
+            lappend near [shield_slot $net]
         }
         set slots [concat $near [pack $middle] [pack $local]]
         if {$half eq "upper"} { set slots [lreverse $slots] }
@@ -1022,15 +1076,21 @@ proc channel_slots {channel} {
     }
     set all [concat [lindex $halves 0] [lindex $halves 1]]
 
-    # a local track never lies next to a twin track: a supply goes between
+    # a local track never lies next to a twin track: a quiet line goes
+    # between; a net's track next to an equal one is drawn once
     set out {}
-    set shield [band_supply [expr {max(0, $channel - 1)}]]
     foreach slot $all {
         if {[llength $out]} {
             set kinds [lsort [list [slot_kind [lindex $out end]] [slot_kind $slot]]]
-            if {$kinds eq {local twin}} { lappend out [shield_slot $shield] }
+            if {$kinds eq {local twin}} { lappend out [shield_slot $::quiet_shield] }
         }
-        if {[llength $out] && [lindex $out end] eq $slot && [llength $slot] == 1} { continue }
+        if {[llength $out]} {
+            set joined [joined_slot [lindex $out end] $slot]
+            if {$joined ne ""} {
+                lset out end $joined
+                continue
+            }
+        }
         lappend out $slot
     }
     return $out
@@ -1049,6 +1109,9 @@ set channel_height {}
 for {set c 0} {$c < $channel_count} {incr c} {
     set slots [channel_slots $c]
     dict set channel_slot $c $slots
+    if {[info exists ::env(CORE_DEBUG)]} {
+        puts "channel $c: [lmap slot $slots {lsort -unique [lmap piece $slot {lindex $piece 0}]}]"
+    }
     set h [expr {2 * $channel_margin}]
     foreach slot $slots { set h [expr {$h + [track_slot_width $slot] + $track_space}] }
     if {[llength $slots]} { set h [expr {$h - $track_space}] }
@@ -1179,12 +1242,12 @@ foreach step $plan_draw {
                 }
                 rect metal6 [expr {$cx - 1.0}] [expr {$y1 + $pitch_y / 2.0}] [expr {$cx + 1.0}] [expr {$y2 - $pitch_y / 2.0}]
             }
-            rect metal5 [expr {$bx - 1.0}] [expr {$y1 + 1.0}] [expr {$bx + 1.0}] [expr {$y1 - 2.5}]
-            via via4 $bx [expr {$y1 - 1.8}] 0.6
-            rect metal6 [expr {$tx - 1.0}] [expr {$y1 + 4.0}] [expr {$tx + 1.0}] [expr {$y1 - 4.5}]
-            via via5 $tx [expr {$y1 - 3.5}] 1.2
-            rect metal5 [expr {$tx - 1.0}] [expr {$y1 - 2.5}] [expr {$tx + 1.0}] [expr {$y1 - 6.0}]
-            via via4 $tx [expr {$y1 - 5.3}] 0.6
+            rect metal5 [expr {$bx - 1.0}] [expr {$y1 + 1.0}] [expr {$bx + 1.0}] [expr {$y1 - $cap_via - 0.4}]
+            via via4 $bx [expr {$y1 - $cap_via}] 0.6
+            rect metal6 [expr {$tx - 1.0}] [expr {$y1 + 4.0}] [expr {$tx + 1.0}] [expr {$y1 - 2.3}]
+            via via5 $tx [expr {$y1 - 1.4}] 1.2
+            rect metal5 [expr {$tx - 1.0}] [expr {$y1 - 0.8}] [expr {$tx + 1.0}] [expr {$y1 - $cap_via - 0.4}]
+            via via4 $tx [expr {$y1 - $cap_via}] 0.6
         }
     }
 }

@@ -8,6 +8,7 @@ by net pair. A twin net must see the same capacitance as its twin to every
 neighbour, the neighbour itself taken through the twin map (OUTP to SUMN
 against OUTN to SUMP). Neighbours whose larger value is under FLOOR_FF are
 left out; the others must agree within TOLERANCE, as larger over smaller.
+Both netlists of make extract serve: Magic's and the folded one.
 
 usage: twins.py NETLIST [--doc FILE --section NAME] [--source TEXT]
 """
@@ -22,6 +23,9 @@ TWINS = [
     ("foldp", "foldn"), ("ycpp", "ycpn"), ("ycnp", "ycnn"), ("xsp", "xsn"),
     ("SUMN", "SUMP"), ("SENSEP", "SENSEN"),
 ]
+# The CMFB's own mirrored pairs: a twin's neighbour on one of them is held
+# against the other, as for any twin neighbour.
+NEIGHBOUR_TWINS = [("dump", "mirr"), ("dg1", "dg2")]
 COLUMNS     = ["VDD", "VSS", "tail", "ctail"]
 FLOOR_FF    = 1.0
 TOLERANCE   = 1.05
@@ -70,7 +74,7 @@ def couplings(text):
 # ------------------------------------------------------------------------------
 def twin_map():
     mapping = {}
-    for left, right in TWINS:
+    for left, right in TWINS + NEIGHBOUR_TWINS:
         mapping[left] = right
         mapping[right] = left
     return mapping
