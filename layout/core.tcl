@@ -161,6 +161,8 @@ set cap_tab        3.20
 set cap_via        2.40
 set pin_drop       2.00
 set local_reach    20.0
+set centre_reach   30.0
+set axis_space     6.00
 
 # Supplies and outputs are drawn wide enough for their worst current
 # (layout/currents.toml); the rest use the minimum track and spine.
@@ -335,7 +337,7 @@ set bands [list \
         centre [centre p tail [concat dummy [lindex $pair 1]] {} pair] \
         sides [list [island p VDD [concat dummy [run xmt $tail_row] dummy] tail]]] \
     [band normal \
-        centre [centre c - {xccpp xccnp xcxp}]] \
+        centre [centre c - {xccpp xccnp xcxp} space]] \
 ]
 
 # Islands of each band, left to right, with their side (left centre right)
@@ -358,7 +360,7 @@ foreach band $bands {
     foreach entry [band_islands $band] {
         foreach slot [dict get [lindex $entry 0] slots] {
             set name [lindex $slot 0]
-            if {![string match dummy* $name]} { dict incr placed $name }
+            if {![regexp {^(dummy|space)} $name]} { dict incr placed $name }
         }
     }
 }
@@ -477,10 +479,14 @@ proc extent {name orient} {
 proc island_slots {island} {
     set slots [dict get $island slots]
     set names [lmap slot $slots {lindex $slot 0}]
-    set model [lindex $names [lsearch -not -glob $names dummy*]]
+    set model [lindex [lsearch -all -inline -not -regexp $names {^(dummy|space)}] 0]
     set out {}
     foreach slot $slots {
         lassign $slot name flip
+        if {$name eq "space"} {
+            lappend out [list space space $flip]
+            continue
+        }
         if {[string match dummy=* $name]} {
             lappend out [list dummy [string range $name 6 end] $flip]
             continue
@@ -492,6 +498,7 @@ proc island_slots {island} {
 }
 
 proc slot_width {kind size orient} {
+    if {$size eq "space"} { return $::axis_space }
     lassign [extent $size $orient] w h
     if {$kind eq "r"} {
         set count [segments $size]
@@ -516,9 +523,11 @@ proc island_size {island orient} {
     foreach slot [island_slots $island] {
         lassign $slot name size flip
         lappend offsets $x
-        lassign [extent $size $orient] w h
         set x [expr {$x + [slot_width $kind $size $orient] + $gap}]
-        set height [expr {max($height, $h)}]
+        if {$size ne "space"} {
+            lassign [extent $size $orient] w h
+            set height [expr {max($height, $h)}]
+        }
     }
     set inner [expr {$x - $gap}]
     if {$kind eq "c"} {
@@ -549,8 +558,11 @@ set band_height {}
 set core_left 0.0
 set core_right 0.0
 
+# Region of the island being planned: centre, or side for mirrored and
+# whole-row islands
+set region centre
 proc terminal {band net x dy direction} {
-    lappend ::plan_terminals [list $band $net $x $dy $direction]
+    lappend ::plan_terminals [list $band $net $x $dy $direction $::region]
 }
 
 proc draw {args} { lappend ::plan_draw $args }
@@ -644,9 +656,11 @@ proc plan_island {band island side x0 orient} {
     set kind [dict get $island kind]
     set well [dict get $island well]
     lassign [island_size $island $orient] width height frame_x frame_bottom offsets
+    set ::region [expr {$side eq "centre" ? "centre" : "side"}]
     foreach slot [island_slots $island] offset $offsets {
         lassign $slot name size flip
         set x [expr {$x0 + $frame_x + $offset}]
+        if {$name eq "space"} { continue }
         switch $kind {
             n - p { plan_mos $band $name $size $kind $orient $flip $well $x $frame_bottom }
             r { plan_resistor $band $name $orient $flip $x $frame_bottom }
@@ -737,6 +751,7 @@ foreach entry $plan_rings {
 
 foreach ring $rings {
     lassign $ring lower upper kind well group side x1 x2
+    set region [expr {$side eq "centre" ? "centre" : "side"}]
     set inset [expr {$kind eq "p" ? $well_margin : 0.0}]
     set half [expr {$ring_width / 2.0}]
     set top_dy [expr {[lindex $band_height $upper] - $inset - $half}]
@@ -767,16 +782,16 @@ proc channel_key {terminal} {
 
 set uses {}
 foreach t $plan_terminals {
-    lassign $t band net x
+    lassign $t band net x dy direction region
     set key [channel_key $t]
-    dict lappend uses $key $net $x
+    dict lappend uses $key [list $net $x $region]
 }
 
 # Spines: every port, and every net in more than one half channel. A net
 # and its twin both have one or neither.
 set spread {}
 dict for {key pairs} $uses {
-    foreach {net x} $pairs { dict set spread $net $key 1 }
+    foreach use $pairs { dict set spread [lindex $use 0] $key 1 }
 }
 set spine_nets $ports
 dict for {net keys} $spread {
@@ -813,7 +828,50 @@ while {[llength $signal] || [llength $quiet]} {
     }
 }
 
+# Spines near the axis: for a net whose terminals all lie near it, and for
+# a twin pair whose centre-island terminals do (side islands reach it by
+# mirrored tracks). The first such net without a twin takes x = 0, the
+# others a mirrored pair of spines, the OUTP half's net on the left.
+set reach_of {}
+set centre_reach_of {}
+foreach t $plan_terminals {
+    lassign $t band net x dy direction region
+    foreach name [list $net [twin_net $net]] {
+        set old [expr {[dict exists $reach_of $name] ? [dict get $reach_of $name] : 0.0}]
+        dict set reach_of $name [expr {max($old, abs($x))}]
+        if {$region eq "centre"} {
+            set old [expr {[dict exists $centre_reach_of $name] ? [dict get $centre_reach_of $name] : 0.0}]
+            dict set centre_reach_of $name [expr {max($old, abs($x))}]
+        }
+    }
+}
+set centre_spines {}
+foreach net $left_spines {
+    if {[is_twin $net]} {
+        set central [expr {[dict exists $centre_reach_of $net] && [dict get $centre_reach_of $net] <= $centre_reach}]
+    } else {
+        set central [expr {$net ni $ports && [dict get $reach_of $net] <= $centre_reach}]
+    }
+    if {$central} { lappend centre_spines $net }
+}
+set left_spines [lmap net $left_spines {expr {$net in $centre_spines ? [continue] : $net}}]
+
 set spine_x {}
+set axis_used 0
+set rank 0
+foreach net $centre_spines {
+    if {![is_twin $net] && !$axis_used} {
+        dict set spine_x [list $net left] 0.0
+        dict set spine_x [list $net right] 0.0
+        set axis_used 1
+        continue
+    }
+    incr rank
+    set x [expr {-$rank * ($spine_width + $spine_space)}]
+    dict set spine_x [list $net left] $x
+    dict set spine_x [list [twin_net $net] right] [expr {-$x}]
+}
+
 set edge [expr {min($core_left, -$core_right) - $spine_margin}]
 foreach net $left_spines {
     set w [net_width $net $spine_width]
@@ -852,9 +910,14 @@ proc symmetric_set {xs} {
 # Sort one half channel's nets into guarded blocks (twin pairs that cross
 # the axis, tail, ctail), mirrored or symmetric tracks, and local tracks
 # of the bias row that are neither.
-proc half_items {pairs shield half} {
+proc half_items {uses shield half} {
     set xs {}
-    foreach {net x} $pairs { dict lappend xs $net $x }
+    set central {}
+    foreach use $uses {
+        lassign $use net x region
+        dict lappend xs $net $x
+        if {$region eq "centre"} { dict lappend central $net $x }
+    }
     set guarded {}
     set middle {}
     set local {}
@@ -867,29 +930,35 @@ proc half_items {pairs shield half} {
         set other [expr {[dict exists $xs $twin] ? [dict get $xs $twin] : {}}]
         if {[is_twin $net]} {
             if {![home_left $net]} { lassign [list $net $twin $own $other] twin net other own }
+            set centre [concat [expr {[dict exists $central $net] ? [dict get $central $net] : {}}] \
+                               [lmap x [expr {[dict exists $central $twin] ? [dict get $central $twin] : {}}] {expr {-$x}}]]
             set all [concat $own [lmap x $other {expr {-$x}}]]
-            set low [tcl::mathfunc::min {*}$all]
-            set high [tcl::mathfunc::max {*}$all]
-            if {$high > -$::island_gap / 2.0} {
-                # crossing pair, or a terminal on the axis: both span the
-                # axis and both spines
-                set reach [expr {max(-$low, $high)}]
-                foreach side {left right} {
-                    foreach member [list $net $twin] {
-                        set x [spine_of $member $side]
-                        if {$x ne ""} { set reach [expr {max($reach, abs($x))}] }
-                    }
-                }
+            if {[llength $centre] && [tcl::mathfunc::max {*}$centre] > -$::island_gap / 2.0} {
+                # A centre island's terminals on both sides, or on the axis:
+                # both nets cover the terminals of both, and each runs on to
+                # its own spine only. Side islands' terminals get their own
+                # mirrored tracks, so that no twin has longer stubs than
+                # the other beside the same neighbour.
+                set reach [tcl::mathfunc::max {*}[lmap x $centre {expr {abs($x)}}]]
+                set all [lmap x $all {expr {[lsearch -real $centre $x] >= 0 ? [continue] : $x}}]
+                set outer $reach
                 set spine [spine_of $net left]
-                set twin_spine [spine_of $twin right]
-                set block [list [list [piece $net -$reach $reach [expr {$spine eq "" ? {} : [list $spine]}]]] \
-                                [list [piece $twin -$reach $reach [expr {$twin_spine eq "" ? {} : [list $twin_spine]}]]]]
+                if {$spine ne ""} { set outer [expr {max($outer, -$spine)}] }
+                set block [list [list [piece $net -$outer $reach [expr {$spine eq "" ? {} : [list $spine]}]]] \
+                                [shield_slot $::quiet_shield] \
+                                [list [piece $twin -$reach $outer [expr {$spine eq "" ? {} : [list [expr {-$spine}]]}]]]]
                 # the OUTP half's net is nearer the band in lower halves and
                 # farther in upper ones, so longer stubs fall to each in turn
                 lappend guarded [list $::quiet_shield [expr {$half eq "upper" ? [lreverse $block] : $block}]]
-            } else {
+            }
+            if {[llength $all]} {
+                set low [tcl::mathfunc::min {*}$all]
+                set high [tcl::mathfunc::max {*}$all]
                 set spine [spine_of $net left]
-                if {$spine ne ""} { set low [expr {min($low, $spine)}] }
+                if {$spine ne ""} {
+                    set low [expr {min($low, $spine)}]
+                    set high [expr {max($high, $spine)}]
+                }
                 set joins [expr {$spine eq "" ? {} : [list $spine]}]
                 set twin_joins [expr {$spine eq "" ? {} : [list [expr {-$spine}]]}]
                 lappend middle [list [piece $net $low $high $joins] [piece $twin [expr {-$high}] [expr {-$low}] $twin_joins]]
@@ -901,12 +970,15 @@ proc half_items {pairs shield half} {
         set item [list [symmetric_piece $net $reach]]
         if {$net in $::guarded_nets} {
             lappend guarded [list $shield [list $item]]
+
         } elseif {[spine_of $net left] ne ""} {
             if {$near > $::island_gap} {
                 # split: a track on each side, each to its own spine
                 set left [spine_of $net left]
-                lappend middle [list [piece $net $left [expr {-$near}] [list $left]] \
-                                     [piece $net $near [expr {-$left}] [list [expr {-$left}]]]]
+                set outer [expr {min(-$reach, $left)}]
+                set inner [expr {max(-$near, $left)}]
+                lappend middle [list [piece $net $outer $inner [list $left]] \
+                                     [piece $net [expr {-$inner}] [expr {-$outer}] [list [expr {-$left}]]]]
             } else {
                 lappend middle $item
             }
@@ -1005,8 +1077,7 @@ for {set c 0} {$c < $channel_count} {incr c} {
         if {![dict exists $uses $key]} { continue }
         set band [expr {$half eq "lower" ? $c - 1 : $c}]
         set shield [band_supply $band]
-        set pairs [dict get $uses $key]
-        lassign [half_items $pairs $shield $half] guarded middle local
+        lassign [half_items [dict get $uses $key] $shield $half] guarded middle local
 
         # a net that shields a block lands on its nearest shield
         set shields [lsort -unique [lmap block $guarded {lindex $block 0}]]
@@ -1172,6 +1243,7 @@ proc track_for {terminal} {
 # Devices
 # ------------------------------------------------------------------------------
 set bodies {}
+set cap_boxes {}
 set half_stub [expr {$stub_width / 2.0}]
 foreach step $plan_draw {
     set args [lassign $step kind band]
@@ -1225,6 +1297,7 @@ foreach step $plan_draw {
             lassign [extent $name normal] w h
             set x2 [expr {$x + $w}]
             set y2 [expr {$y1 + $h}]
+            lappend cap_boxes [list $x [expr {$y1 - $cap_tab}] $x2 $y2]
 
             # an array's plates are joined here: Metal5 under the whole
             # array, a TopMetal1 strap through each row and one down the
@@ -1325,14 +1398,32 @@ dict for {key entries} $track_at {
     }
 }
 
-# spines; a port's spine runs down to the cell's lower edge, where its pin is
-set pin_y [expr {-$pin_drop}]
+# spines; a port's spine runs on to the nearer of the cell's lower and
+# upper edges, where its pin is
+set bottom_y [expr {-$pin_drop}]
+set top_y [expr {[lindex $band_y end] + [lindex $band_height end] + $pin_drop}]
+set pin_at {}
 dict for {key ys} $spine_y {
     lassign $key net sx
     set w [net_width $net $spine_width]
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-    if {$net in $ports} { set low $pin_y }
-    rect metal4 [expr {$sx - $w / 2.0}] $low [expr {$sx + $w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$net in $ports} {
+        if {$top_y - $high < $low - $bottom_y} {
+            set high $top_y
+            dict set pin_at $net [expr {$top_y - $w}]
+        } else {
+            set low $bottom_y
+            dict set pin_at $net $bottom_y
+        }
+    }
+    foreach keep $cap_boxes {
+        lassign $keep cx1 cy1 cx2 cy2
+        if {$sx + $w / 2.0 > $cx1 - 1.0 && $sx - $w / 2.0 < $cx2 + 1.0 && $high > $cy1 && $low < $cy2} {
+            error "spine of $net at x = $sx runs under a capacitor"
+        }
+    }
+    rect metal4 [expr {$sx - $w / 2.0}] $low [expr {$sx + $w / 2.0}] $high
 }
 
 # ------------------------------------------------------------------------------
@@ -1346,7 +1437,8 @@ foreach net $ports {
         set sx [spine_of $net $side]
         if {$sx eq "" || ![dict exists $spine_y [list $net $sx]]} { continue }
         set w [net_width $net $spine_width]
-        box values [snap [expr {$sx - $w / 2.0}]] [snap $pin_y] [snap [expr {$sx + $w / 2.0}]] [snap [expr {$pin_y + $w}]]
+        set y [dict get $pin_at $net]
+        box values [snap [expr {$sx - $w / 2.0}]] [snap $y] [snap [expr {$sx + $w / 2.0}]] [snap [expr {$y + $w}]]
         label $net c metal4
         port make $index
         set found 1
