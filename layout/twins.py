@@ -98,7 +98,7 @@ def compare(table):
             if net not in table:
                 raise TwinError(f"net {net} not in the netlist")
         worst = (1.0, None, 0.0, 0.0)
-        worst_key = (1.0, 0.0)
+        worst_key = (0.0, -1.0)
         neighbours = set(table[left]) | {mapping.get(net, net) for net in table[right]}
         for neighbour in sorted(neighbours - {left, right}):
             first = table[left].get(neighbour, 0.0)
