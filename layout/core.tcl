@@ -157,6 +157,7 @@ set channel_margin 0.40
 set bar_gap        1.00
 set segment_max    15.0
 set cap_gap        1.00
+set group_clear    1.00
 set cap_tab        3.20
 set cap_via        2.40
 set pin_drop       2.00
@@ -221,10 +222,7 @@ proc twin_net {net} {
     return [lindex $::net_twins [expr {$i ^ 1}]]
 }
 
-# "dummy=NAME" is a dummy whose mirror image is NAME, for a device that
-# has no twin but sits off the axis
 proc twin_device {name} {
-    if {[string match dummy=* $name]} { return [string range $name 6 end] }
     set i [lsearch -exact $::device_twins $name]
     if {$i < 0} { return $name }
     return [lindex $::device_twins [expr {$i ^ 1}]]
@@ -321,7 +319,7 @@ set bands [list \
                              [concat [run xdcc] [run xmdc]]] \
         sides [list [island r VSS xrg1] [island c - [concat [run xcrp $vref_cap] [run xcrn $vref_cap]]]]] \
     [band normal \
-        centre [centre p VDD [list dummy dummy=xmco xmpl1]] \
+        centre [centre p VDD [list dummy xmpl1] xmco] \
         sides [list [island r VSS xrsp] [island r VSS xrd1] [island c - xcsp]]] \
     [band flipped \
         centre [centre p VDD [concat dummy [lindex $branch 0]] {} branch] \
@@ -487,10 +485,6 @@ proc island_slots {island} {
             lappend out [list space space $flip]
             continue
         }
-        if {[string match dummy=* $name]} {
-            lappend out [list dummy [string range $name 6 end] $flip]
-            continue
-        }
         if {$name ne "dummy"} { set model $name }
         lappend out [list $name [expr {$name eq "dummy" ? $model : $name}] $flip]
     }
@@ -538,6 +532,10 @@ proc island_size {island orient} {
         set frame_x [expr {$::ring_clear + $::ring_width + ($kind eq "p" ? $::well_margin : 0.0)}]
         set frame_bottom $frame_x
         set frame_top $frame_x
+        # the two rows of a group face the gate channel with no ring between
+        if {[dict get $island group] ne ""} {
+            if {$orient eq "flipped"} { set frame_top $::group_clear } else { set frame_bottom $::group_clear }
+        }
     }
     set width [expr {$inner + 2 * $frame_x}]
     set step [expr {2 * $::grid}]
