@@ -136,6 +136,9 @@ set device_twins {
 set guarded_nets {tail ctail}
 set quiet_shield VCN
 
+# Net pairs never on neighbouring tracks: the CMFB's sense and reference
+set apart_nets {{vcms vref}}
+
 # ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
@@ -320,7 +323,7 @@ set bands [list \
         sides [list [island r VSS xrg1] [island c - [concat [run xcrp $vref_cap] [run xcrn $vref_cap]]]]] \
     [band normal \
         centre [centre p VDD [list dummy xmpl1] xmco] \
-        sides [list [island r VSS xrsp] [island r VSS xrd1] [island c - xcsp]]] \
+        sides [list [island r VSS xrsp] [island c - xcsp] [island r VSS xrd1]]] \
     [band flipped \
         centre [centre p VDD [concat dummy [lindex $branch 0]] {} branch] \
         sides [list [island p VDD [concat dummy [run xmpcp] dummy]]]] \
@@ -786,14 +789,22 @@ foreach t $plan_terminals {
 }
 
 # Spines: every port, and every net in more than one half channel. A net
-# and its twin both have one or neither.
+# and its twin both have one or neither. A net without a twin that runs in
+# both halves of one channel only needs no spine: it gets one track there,
+# between the halves, which the stubs of both reach (shared).
 set spread {}
 dict for {key pairs} $uses {
     foreach use $pairs { dict set spread [lindex $use 0] $key 1 }
 }
 set spine_nets $ports
+set shared {}
 dict for {net keys} $spread {
-    if {[dict size $keys] > 1 && $net ni $spine_nets} { lappend spine_nets $net }
+    set channels [lsort -unique [lmap key [dict keys $keys] {lindex $key 0}]]
+    if {[dict size $keys] > 1 && [llength $channels] == 1 && ![is_twin $net] && $net ni $ports} {
+        dict lappend shared [lindex $channels 0] $net
+    } elseif {[dict size $keys] > 1 && $net ni $spine_nets} {
+        lappend spine_nets $net
+    }
 }
 foreach net $spine_nets {
     if {[twin_net $net] ni $spine_nets} { lappend spine_nets [twin_net $net] }
@@ -853,6 +864,26 @@ foreach net $left_spines {
     if {$central} { lappend centre_spines $net }
 }
 set left_spines [lmap net $left_spines {expr {$net in $centre_spines ? [continue] : $net}}]
+
+# the shorter a spine, the nearer the axis, so that long spines pass few
+# others; a port's spine runs on to the nearer edge
+proc spine_extent {net} {
+    set channels [lsort -integer -unique [lmap key [dict keys [dict get $::spread $net]] {lindex $key 0}]]
+    set low [lindex $channels 0]
+    set high [lindex $channels end]
+    if {$net in $::ports} {
+        set last [expr {$::channel_count - 1}]
+        if {$last - $high < $low} { set high $last } else { set low 0 }
+    }
+    return [expr {$high - $low}]
+}
+set centre_spines [lsort -command {apply {{a b} {
+    set by_twin [expr {[is_twin $a] - [is_twin $b]}]
+    if {$by_twin} { return $by_twin }
+    set by_length [expr {[spine_extent $a] - [spine_extent $b]}]
+    if {$by_length} { return $by_length }
+    string compare $a $b
+}}} $centre_spines]
 
 set spine_x {}
 set axis_used 0
@@ -1017,6 +1048,18 @@ proc pack {items} {
     return $slots
 }
 
+# Two slots whose pieces overlap on nets that are kept apart
+proc kept_apart {first second} {
+    foreach a $first {
+        lassign $a net a1 a2
+        foreach b $second {
+            lassign $b other b1 b2
+            if {[lsort [list $net $other]] in $::apart_nets && $a1 < $b2 && $b1 < $a2} { return 1 }
+        }
+    }
+    return 0
+}
+
 # twin: holds a twin net; symmetric: its mirror image is itself; local
 proc slot_kind {slot} {
     foreach piece $slot {
@@ -1037,6 +1080,7 @@ proc slot_kind {slot} {
 # Two neighbouring slots that hold one and the same net, with the same
 # spines, become one slot over the union of their pieces; "" otherwise.
 proc joined_slot {first second} {
+    if {![llength $first] || ![llength $second]} { return "" }
     set nets [lsort -unique [lmap piece [concat $first $second] {lindex $piece 0}]]
     if {[llength $nets] != 1} { return "" }
     set pieces [lsort -real -index 1 [concat $first $second]]
@@ -1089,6 +1133,91 @@ for {set c 0} {$c < $channel_count} {incr c} {
     }
 }
 
+# Shared tracks. A net without a twin that runs in both halves of a channel
+# gets one track between the halves, unless it shields a block there. The
+# shared tracks are ordered so that no stub from below passes one from
+# above: a net whose stub from below lies beside another net's stub from
+# above must sit below it.
+proc shared_order {nets lower upper} {
+    set before {}
+    foreach a $lower {
+        lassign $a n x
+        foreach b $upper {
+            lassign $b m y
+            if {$n ne $m && $n in $nets && $m in $nets && abs($x - $y) < 0.6} { dict set before [list $n $m] 1 }
+        }
+    }
+    set order {}
+    set left $nets
+    while {[llength $left]} {
+        set next ""
+        foreach n $left {
+            set free 1
+            foreach m $left {
+                if {[dict exists $before [list $m $n]]} { set free 0 }
+            }
+            if {$free} { set next $n; break }
+        }
+        if {$next eq ""} { return "" }
+        lappend order $next
+        set left [lsearch -all -inline -not -exact $left $next]
+    }
+    return $order
+}
+
+set shared_items {}
+for {set c 0} {$c < $channel_count} {incr c} {
+    set lower_key [list $c lower]
+    set upper_key [list $c upper]
+    if {![dict exists $items $lower_key] || ![dict exists $items $upper_key]} { continue }
+    set lower_uses [dict get $uses $lower_key]
+    set upper_uses [dict get $uses $upper_key]
+    set shields {}
+    foreach key [list $lower_key $upper_key] {
+        foreach block [lindex [dict get $items $key] 1] { lappend shields [lindex $block 0] }
+    }
+    set lower_nets [lsort -unique [lmap use $lower_uses {lindex $use 0}]]
+    set upper_nets [lsort -unique [lmap use $upper_uses {lindex $use 0}]]
+    set candidates {}
+    foreach net $lower_nets {
+        if {$net in $upper_nets && ![is_twin $net] && $net ni $guarded_nets && $net ni $shields} {
+            lappend candidates $net
+        }
+    }
+    set order [shared_order $candidates $lower_uses $upper_uses]
+    while {$order eq "" && [llength $candidates]} {
+        # drop a net that has spines of its own and try again
+        set drop [lsearch -inline -glob [lmap net $candidates {expr {[spine_of $net left] ne "" ? $net : [continue]}}] *]
+        if {$drop eq ""} { error "channel $c: no order of its shared tracks avoids crossing stubs" }
+        set candidates [lsearch -all -inline -not -exact $candidates $drop]
+        set order [shared_order $candidates $lower_uses $upper_uses]
+    }
+    if {[dict exists $shared $c]} {
+        foreach net [dict get $shared $c] {
+            if {$net ni $order} { error "channel $c: $net has no spine and cannot be shared" }
+        }
+    }
+    foreach net $order {
+        set xs {}
+        foreach key [list $lower_key $upper_key] {
+            foreach use [dict get $uses $key] {
+                lassign $use name x
+                if {$name eq $net} { lappend xs $x }
+            }
+            lassign [dict get $items $key] shield guarded middle local
+            set middle [lmap item $middle {expr {[lindex $item 0 0] eq $net ? [continue] : $item}}]
+            set local [lmap item $local {expr {[lindex $item 0 0] eq $net ? [continue] : $item}}]
+            dict set items $key [list $shield $guarded $middle $local]
+        }
+        set reach [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+        if {[spine_of $net left] ne "" || [symmetric_set $xs] || $reach < $local_reach} {
+            dict lappend shared_items $c [list [symmetric_piece $net $reach]]
+        } else {
+            dict lappend shared_items $c [list [piece $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] {}]]
+        }
+    }
+}
+
 # A net with a spine on each side needs one track across the axis. Where
 # it has none, its split tracks nearest the axis are joined.
 proc is_split {item} {
@@ -1098,6 +1227,14 @@ foreach net $left_spines {
     if {[is_twin $net] || [spine_of $net right] eq ""} { continue }
     set crossing 0
     set best ""
+    dict for {channel between} $shared_items {
+        foreach item $between {
+            foreach piece $item {
+                lassign $piece name x1 x2
+                if {$name eq $net && $x1 < 0 && $x2 > 0} { set crossing 1 }
+            }
+        }
+    }
     dict for {key entry} $items {
         lassign $entry shield guarded middle local
         if {$net in [lmap block $guarded {lindex $block 0}]} { set crossing 1 }
@@ -1143,7 +1280,8 @@ proc channel_slots {channel} {
         if {$half eq "upper"} { set slots [lreverse $slots] }
         lappend halves $slots
     }
-    set all [concat [lindex $halves 0] [lindex $halves 1]]
+    set between [expr {[dict exists $::shared_items $channel] ? [dict get $::shared_items $channel] : {}}]
+    set all [concat [lindex $halves 0] $between [lindex $halves 1]]
 
     # a local track never lies next to a twin track: a quiet line goes
     # between; a net's track next to an equal one is drawn once
@@ -1152,6 +1290,7 @@ proc channel_slots {channel} {
         if {[llength $out]} {
             set kinds [lsort [list [slot_kind [lindex $out end]] [slot_kind $slot]]]
             if {$kinds eq {local twin}} { lappend out [shield_slot $::quiet_shield] }
+            if {[kept_apart [lindex $out end] $slot]} { lappend out {} }
         }
         if {[llength $out]} {
             set joined [joined_slot [lindex $out end] $slot]
