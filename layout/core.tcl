@@ -149,8 +149,9 @@ set ring_clear     0.80
 set ring_width     0.60
 set ring_via_pitch 1.00
 set well_margin    0.70
-set track_width    0.26
-set track_space    0.30
+set track_width    0.34
+set track_space    0.22
+set wide_space     0.24
 set stub_width     0.26
 set via_size       0.34
 set spine_width    0.30
@@ -1304,6 +1305,11 @@ proc channel_slots {channel} {
     return $out
 }
 
+# Metal3 spacing: wider next to a track over 0.39 um
+proc slot_space {first second} {
+    expr {max($first, $second) > 0.39 ? $::wide_space : $::track_space}
+}
+
 proc track_slot_width {slot} {
     set w $::track_width
     foreach piece $slot {
@@ -1321,8 +1327,13 @@ for {set c 0} {$c < $channel_count} {incr c} {
         puts "channel $c: [lmap slot $slots {lsort -unique [lmap piece $slot {lindex $piece 0}]}]"
     }
     set h [expr {2 * $channel_margin}]
-    foreach slot $slots { set h [expr {$h + [track_slot_width $slot] + $track_space}] }
-    if {[llength $slots]} { set h [expr {$h - $track_space}] }
+    set last ""
+    foreach slot $slots {
+        set w [track_slot_width $slot]
+        if {$last ne ""} { set h [expr {$h + [slot_space $last $w]}] }
+        set h [expr {$h + $w}]
+        set last $w
+    }
     lappend channel_height $h
 }
 
@@ -1346,11 +1357,11 @@ for {set c 0} {$c < $channel_count} {incr c} {
 set track_at {}
 for {set c 0} {$c < $channel_count} {incr c} {
     set ty [expr {[lindex $channel_y $c] + $channel_margin}]
-    set first 1
+    set last ""
     foreach slot [dict get $channel_slot $c] {
         set w [track_slot_width $slot]
-        if {!$first} { set ty [expr {$ty + $track_space}] }
-        set first 0
+        if {$last ne ""} { set ty [expr {$ty + [slot_space $last $w]}] }
+        set last $w
         set centre [expr {$ty + $w / 2.0}]
         foreach piece $slot {
             lassign $piece net x1 x2 spines
@@ -1504,6 +1515,7 @@ foreach ring $rings {
 # Routing
 # ------------------------------------------------------------------------------
 # stubs
+set landings {}
 foreach t $plan_terminals {
     lassign $t band net x dy direction
     set y [expr {[lindex $band_y $band] + $dy}]
@@ -1515,7 +1527,25 @@ foreach t $plan_terminals {
         via via3 $x $ty [expr {2 * $half}] [expr {max($via_size, min(2 * $half, [net_width $net $track_width]))}]
     } else {
         rect metal2 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] $ty
-        via via2 $x $ty
+        dict lappend landings [list $net $ty] $x
+    }
+}
+
+# Stubs that land on one track from both sides within a via's reach of
+# each other share one Via2 region, so no two cuts come too close.
+dict for {key xs} $landings {
+    lassign $key net ty
+    set xs [lsort -real $xs]
+    set group [list [lindex $xs 0]]
+    foreach x [concat [lrange $xs 1 end] [list ""]] {
+        if {$x ne "" && $x - [lindex $group end] < 0.6} {
+            lappend group $x
+            continue
+        }
+        set low [lindex $group 0]
+        set high [lindex $group end]
+        via via2 [expr {($low + $high) / 2.0}] $ty [expr {$high - $low + $via_size}] $via_size
+        set group [list $x]
     }
 }
 
