@@ -5,7 +5,7 @@ CONFIG  := signoff/mysardrive.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run plots test pytest signoff pending blocks crossings pedestal imbalance layout extract layout-check layout-png cosim
+.PHONY: run plots test pytest signoff pending blocks crossings pedestal imbalance layout extract layout-check twins layout-png cosim
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
@@ -62,6 +62,12 @@ extract: layout
 layout-check: layout
 	python3 layout/centroid.py --gds $(LAYOUT_DIR)/core.gds --work $(LAYOUT_DIR)/centroid
 	$(PYTHON_EXE) layout/current_density.py $(LAYOUT_DIR)/core.gds
+
+# twin nets of the extraction within 5 %, table into the layout note
+TWINS_SOURCE := the extraction of \`\`make extract\`\` (\`\`build/extracted/core_merged.spice\`\`)
+twins: extract
+	python3 layout/twins.py build/extracted/core_merged.spice --doc doc/notes/core_layout.rst \
+		--section after --source "$(TWINS_SOURCE)"
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/core.gds doc/core_layout.png

@@ -1621,6 +1621,7 @@ lassign [box values] bx1 by1 bx2 by2
 puts "core box [format %.2f $bx1] [format %.2f $by1] [format %.2f $bx2] [format %.2f $by2],\
  [format %.1f [expr {$bx2 - $bx1}]] um by [format %.1f [expr {$by2 - $by1}]] um"
 puts "spines on the left, outward: $left_spines"
+puts "tracks shared by both halves of a channel: [lmap {channel items} $shared_items {list $channel [lmap item $items {lindex $item 0 0}]}]"
 puts "spines near the axis: [lmap net $centre_spines {list $net [format %.2f [spine_of $net left]]}]"
 file mkdir build/layout
 cd build/layout
