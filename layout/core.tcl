@@ -149,9 +149,9 @@ set ring_clear     0.80
 set ring_width     0.60
 set ring_via_pitch 1.00
 set well_margin    0.70
-set track_width    0.34
-set track_space    0.22
-set wide_space     0.24
+set track_width    0.26
+set track_space    0.30
+set wide_space     0.30
 set stub_width     0.26
 set via_size       0.34
 set spine_width    0.30
@@ -1561,6 +1561,19 @@ dict for {key entries} $track_at {
             set sw [net_width $net $spine_width]
             via via3 $sx $ty [expr {max($sw, $via_size)}] [expr {max($w, $via_size)}]
             dict lappend spine_y [list $net $sx] $ty
+        }
+
+        # via pads that stand out of a narrow track close to each other are
+        # joined, so that no notch is left between them
+        if {$w < $via_size} {
+            set pads [concat $spines [expr {[dict exists $landings [list $net $ty]] ? [dict get $landings [list $net $ty]] : {}}]]
+            set pads [lsort -real [lmap x $pads {expr {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6 ? $x : [continue]}}]]
+            set half_pad [expr {$via_size / 2.0}]
+            foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+                if {$b - $a < 2 * $via_size + 0.25} {
+                    rect metal3 [expr {$a - $half_pad}] [expr {$ty - $half_pad}] [expr {$b + $half_pad}] [expr {$ty + $half_pad}]
+                }
+            }
         }
     }
 }
