@@ -8,224 +8,437 @@ mysardrive core layout
 The ``core`` cell is drawn by ``layout/core.tcl``, a Magic script that places
 every device of ``cells/core.spice`` from the kit's generators
 (``sg13_hv_nmos``, ``sg13_hv_pmos``, ``rppd``, ``cap_cmim``) and wires them.
+The cell is a mirror image about its vertical axis. The OUTP half is on the
+left and the OUTN half on the right, every device of one half has its twin
+at the mirrored place on the other, and every wire of a twin net has its
+twin's wire at the mirrored place. Devices and nets without a twin are
+drawn symmetric themselves, or split in two halves, one on each side.
+
 Every MOS is built from single-finger units of the schematic's unit width
 (``w/ng``), so LVS merges the units of one device back into the schematic's
-device. Long rppd bars are split into series segments of at most 15 um, and
-Miller capacitors larger than the generator's 30 um limit are drawn as 2 by 2
-arrays whose plates are joined in the script. Every size sits in the device
-table at the top of the script, and every position is computed from the
-generators' extents, so a resized device needs an edit of that table only.
+device. Where a device is shared out over both halves and its unit count
+does not divide, it takes twice (or more) as many units of half the width.
+Resistors are split into an even number of series bars of at most 15 um,
+so that both ends lie at the bottom of the bar row. Capacitors larger than
+the generator's 30 um limit are drawn as arrays whose plates are joined in
+the script. Every size sits in the device table at the top of the script
+and every position is computed from the generators' extents, so a resized
+device needs an edit of that table only.
 
-``make layout`` runs the script into ``build/layout``, adds EXTBlock (111/0)
-over the poly and PolyRes of each rppd cell, grown by 0.18 um, and writes
-``build/layout/core.gds``, which ``signoff/core.toml`` signs off.
+``make layout`` runs the script into ``build/layout``. It fails with its own
+message when PDK_ROOT is not set or when Magic did not load the ihp-sg13g2
+technology (without the kit Magic falls back to its ``minimum`` technology
+and exits 0). ``layout/extblock.py`` then adds EXTBlock (111/0) over the
+poly and PolyRes of each rppd cell, grown by 0.18 um, labels each resistor
+body, and writes ``build/layout/core.gds``. Magic also writes the cell's
+LEF, ``build/layout/core.lef``, which ``signoff/core.toml`` checks.
 
 2 Floorplan
 ===========
 
-The devices are placed in nine horizontal bands, each centred on the core's
-vertical axis. A band holds one or more islands, and each island has its own
-guard ring: substrate taps on VSS around NMOS and resistors, n-well taps
-around PMOS, with the well on the island's bulk net. The bands are listed
-below from the bottom up.
+The devices are placed in ten horizontal bands. A band has a centre island
+on the axis, drawn as the OUTP half, a middle part and the mirror image of
+the OUTP half, and side islands listed outward from it, mirrored on the
+right. Only the bias row is drawn as listed, because its devices have no
+twins. Each island has its own guard ring: substrate taps on VSS around NMOS
+and resistors, n-well taps around PMOS with the well on the island's bulk
+net. A normal band sends drains and sources up and gates down, a flipped
+band the other way round, so a flipped band under a normal one shares its
+gate channel with it. The two rows of a matched group lie in these two bands
+inside one guard ring, with only the gate channel between them.
 
-==== ============================================================================
-Band Contents
-==== ============================================================================
-0    output NMOS, NMOS cascodes, floating NMOS and speed switches (mirrored);
-     CMFB tail and error pair at the sides
-1    folded sinks, lower row; vbc diode and its cascode, VCN triode units,
-     PMOS-stack sink and NMOS stack at the sides
-2    folded sinks, upper row; VBN, VBNP and VBNC masters with their switches,
-     VCN replicas at the sides
-3    tail and branch sources, lower row; VBP diode, VCP replica, PMOS stack
-     and CMFB loads at the sides
-4    tail and branch sources, upper row; floating PMOS in their own wells
-5    output PMOS, PMOS cascodes and speed switches (mirrored)
-6    input pair, lower row (tail well); sense, divider, degeneration and
-     nulling resistors at the sides (mirrored)
-7    input pair, upper row (tail well); sense bypass capacitors and the
-     vref decoupling capacitors
-8    Miller capacitors and slow-mode capacitors (mirrored)
-==== ============================================================================
+The bands are listed below from the bottom up.
 
-A routing channel lies between every two bands. Drains, sources and guard
-rings leave their band upwards on Metal2, gates leave downwards, and each
-stub ends on a Metal3 track of its net. The lower tracks of a channel take the
-stubs of the band below and the upper tracks those of the band above, so no
-two stubs can meet. Tracks that do not overlap share one height. A net with
-more than one track has a vertical Metal4 spine beside the bands: the nets of
-the OUTP half (SUMN, foldp, gpp, gnp, srcp, OUTP and the capacitor nodes) on
-the left, their OUTN twins on the right, and every other net on the side of
-its terminals. On each side a critical spine is placed between two quiet
-ones (supplies and bias lines) where there are enough of them.
+==== ======= ============================================== ==========================================
+Band Rows    Centre island                                  Side islands (OUTP half, outward)
+==== ======= ============================================== ==========================================
+0    normal  bias masters, replicas and stacks, as listed   (none)
+1    flipped folded sinks, lower row                        NMOS cascodes
+2    normal  folded sinks, upper row                        output NMOS, floating NMOS, switches
+3    flipped CMFB tail, error pair, vbc diode and cascode   degeneration resistor; vref capacitors
+4    normal  CMFB loads and the mirror into vbc             sense resistor; divider; sense capacitor
+5    flipped branch sources, lower row                      PMOS cascodes
+6    normal  branch sources, upper row                      output PMOS and switches; floating PMOS;
+                                                            nulling resistors
+7    flipped input pair, lower row (tail well)              tail, lower row
+8    normal  input pair, upper row (tail well)              tail, upper row
+9    normal  Miller and slow-mode capacitors                (none)
+==== ======= ============================================== ==========================================
 
-The capacitors leave through tabs under each array, the bottom plate on
-Metal5 and the top plate on TopMetal1, and reach their tracks on Metal4. Every
-port is labelled on the Metal4 spine or Metal3 track of its net in the top
-cell, SENSEP and SENSEN included.
+A routing channel lies below every band. Its lower half takes the Metal2
+stubs rising from the band below and its upper half those falling from the
+band above, each stub ending on a Metal3 track of its net, so no two stubs
+can meet. The capacitors leave through tabs under each plate, the bottom
+plate on Metal5 and the top plate on TopMetal1, and reach their tracks on
+Metal4. A net with tracks in more than one half channel, and every port,
+has vertical Metal4 spines. The spines stand beside the bands, those of the
+OUTP half on the left and their twins at the mirrored places on the right,
+a net without a twin on both sides. A net whose terminals all lie near the
+axis, and a twin pair whose centre-island terminals do, has its spines
+beside the axis instead: vbc on the axis, then SUMN, dump, srcp, xsp and
+foldp at 0.65 um steps to the left, the shortest nearest the axis, with
+their twins to the right. Side islands reach those spines over mirrored
+tracks. The Miller band leaves 6 um free on the axis for the input nets'
+spines to pass to their pins.
 
-3 Matching
+Each kind of track is placed by one rule, so that a twin has the same
+neighbours as its twin:
+
+* a twin pair whose terminals lie on both sides of the axis (the input
+  pair's gates, the fold nodes at the sinks and the pair, the branch
+  sources' drains, dump and mirr under the mirror into vbc, which sits on
+  the axis) gets two tracks over the same span, with a VCN line on each
+  side of each, so that neither sees the other's neighbours;
+* tail and ctail get a supply track on each side;
+* a twin net on one side gets the mirror image of its twin's track;
+* a net without a twin is drawn symmetric about the axis, or as a pair of
+  mirrored tracks to its spines on both sides; the bias row's own local
+  nets keep their span, and a VCN line goes between them and any twin
+  track;
+* a net without a twin that runs in both halves of a channel gets one track
+  between the halves, in an order in which no stub from below passes one
+  from above (VSS under the sinks, VBN and vbc between the sinks' rows,
+  vcms and vref above the error pair, VDD above the CMFB loads, vbp between
+  the rows of the branch sources and of the pair);
+* vcms and vref are never on neighbouring tracks.
+
+Every port has its pin on the cell's lower or upper edge, whichever is
+nearer, on the Metal4 of its own spine; a port without a twin has a pin on
+each side.
+
+3 Rules
+=======
+
+The drawing follows five rules. The table gives each and where it is met.
+
+=== ======================================= ===============================================================
+No. Rule                                    Met by
+=== ======================================= ===============================================================
+1   mirror image: every twin net has the    mirrored islands, tracks and spines, section 2; the twin table
+    same neighbours as its twin             of section 5 holds every twin within 5 %
+2   the CMFB is one compact island group    bands 3 and 4 above the sinks: error pair, tail and vbc diode
+    beside the folded sinks                 in one island, loads and mirror in the next, resistors and
+                                            capacitors at their sides; dump and mirr on opposite sides
+3   the input pair is one band of equal     two rows of ten units and two dummies in one ring (section 4)
+    rows, a common centroid with dummies
+4   guard rings tied along their length;    Metal1 and tap contacts all the way round each ring, a Metal2
+    rails and outputs within their current  strap with a via every micron down both sides, tied at both
+    density                                 outer corners; section 6 for the widths
+5   pins on the cell boundary, a LEF        section 2; ``build/layout/core.lef``, the lef check of
+                                            ``signoff/core.toml``
+=== ======================================= ===============================================================
+
+Magic extracts every rppd body as a node of its own that no device line
+names, so the body's capacitance hung on a floating node, which the
+configurations once hid with a 1 Tohm shunt on every node. Each body is now
+labelled in the GDS, and ``layout/fold_bodies.py`` splits every capacitor
+on it between the two nets of its bar. Any other node that touches no
+device stops the extraction, so the configurations carry no node shunt.
+The kit's rppd model already holds the body's own capacitance to the
+substrate, so its share of the extracted body capacitance is counted twice,
+about 1.5 fF on each 14.75 um bar.
+
+4 Matching
 ==========
 
-Each matched group is drawn in two rows, and each row is balanced on its own:
-its units of the two sides have the same centroid, so the group has one
-centroid in both axes. A balanced row is a run of ``a b b a`` blocks, and an
-odd count takes a three-unit head ``a b b - a a b`` whose gap is a dummy. The
-second row swaps the sides of the first (ABBA over BAAB). Every row ends in a
-dummy unit whose terminals are all on the island's bulk net.
+Each matched group is drawn in two rows of equal length. Seen from the axis,
+the lower row of the OUTP half runs ``a b b a a b b a ...`` and the upper
+row holds the other side in every column, and the OUTN half is the mirror
+image with the sides swapped. Every column then holds one unit of each side
+and the halves mirror each other, so both sides share one centroid in both
+axes. Every row ends in a dummy unit whose terminals are all on the island's
+bulk net, its gate strapped to its source inside the unit.
 
-The groups are listed below with the arrangement the current schematic gives.
+The groups are listed below with the arrangement the current schematic gives
+(OUTP half, from the axis outward).
 
-=================== ============== ==================== =======================
-Group               Devices        Lower row            Upper row
-=================== ============== ==================== =======================
-input pair          xm1, xm2       ABBA ABBA ABBA       BAAB BAAB
-folded sinks        xmsfn, xmsfp   (ABBA) x 3           (BAAB) x 2
-                    xmscn, xmscp   (ABBA) x 2           (BAAB) x 2
-branch sources      xmbn, xmbp     ABBA ABBA ABBA       BAAB BAAB
-=================== ============== ==================== =======================
-
-The tail units fill both branch-source rows on either side, so the two rows
-have the same width. The output stage (band 0 and band 5), the resistor
-islands of band 6 and the capacitors of band 8 are drawn as mirror images
-about the axis, the OUTP half on the left.
+=================== ============== ================= ================= ===============
+Group               Devices        Lower row         Upper row         Units a row
+=================== ============== ================= ================= ===============
+input pair          xm2, xm1       A B B A A, dummy  B A A B B, dummy  10 and 2 dummies
+folded sinks        xmsfp, xmsfn   A B B A A         B A A B B         18 and 2 dummies
+                    xmscp, xmscn   A B B A, dummy    B A A B, dummy
+branch sources      xmbp, xmbn     A B B A A, dummy  B A A B B, dummy  10 and 2 dummies
+=================== ============== ================= ================= ===============
 
 ``make layout-check`` extracts the flattened GDS in Magic and runs
 ``layout/centroid.py`` on the result. It finds each group from connectivity
-alone (the input pair is the largest PMOS set whose bulk is its source and not
-VDD, the folded sinks drain from VSS into the pair's drains, the branch
-sources sit on the tail's gate and feed the source of another PMOS), splits it
-by drain net, and fails if the two sides' centroids are more than 0.1 um
-apart, if a group is missing or if the extraction cannot be read.
+alone, splits it by drain net, and fails if the two sides' centroids are more
+than 0.1 um apart, if a group is missing or if the extraction cannot be read.
 
-4 Results
-=========
+5 Twin nets
+===========
 
-The figures below come from ``signoff run signoff/core.toml`` in the CI run
-at commit 78e495b (clean clone, empty HOME). DRC (Magic and the kit's
-KLayout deck), LVS in netgen and extraction pass, and the planted fault
-``layout_crossed_finger`` fails LVS as it must.
+``layout/twins.py`` sums the extracted capacitors of each twin net by
+neighbour and holds every twin to its twin: the capacitance to each
+neighbour, the neighbour taken through the twin map (OUTP to SUMN against
+OUTN to SUMP, and the CMFB's own pairs dump/mirr and dg1/dg2 likewise), must
+agree within 5 %, larger over smaller, wherever the larger is 1 fF or more.
+``make twins`` runs it on the extraction and rewrites the second table
+below.
 
-The results are listed below.
+The first drawing (Magic's extraction at commit 5afd9d7) gave the table
+below.
 
-=========================== ============================
-Figure                      Value
-=========================== ============================
-bounding box                242 um by 229 um
-``core.area_um2``           55516
-``make layout``             about 25 s
-sign-off run                about 110 s
-=========================== ============================
+.. twins-before begin
+
+Generated by ``python3 layout/twins.py`` from Magic's extraction of the
+first drawing (commit 5afd9d7). Each cell gives the capacitance of the first
+twin and of the second, and in brackets the larger over the smaller (a dash
+where both are under 1 fF). The worst neighbour leaves out those under 1 fF
+on both twins. Pairs outside 5 %: OUTP/OUTN, gpp/gpn, gnp/gnn, srcp/srcn,
+foldp/foldn, ycpp/ycpn, ycnp/ycnn, xsp/xsn, SUMN/SUMP, SENSEP/SENSEN.
+
+=============== ================== =================== ================== ================== ========= ==================== ======================
+Twins           VDD (fF)           VSS (fF)            tail (fF)          ctail (fF)         twin (fF) total (fF)           worst neighbour
+=============== ================== =================== ================== ================== ========= ==================== ======================
+OUTP / OUTN     28.7 / 30.1 (1.05) 53.4 / 56.5 (1.06)  2.1 / 0.0 (>99)    33.1 / 0.0 (>99)   0.0       216.0 / 204.6 (1.06) ctail 33.1 / 0.0 (>99)
+gpp / gpn       72.1 / 19.4 (3.72) 55.3 / 12.5 (4.41)  0.3 / 0.0 (-)      0.1 / 0.0 (-)      0.0       209.8 / 139.3 (1.51) VCN 0.0 / 7.1 (>99)
+gnp / gnn       0.0 / 0.0 (-)      86.3 / 19.8 (4.36)  0.2 / 0.0 (-)      40.7 / 0.1 (>99)   0.0       194.9 / 149.6 (1.30) vcms 0.0 / 8.3 (>99)
+srcp / srcn     23.1 / 20.8 (1.11) 5.1 / 8.0 (1.57)    46.3 / 1.2 (39.59) 0.1 / 0.0 (-)      3.2       142.2 / 109.3 (1.30) sp1 11.3 / 0.0 (>99)
+foldp / foldn   16.7 / 0.0 (>99)   108.8 / 83.0 (1.31) 47.2 / 28.7 (1.65) 0.2 / 10.5 (55.94) 3.4       294.6 / 269.1 (1.09) VBNP 14.4 / 0.0 (>99)
+ycpp / ycpn     7.2 / 0.0 (>99)    9.0 / 10.0 (1.12)   0.4 / 0.0 (-)      0.0 / 0.0 (-)      0.0       50.7 / 40.2 (1.26)   VDD 7.2 / 0.0 (>99)
+ycnp / ycnn     0.2 / 0.0 (-)      16.0 / 22.6 (1.41)  0.6 / 0.1 (-)      0.6 / 0.0 (-)      1.3       114.9 / 127.0 (1.11) mirr 0.0 / 9.2 (>99)
+xsp / xsn       1.2 / 2.3 (1.92)   15.7 / 20.2 (1.29)  2.5 / 0.1 (19.85)  0.4 / 0.0 (-)      1.3       120.8 / 132.1 (1.09) dump 0.0 / 10.9 (>99)
+SUMN / SUMP     18.2 / 0.0 (>99)   12.2 / 18.3 (1.50)  13.1 / 13.0 (1.01) 0.0 / 0.0 (-)      7.5       63.6 / 61.7 (1.03)   VDD 18.2 / 0.0 (>99)
+SENSEP / SENSEN 0.9 / 0.0 (-)      4.7 / 8.0 (1.68)    26.6 / 0.2 (>99)   0.0 / 0.0 (-)      0.0       56.9 / 47.6 (1.20)   dg1 0.0 / 8.0 (>99)
+=============== ================== =================== ================== ================== ========= ==================== ======================
+
+.. twins-before end
+
+The redrawn core (commit 827d404) gives the table below.
+
+.. twins-after begin
+
+Generated by ``python3 layout/twins.py`` from the extraction of ``make
+extract`` (``build/extracted/core_merged.spice``). Each cell gives the
+capacitance of the first twin and of the second, and in brackets the larger
+over the smaller (a dash where both are under 1 fF). The worst neighbour
+leaves out those under 1 fF on both twins. Every pair agrees within 5 %.
+
+=============== ================== ================== ================== ============= ========= ==================== =======================
+Twins           VDD (fF)           VSS (fF)           tail (fF)          ctail (fF)    twin (fF) total (fF)           worst neighbour
+=============== ================== ================== ================== ============= ========= ==================== =======================
+OUTP / OUTN     39.9 / 39.9 (1.00) 93.4 / 93.4 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       213.9 / 213.9 (1.00) VDD 39.9 / 39.9 (1.00)
+gpp / gpn       17.1 / 17.1 (1.00) 11.0 / 11.0 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       135.4 / 135.3 (1.00) VSS 11.0 / 11.0 (1.00)
+gnp / gnn       0.4 / 0.4 (-)      23.5 / 23.5 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       173.4 / 173.4 (1.00) VSS 23.5 / 23.5 (1.00)
+srcp / srcn     23.3 / 23.3 (1.00) 1.7 / 1.7 (1.00)   0.0 / 0.0 (-)      0.0 / 0.0 (-) 1.1       66.5 / 66.7 (1.00)   xsp 6.3 / 6.5 (1.02)
+foldp / foldn   1.6 / 1.6 (1.00)   57.5 / 57.6 (1.00) 30.8 / 30.8 (1.00) 0.0 / 0.0 (-) 1.3       211.1 / 211.3 (1.00) vbc 2.1 / 2.1 (1.02)
+ycpp / ycpn     0.7 / 0.7 (-)      10.2 / 10.2 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       42.2 / 42.2 (1.00)   OUTP 10.0 / 10.0 (1.00)
+ycnp / ycnn     2.7 / 2.7 (1.00)   13.2 / 13.2 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       101.6 / 101.6 (1.00) VSS 13.2 / 13.2 (1.00)
+xsp / xsn       3.0 / 3.0 (1.00)   21.4 / 21.4 (1.00) 0.6 / 0.6 (-)      0.0 / 0.0 (-) 0.3       91.3 / 91.4 (1.00)   SUMN 1.2 / 1.2 (1.03)
+SUMN / SUMP     0.3 / 0.3 (-)      1.7 / 1.7 (1.00)   12.8 / 12.8 (1.00) 0.0 / 0.0 (-) 4.8       39.7 / 39.6 (1.00)   xsp 1.2 / 1.2 (1.03)
+SENSEP / SENSEN 0.2 / 0.2 (-)      17.3 / 17.3 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       56.8 / 56.8 (1.00)   VSS 17.3 / 17.3 (1.00)
+=============== ================== ================== ================== ============= ========= ==================== =======================
+
+.. twins-after end
+
+6 Current density
+=================
+
+Extraction is capacitance only, so no tool sees the current in a wire.
+``layout/current_density.py`` traces each net of ``layout/currents.toml``
+from its pin label through the metal and via layers of the built GDS and
+holds every piece of it to the net's worst DC current: on trunk layers
+(tracks and spines) the whole current, on unit layers (device metal, stubs
+and ring straps) the share of one transistor unit. A line narrower than the
+narrow width carries the narrow current. A missing GDS, net or layer fails.
+``make layout-check`` runs it.
+
+The limits come from the SG13G2 Process Specification, section 2.15 Maximum
+Current Densities, for 11 years at 105 C, and are used unchanged at the
+core's 85 C. They are listed below.
+
+============= ============= ============================
+Layer         Density       Narrow lines
+============= ============= ============================
+Metal1        1 mA/um       0.36 mA up to 0.36 um wide
+Metal2 to 5   2 mA/um       0.6 mA up to 0.30 um wide
+============= ============= ============================
+
+The currents are the worst at 85 C in fast mode, at ff_hot (3.6 V), where the
+constant-gm bias gives the core its largest current, and in slewing, where
+one output device carries its whole output current. The table gives each net
+with the widths it needs and the widths drawn.
+
+====== ======== ============= ============= ======================= =========================
+Net    Current  Unit share    Trunk needs   Drawn trunk             Reason
+====== ======== ============= ============= ======================= =========================
+VDD    2.2 mA   0.09 mA       1.10 um       1.40 um tracks, spines  whole core; 1/12 of 1 mA
+VSS    2.2 mA   0.13 mA       1.10 um       1.40 um tracks, spines  returns the VDD current;
+                                                                    1/8 of 1 mA
+OUTP   1.0 mA   0.13 mA       0.50 um       0.80 um tracks, spines  0.42 mA at rest, about
+                                                                    1 mA in slewing
+OUTN   1.0 mA   0.13 mA       0.50 um       0.80 um tracks, spines  as OUTP
+====== ======== ============= ============= ======================= =========================
+
+Every stub is 0.26 um of Metal2, which carries 0.6 mA. The via counts are
+not checked; supply junctions are 1.4 um squares of Via3.
+
+7 Wiring capacitance
+====================
+
+The table gives the total extracted capacitance of the critical nets on the
+first drawing (Magic's extraction at commit 5afd9d7) and on the redrawn core
+(the extraction of ``make extract`` at commit 827d404), each twin pair in one
+row.
+
+=============== ================ ================
+Nets            First (fF)       Redrawn (fF)
+=============== ================ ================
+SUMN / SUMP     63.6 / 61.7      39.7 / 39.6
+gpp / gpn       209.8 / 139.3    135.4 / 135.3
+gnp / gnn       194.9 / 149.6    173.4 / 173.4
+foldp / foldn   294.6 / 269.1    211.1 / 211.3
+srcp / srcn     142.2 / 109.3    66.5 / 66.7
+OUTP / OUTN     216.0 / 204.6    213.9 / 213.9
+vcms            140.1            30.4
+vref            139.5            104.6
+vbc             161.5            67.2
+dump / mirr     104.6 / 94.1     38.6 / 41.0
+dg1 / dg2       129.3 / 90.7     35.0 / 34.7
+ctail           158.3            62.2
+tail            334.8            302.0
+=============== ================ ================
+
+The CMFB's inner nodes carry a quarter to a half of their first wiring,
+and vcms a fifth, since its one track lies between the halves of the
+channel above the error pair and its sense capacitors sit beside the loads.
+The summing nodes carry two thirds of theirs. The twin pairs carry equal
+totals, where the first drawing's OUTP half carried up to 70 fF more.
+
+These nodes still count in the common-mode margin. On an earlier state of
+this drawing, in which vcms carried 157 fF on two tracks and side spines,
+removing the capacitance of vcms, of vbc or of dump and mirr from the
+extraction raised pm_cm_slow at ff_cold by 3.2, 1.3 and 1.4 deg, and moving
+the capacitance of the VCN lines to VSS by 1.0 deg (``signoff sim
+signoff/mysardrive.toml loop --corner ff_cold`` on edited copies of the
+extraction, not kept). The vcms track between the channel halves came from
+that study.
+
+The CMFB reference vref couples to the error pair's sources by 1.4 fF and
+to vcms by 2.8 fF. In the first drawn core, with vref held only by its
+75 kohm divider, the reference followed the common-mode signal near the
+loop's crossover through 67 fF to dg1 and dg2, and pm_cm_fast fell from
+66 deg on the schematic to 51.5 deg at tt. Copies of the extracted netlist
+with 0.49 pF from vref to each supply gave 61.7 deg, and with the sense
+bypass doubled as well 63.7 deg, so both went into the schematic and the
+layout.
+
+8 Extracted netlist
+===================
+
+``make extract`` writes Magic's netlist with ``signoff extract`` (the
+configuration's own extracted netlist switched off with ``-D extracted=``),
+folds the rppd bodies into their resistors (``layout/fold_bodies.py``) and
+joins the parallel single-finger units of each MOS into one instance with
+the summed width, the unit count as ng and the summed junction areas
+(``layout/merge_units.py``). The result,
+``build/extracted/core_merged.spice``, is the netlist that both
+``signoff/core.toml`` and ``signoff/mysardrive.toml`` simulate. With one
+instance per unit, step_fast took 259 s at tt and the loop bench 411 s on the
+first drawing; joined, they took 70 s and 56 s, and loop margins agreed
+with the unjoined netlist within 0.05 deg.
+
+9 Adding a device
+=================
+
+A device is added in four places, none of them a coordinate:
+
+1. its line in the device table, with the schematic's sizes and nets;
+2. its units in a band of the floorplan: in a centre island's OUTP half
+   (the mirror image then takes its twin), in its middle part (drawn as
+   listed, across the axis), in a side island, or in the bias row;
+   ``run NAME`` gives all its units and ``share NAME PARTS`` a part of them;
+3. its twin, if it has one, in ``device_twins``, OUTP half first, and any
+   new twin net in ``net_twins``;
+4. a port, if it is one, in ``ports``.
+
+The script stops with a message when a unit is placed twice or not at all,
+or when two twins differ in size. A matched pair is drawn by ``matched A
+B``, which gives both rows of the OUTP half. The channels, tracks, spines,
+shields and pins follow from the placement. A new band or island that
+makes the core wider than the Miller band widens the cell.
+
+10 Results
+==========
+
+The figures below come from ``signoff run signoff/core.toml -j 2`` at
+commit 827d404, after ``make layout-check`` and ``make twins`` (which runs
+``make extract``). It ends SIGNOFF PASS: DRC (Magic and the kit's KLayout
+deck), LVS in netgen, extraction, the LEF and the core_gain row pass, and
+the planted fault ``layout_crossed_finger`` fails LVS as it must. The
+results are listed below.
+
+=============================== ==============================================
+Figure                          Value
+=============================== ==============================================
+bounding box                    244.2 um by 275.2 um, pins included
+``core.area_um2``               67,226 (first drawing 55,516)
+``core.wiring_fF``              4,095
+``make layout``                 about 15 s
+sign-off run                    64 s
+``make layout-check``           every group's centroids 0.000 um apart;
+                                every rail and output wide enough
+twin table (section 5)          every pair within 5 %, worst 2.7 %
+=============================== ==============================================
+
+The cell is 10 % taller than the 250 um aimed at. The mirror image needs a
+spine on each side for every net without a twin, a quiet line on each side
+of every twin pair that crosses the axis, and a supply track on each side
+of tail and ctail, and the matched groups' gate channels and the capacitor
+tabs take their own height.
 
 The ``core_gain`` row (at least 80 dB) is measured by ``benches/core/gain.sp``
 on the extracted core in closed loop with the schematic feedback, bias and
-shifter cells, the CDS source and the array load, SPEED high. Both input
-levels are settled in a transient, because the summing nodes move by tens of
-microvolts, which a DC sweep misread at ff_hot. The table gives the gain at
-each corner (the same CI run at commit 78e495b).
+shifter cells, the CDS source and the array load, SPEED high. The table
+gives the gain at each corner in the same run; the first drawing gave
+88.46, 87.58, 87.57, 89.08 and 87.52 dB.
 
-======== ============ ============
-Corner   gain (dB)    gain (V/V)
-======== ============ ============
-tt       88.46        -26,487
-ss_hot   87.58        -23,938
-ss_cold  87.57        -23,918
-ff_cold  89.08        -28,443
-ff_hot   87.52        -23,765
-======== ============ ============
+======== ============
+Corner   gain (dB)
+======== ============
+tt       88.46
+ss_hot   87.58
+ss_cold  87.58
+ff_cold  89.08
+ff_hot   87.52
+======== ============
 
-The bench was checked against two known cases at tt. With an ideal core of
-gain -10,000 in place of the drawn one it reads 80.0 dB, so neither the
-feedback factor nor the sign enters the figure. On the schematic core
-(``signoff sim signoff/core.toml gain --corner tt --schematic``) it reads
-88.45 dB against 88.46 dB on the extracted core.
+Without the node shunt, the gain bench's operating point converged by
+gmin stepping at four corners and only by ngspice's transient fallback
+(``optran`` in the configuration) at tt, which signoff notes. Which corner
+needs the fallback moves with small changes of the wiring: at commit
+623a1f5 none did, at commit c75f07a ss_hot and ff_cold did. The bench
+settles both input levels in a transient, so the figure does not rest on
+that operating point.
 
-``make layout-check`` on the same GDS passes every group with its two sides'
-centroids 0.000 um apart.
+The driver's loop and supply rejection were run on the redrawn core with
+``signoff sim signoff/mysardrive.toml loop`` at the five corners and
+``signoff sim signoff/mysardrive.toml psrr --corner tt --samples 30`` at
+commit 827d404, with the bias, shifter and feedback cells as schematics.
+They are not a sign-off of that configuration, whose other benches were not
+run. The table compares them with the schematic core (commit 9a73148) and
+the first drawing (CI at commit 78e495b), whose core schematic is the same.
+Each cell reads schematic / first drawing / redrawn.
 
-5 Wiring capacitance
-====================
+================== ================== ================== ================== ================== ==================
+Figure             tt                 ss_hot             ss_cold            ff_cold            ff_hot
+================== ================== ================== ================== ================== ==================
+pm_dm_fast (deg)   76.4 / 74.9 / 75.8 77.8 / 76.3 / 77.1 77.2 / 75.7 / 76.6 74.4 / 72.9 / 74.0 74.8 / 73.2 / 74.3
+pm_cm_fast (deg)   71.7 / 63.5 / 67.2 73.2 / 65.5 / 68.9 73.1 / 65.5 / 68.8 69.8 / 61.1 / 65.2 69.7 / 60.8 / 64.9
+pm_dm_slow (deg)   78.6 / 77.6 / 77.9 79.7 / 78.6 / 78.9 78.5 / 77.5 / 77.8 77.4 / 76.3 / 76.7 78.3 / 77.1 / 77.5
+pm_cm_slow (deg)   68.1 / 58.8 / 63.4 70.2 / 61.5 / 65.8 69.2 / 60.6 / 64.8 65.8 / 55.9 / 60.7 66.5 / 56.4 / 61.3
+================== ================== ================== ================== ================== ==================
 
-The wiring capacitance of the critical nets was read from
-``build/extracted/core.spice``, written by ``signoff extract signoff/core.toml
-core`` on the layout of commit 78e495b. The table gives each net's total
-wiring capacitance and its largest couplings.
-
-======== ========== ==================================================
-Net      Total (fF) Largest couplings (fF)
-======== ========== ==================================================
-SUMP     61.7       VSS 18.3, tail 13.0, SUMN 7.5, SENSEN 7.2
-SUMN     63.6       VDD 18.2, tail 13.1, VSS 12.2, SUMP 7.5
-gpp      209.8      VDD 72.1, VSS 55.3, foldp 23.7, OUTP 17.4
-gnp      194.9      VSS 86.3, ctail 40.7, foldp 34.9, gpp 14.2
-gpn      139.3      foldn 26.6, srcn 24.3, gnn 23.8, VDD 19.4
-gnn      149.6      foldn 45.2, VCN 24.6, gpn 23.8, VSS 19.8
-foldn    269.1      VSS 83.0, gnn 45.2, tail 28.7, gpn 26.6
-foldp    294.6      VSS 108.8, tail 47.2, gnp 34.9, gpp 23.7
-vref     139.5      dg1 38.7, VSS 32.8, dg2 28.6, vcms 10.7
-vcms     140.1      dg1 44.7, SENSEN 19.1, VSS 18.6, VDD 16.1
-======== ========== ==================================================
-
-The summing nodes are balanced within 2 fF and couple to each other by
-7.5 fF. The output-gate nodes of the OUTP half carry 45 to 70 fF more than
-their OUTN twins (gpp 70 fF more than gpn, mostly towards VDD) and foldp
-26 fF more than foldn. The output bands are mirror images, but the side
-islands of bands 3 and 4 and the order of the tracks are not, so the two
-halves' wiring differs.
-
-The CMFB reference vref couples to the error pair's sources (dg1, dg2) by
-67 fF. In the first drawn core, with vref held only by its 75 kohm divider,
-the reference followed the common-mode signal near the loop's crossover,
-and pm_cm_fast fell from 66 deg on the schematic to 51.5 deg at tt. Copies of
-the extracted netlist with 0.49 pF from vref to each supply gave 61.7 deg, and
-with the sense bypass doubled as well 63.7 deg, so both went into the
-schematic and the layout.
-
-6 Extracted netlist
-===================
-
-``make extract`` writes ``build/extracted/core.spice`` with ``signoff
-extract`` and joins the parallel single-finger units of each MOS into one
-instance with the summed width, the unit count as ng and the summed
-junction areas (``layout/merge_units.py``). signoff checks that netlist
-against the schematic and simulates it in every bench of
-``signoff/mysardrive.toml``. With one instance per unit, step_fast took
-259 s at tt and the loop bench 411 s, against 45 s and 32 s on the
-schematic; joined, they take 70 s and 56 s, and loop margins agree with
-the unjoined netlist within 0.05 deg.
-
-7 Schematic against extracted core
-==================================
-
-The table gives the figures of the rows most affected by wiring, on the
-schematic core (``signoff sim signoff/mysardrive.toml step_fast loop noise
-thd_fast --schematic`` at the five corners, commit 9a73148) and on the
-extracted core (the sign-off run of CI at commit 78e495b, whose core is the
-same). Each cell reads schematic / extracted.
-
-================== =============== =============== =============== =============== ===============
-Figure             tt              ss_hot          ss_cold         ff_cold         ff_hot
-================== =============== =============== =============== =============== ===============
-settle_fast (ns)   43.2 / 43.4     53.9 / 53.9     57.0 / 57.3     33.2 / 33.2     31.4 / 31.2
-pm_dm_fast (deg)   76.4 / 74.9     77.8 / 76.3     77.2 / 75.7     74.4 / 72.9     74.8 / 73.2
-pm_cm_fast (deg)   71.7 / 63.5     73.2 / 65.5     73.1 / 65.5     69.8 / 61.1     69.7 / 60.8
-pm_dm_slow (deg)   78.6 / 77.6     79.7 / 78.6     78.5 / 77.5     77.4 / 76.3     78.3 / 77.1
-pm_cm_slow (deg)   68.1 / 58.8     70.2 / 61.5     69.2 / 60.6     65.8 / 55.9     66.5 / 56.4
-noise_fast (uV)    161.3 / 161.3   170.2 / 170.1   143.1 / 143.0   153.3 / 153.4   182.8 / 183.0
-thd_fast (dBc)     -103.3 / -103.1 -80.1 / -79.9   -79.1 / -78.7   -108.6 / -108.2 -99.2 / -99.5
-================== =============== =============== =============== =============== ===============
-
-Extraction leaves settling, noise and distortion within a few tenths and
-costs 1 to 1.5 deg of differential margin. The common-mode loop loses 8 to
-10 deg, because wiring loads the CMFB's inner nodes (vcms, mirr, vbc and
-the pair's sources). pm_cm_slow keeps 0.85 deg above its 55 deg limit at
-ff_cold, the thinnest margin of every row.
-
-Supply rejection moves too. Over the 30 mismatch samples at tt, psrr_vdd
-falls from 65.4 dB on the schematic to 55.4 dB on the extracted core, and
-psrr_gnd from 62.5 dB to 60.4 dB (schematic: ``signoff sim
-signoff/mysardrive.toml ... --schematic`` of every bench at commit
-9c4251e; extracted: the CI run above). The schematic's halves
-are matched but for the mismatch draw, while the drawn halves' wiring
-differs (section 5).
+Over the 30 mismatch samples at tt, the worst supply rejection to 1 MHz is
+65.4 / 55.4 / 60.9 dB from VDD and 62.5 / 60.4 / 61.1 dB from ground
+(schematic at commit 9c4251e / first drawing / redrawn), and at 10 MHz
+42.3 dB from VDD and 40.2 dB from ground on the redrawn core. The redrawn
+core recovers half of the VDD rejection and of the slow common-mode margin
+that the first drawing lost; pm_cm_slow keeps 5.7 deg above its 55 deg
+limit at ff_cold, where the first drawing kept 0.9 deg. The rest is the
+wiring of the CMFB's inner nodes and of the shield lines (section 7). On an
+intermediate state of this drawing with 0.34 um tracks, the VDD rejection
+read 58.0 dB, so the worst sample moves by a few dB with small changes of
+the wiring.
