@@ -457,14 +457,16 @@ pending at the end is applied as an ordinary change with its own count.
 ========
 
 The core is drawn by ``layout/core.tcl`` in Magic from the kit's device
-generators and is 242 um by 229 um (55,516 um2). The input pair is a
-common centroid of single-finger units with dummies, the folded sinks and
-branch sources are interdigitated, and the Miller capacitors have their
-Metal5 bottom plates on the outputs. Every port of the core is a labelled
-pin on metal, SENSEP and SENSEN included. The core passes DRC in Magic and
-KLayout and LVS in netgen (``signoff/core.toml``). The bias, shifter and
-feedback cells are not drawn. The floorplan and the wiring capacitance of the
-critical nets are in ``doc/notes/core_layout.rst``.
+generators as a mirror image about its vertical axis, and is 244 um by
+275 um (67,226 um2). The input pair, the folded sinks and the branch
+sources are common centroids of single-finger units with dummies, each in
+two equal rows inside one guard ring, and the Miller capacitors have their
+Metal5 bottom plates on the outputs. Every port of the core is a pin on the
+cell's edge, SENSEP and SENSEN included, and the core has a LEF. The core
+passes DRC in Magic and KLayout and LVS in netgen (``signoff/core.toml``).
+The bias, shifter and feedback cells are not drawn. The floorplan, the
+twin nets' coupling and the wiring capacitance of the critical nets are in
+``doc/notes/core_layout.rst``.
 
 .. image:: core_layout.png
    :width: 60 %

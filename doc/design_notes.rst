@@ -129,7 +129,7 @@ margin and the output common mode to 10 mV of VDD/2.
    bypassed by 300 fF, which removes the pole that the pair's gate and
    wiring capacitance made with them. On the drawn core the divider's
    output is decoupled to both supplies (``doc/notes/core_layout.rst``,
-   section 5). The error is now 7.2 mV at worst (ff_hot,
+   section 7). The error is now 7.2 mV at worst (ff_hot,
    slow) and the CMFB tail keeps 245 mV of margin at ss_hot.
 4. Bias mirrors. They had 39 to 77 mV. The cascode-gate resistors are now
    200 kohm on the PMOS side and 175 kohm on the NMOS side, which gives the

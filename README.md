@@ -101,9 +101,11 @@ The SFDR figures are the Verilog-A model's, on an unfitted knee of its
 current limit (`doc/notes/model.rst`, section 6).
 
 The core alone is signed off by `signoff/core.toml`: DRC in Magic and
-KLayout, LVS in netgen, extraction, and an open-loop gain of at least 80 dB
-(87.5 dB at worst, ff_hot). It is 242 um by 229 um (`doc/notes/core_layout.rst`,
-`doc/core_layout.png`). The mode controller is synthesisable SystemVerilog
+KLayout, LVS in netgen, extraction, its LEF, and an open-loop gain of at
+least 80 dB (87.5 dB at worst, ff_hot). It is drawn as a mirror image about
+its vertical axis and is 244 um by 275 um (`doc/notes/core_layout.rst`,
+`doc/core_layout.png`). The driver's figures above were taken on the first
+drawing of the core. The mode controller is synthesisable SystemVerilog
 (`logic/mode_control.sv`, `doc/notes/mode_control.rst`), the core's
 macromodel is Verilog-A (`model/mysardrive_amp.va`, `doc/notes/model.rst`).
 Everything that is open, and why, stands in `signoff/pending`, which CI
@@ -148,9 +150,11 @@ and 6.5 min for the three planted faults of `signoff/mysardrive.toml`.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
-matched groups, `make extract` writes the extracted core that the benches
-simulate, `make cosim` builds the controller for ngspice's d_cosim, and
-`make layout-png` renders `doc/core_layout.png`. `make plots` runs the
+matched groups and the current-density check of the rails and outputs,
+`make extract` writes the extracted core that the benches simulate, `make
+twins` holds the twin nets' extracted coupling within 5 % and writes its
+table into the layout note, `make cosim` builds the controller for
+ngspice's d_cosim, and `make layout-png` renders `doc/core_layout.png`. `make plots` runs the
 benches at tt and draws the datasheet's curves into `doc/plots/`.
 
 Longer runs are make targets whose results are recorded in the notes.
@@ -165,7 +169,7 @@ cell's ratio over the 30-sample tt mismatch run that the model bench states.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `core.spice` is the drawn cell |
-| `layout/` | Magic script of the core, EXTBlock, unit joining, centroid check and picture |
+| `layout/` | Magic script of the core, EXTBlock, body folding, unit joining, centroid, twin and current-density checks, picture |
 | `logic/` | the mode controller in SystemVerilog, its testbench and reset test, and their runner |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow, and its script |
 | `model/` | the Verilog-A macromodel of the core, its wrapper and the fitting code |
