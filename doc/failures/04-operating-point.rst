@@ -76,3 +76,12 @@ the 100 Gohm shunt, together with a hint that named more of the core's
 nodes, sent 19 runs of seven benches to the fallback instead of three, so
 the 1 Tohm shunt and the shorter hint were kept. The open cases are listed
 in ``signoff/pending``.
+
+The pieces that touched no device were the bodies of the rppd bars, which
+Magic extracts as nodes of their own. Since the redrawn core, each body is
+folded into its resistor (``layout/fold_bodies.py``), no extracted node
+floats, and the configurations carry no node shunt. On the redrawn core at
+commit 827d404 the loop bench converges by gmin stepping at every corner
+without it, three of the 30 psrr samples at tt (1, 19 and 26) and the
+core_gain bench at tt reach their point through the fallback, and the pixel
+bench was not run.

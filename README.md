@@ -133,10 +133,11 @@ layout and extraction included.
 
 The tests run the unit tests of the measurement, fitting and flow code,
 then `signoff run` on each configuration in `signoff/`, and print
-`signoff/pending`. They need the drawn core, its extraction and the
-controller's build for the mixed-signal run first:
+`signoff/pending`. They need the drawn core, its extraction (which `make
+twins` writes and checks) and the controller's build for the mixed-signal
+run first:
 
-    make layout-check extract cosim
+    make layout-check twins cosim
     make test
 
 `.ci/run` checks for the tools (ngspice, signoff, Magic, netgen, KLayout,
