@@ -373,7 +373,7 @@ results are listed below.
 =============================== ==============================================
 Figure                          Value
 =============================== ==============================================
-bounding box                    244.2 um by 275.2 um, pins included
+bounding box                    244.2 um by 275.3 um, pins included
 ``core.area_um2``               67,226 (first drawing 55,516)
 ``core.wiring_fF``              4,095
 ``make layout``                 about 15 s
