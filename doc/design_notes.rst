@@ -129,7 +129,7 @@ margin and the output common mode to 10 mV of VDD/2.
    bypassed by 300 fF, which removes the pole that the pair's gate and
    wiring capacitance made with them. On the drawn core the divider's
    output is decoupled to both supplies (``doc/notes/core_layout.rst``,
-   section 5). The error is now 7.2 mV at worst (ff_hot,
+   section 7). The error is now 7.2 mV at worst (ff_hot,
    slow) and the CMFB tail keeps 245 mV of margin at ss_hot.
 4. Bias mirrors. They had 39 to 77 mV. The cascode-gate resistors are now
    200 kohm on the PMOS side and 175 kohm on the NMOS side, which gives the
@@ -338,11 +338,21 @@ slowly, because the heavier load takes current from the slewing output
 stage. Its gain is in noise: 3 kohm frees 15 uV of the ff_hot budget for a
 faster loop. 2 kohm would free 30 uV, but it leaves 9 uA of slow-mode
 current margin at tt, and the tt figure moves with the CDS common mode. Rf
-is therefore 3 kohm, and the faster loop of section 11 spends the noise
-margin.
+of 3 kohm is chosen for the first stage of section 11, whose noise it
+pays for. The feedback cell stays at 4 kohm until that core is drawn.
 
 11 Slew and loop for the full-scale step
 ========================================
+
+This section records a re-sized first stage that meets settle_full and
+overrange on the schematic. It is not adopted yet: on the redrawn layout
+(size trial of commit 827d404) its extraction gave 50.5 deg of slow-mode
+common-mode margin at ff_hot and 24 mV of output common-mode error,
+because the odd unit counts of the branch sources and fixed sinks are
+drawn as twice as many half-width fingers, which the schematic does not
+show. Even unit counts and a CMFB island for the larger sinks come first.
+The driver keeps the first core's sizes and 4 kohm, and settle_full and
+overrange stay open.
 
 The full-scale step and the return from an overrange sample are slew
 limited at ss_cold. While the summing nodes are pulled apart, the input
