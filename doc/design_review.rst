@@ -430,26 +430,24 @@ that belong to the driver.
        2.6 ns before the bottom plate opens; the outputs slewed at about
        18 V/us each cold.
      - serious
-     - Rf of 3 kohm from a recorded study, and a 300 uA first stage whose
-       input pair is narrowed so that the loop stays near 25 MHz at ss_cold
-       and under 40 MHz at ff_cold (``doc/design_notes.rst`` sections 10
-       and 11).
-     - settle_full at every corner (65 ns).
+     - Open. Rf of 3 kohm from a recorded study and a 300 uA first stage
+       meet it on the schematic (``doc/design_notes.rst`` sections 10 and
+       11), but they are not adopted until that stage is drawn.
+     - settle_full at every corner (65 ns), listed in ``signoff/pending``.
    * - D2, T3
      - After a +-2.0 V overrange sample the next in-range sample was off
        its line by 11 to 129 mV at the slow corners, because the outputs
        were still slewing when the bottom plate opened.
      - serious
-     - As D1; the slew current is half the tail current.
-     - overrange at every corner (1 mV).
+     - Open, as D1; the slew current is half the tail current.
+     - overrange at every corner (1 mV), listed in ``signoff/pending``.
    * - D3, T2
      - The slow-mode common-mode margin at ff_cold was 55.85 deg on the
        extracted core and 53.06 deg at the worst of 30 seeds, because vbc
        carried 161 fF of wiring and dump and mirr coupled by 29 fF.
      - serious
      - The CMFB is drawn as one island beside the folded sinks, with dump
-       and mirr apart, and its sinks are short so that the vbc pole sits
-       far above the common-mode loop.
+       and mirr apart.
      - pm_cm_slow_mismatch (10 seeds at ff_cold) and pm_cm_slow.
    * - D4, T1
      - Twin nets had different neighbours: gpp had 55.3 fF to VSS against
@@ -487,7 +485,7 @@ that belong to the driver.
    * - T4
      - Rf of 2 kohm lifts the slow-mode current to 0.591 mA at tt.
      - serious
-     - Rf of 3 kohm (0.536 mA before the first-stage change).
+     - Rf of 3 kohm is chosen (0.536 mA on the present core).
      - idd_slow, and the study of ``doc/design_notes.rst`` section 10.
    * - T8
      - A ``started`` register left out of reset passes the reset test,
