@@ -43,6 +43,9 @@ WORKERS = 3
 # imbalance and the model takes its coupling from it.
 IMBALANCE = 0.00178
 
+# Highest frequency of the supply-coupling fit
+COUPLING_FMAX = 10e6
+
 # Output resistances of the two model runs that give the loop network
 RO_RUNS = (100.0, 400.0)
 
@@ -189,7 +192,7 @@ def fit_model(work, header, netlist, notes):
                      LOOP_OUTPUTS))
     simulate_all(runs)
 
-    parameters = {}
+    parameters, crossings = {}, {}
     for mode in MODES:
         targets, lines = {}, {}
         for state in ("closed", "open"):
@@ -200,6 +203,7 @@ def fit_model(work, header, netlist, notes):
                                   START["fz"])
             lines[state] = fit.network_line(model_ratios, RO_RUNS, gains)
         ugf, _ = crossing(frequency, targets["closed"], f"transistor dm {mode}")
+        crossings[mode] = ugf
         loop, misfit_db, misfit_deg = fit.fit_loop(frequency, targets, lines, fmax=10 * ugf)
         notes.append(f"{mode} loop fit to {10 * ugf / 1e6:.3g} MHz, worst misfit "
                      f"{misfit_db:.2f} dB, {misfit_deg:.2f} deg")
@@ -234,17 +238,22 @@ def fit_model(work, header, netlist, notes):
     for mode in MODES:
         target = parameters[mode]["sr"]
         parameters[mode]["sr"] = target * target / slew(work / "model_slew", mode)
+    # The input-referred coupling of the drawn core has a notch near the
+    # slow loop's crossover (5.6 MHz at tt), where two paths cancel; one
+    # zero and one pole cannot follow it, so each mode's fit ends at half
+    # its loop's crossover, and at 10 MHz at most.
     folder = work / "model_supply"
     for mode in MODES:
+        fmax = min(COUPLING_FMAX, crossings[mode] / 2)
         for supply in ("vdd", "vss"):
             frequency, target = coupling(transistor, supply, mode)
             _, through_unit = coupling(folder, supply, mode)
             terms, misfit_db, misfit_deg = fit.fit_coupling(frequency, target / through_unit,
-                                                            fmax=10e6)
+                                                            fmax=fmax)
             parameters[mode][f"k{supply}"] = terms["k"]
             parameters[mode][f"fz{supply}"] = terms["fz"]
             parameters[mode][f"fp{supply}"] = terms["fp"]
-            notes.append(f"{mode} {supply} coupling fit to 10 MHz, worst misfit "
+            notes.append(f"{mode} {supply} coupling fit to {fmax / 1e6:.3g} MHz, worst misfit "
                          f"{misfit_db:.2f} dB, {misfit_deg:.2f} deg")
     return parameters
 

@@ -70,10 +70,11 @@ while k < 7
   let tlate = tr + 100e-6
   let tdd = 0
   let trd = tr
-  * 0.5 us steps on the 1 ms ramp, where 1 us stalled the solver at
-  * ss_cold as the shifter latch flipped; a 1 us ramp needs 100 ns or the
+  * 0.25 us steps on the 1 ms ramp, where 1 us and then 0.5 us stalled
+  * the solver at ss_cold as the shifter latch flipped (0.5 us ran while a
+  * 1 Tohm node shunt was in place); a 1 us ramp needs 100 ns or the
   * solver stalls when the bias loop snaps on
-  let tmax = 0.5e-6
+  let tmax = 0.25e-6
   if tr < 10e-6
     let tmax = 100e-9
   end

@@ -54,3 +54,14 @@ at a 0.5 us and at a 0.25 us step (``signoff sim signoff/mysardrive.toml
 startup --schematic``), while the extracted core that CI signs off runs
 every case. The event is a numerical one at the shifter latch, but it is
 not understood, and it stays listed in ``signoff/pending``.
+
+5 Second recurrence
+===================
+
+With the node shunt removed (the rppd bodies are folded into their
+resistors, so no extracted node floats), the redrawn core stopped at
+ss_cold on the 1 ms ramp with VDDD absent, at 515 us with "trouble with
+node speed", at the 0.5 us step (``signoff run signoff/mysardrive.toml``,
+commit 96f82f3). With a 0.25 us step on the 1 ms ramps all seven cases
+ran at ss_cold (``signoff sim signoff/mysardrive.toml startup --corner
+ss_cold``), in 42 s, so the bench takes 0.25 us there.
