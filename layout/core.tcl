@@ -36,38 +36,38 @@ set devices {
     xsw3   n  2     0.45  1   {VCN SPDB cnx VSS}
     xcnb   n  4.5   7     1   {cny VCN VSS VSS}
     xsw5   n  2     0.45  1   {cny SPDB cnb2 VSS}
-    xcnb2  n  3.05  7     1   {cnb2 VCN VSS VSS}
+    xcnb2  n  3.15  7     1   {cnb2 VCN VSS VSS}
     xdn4   n  2.6   2     1   {VBNC VBNC VSS VSS}
     xdn4x  n  2.6   2     1   {dn4x VBNC VSS VSS}
     xsw4   n  2     0.45  1   {VBNC SPDB dn4x VSS}
     xmn4   n  2.6   2     1   {vcp VBNC VSS VSS}
     xcpt   p  5     0.5   1   {vcp vcp cpy VDD}
     xcpb   p  2.9   2     1   {cpy vcp VDD VDD}
-    xmt    p  156   1     20  {tail vbp VDD VDD}
-    xm1    p  150   0.45  10  {foldn SUMP tail tail}
-    xm2    p  150   0.45  10  {foldp SUMN tail tail}
-    xmsfn  n  64    2     10  {foldn VBN VSS VSS}
-    xmscn  n  41.6  1     8   {foldn vbc VSS VSS}
-    xmsfp  n  64    2     10  {foldp VBN VSS VSS}
-    xmscp  n  41.6  1     8   {foldp vbc VSS VSS}
-    xmncn  n  99    0.5   12  {gnn VCN foldn VSS}
-    xmncp  n  99    0.5   12  {gnp VCN foldp VSS}
-    xmbn   p  78    1     10  {srcn vbp VDD VDD}
-    xmbp   p  78    1     10  {srcp vbp VDD VDD}
-    xmpcn  p  50    0.5   4   {gpn vcp srcn VDD}
-    xmpcp  p  50    0.5   4   {gpp vcp srcp VDD}
-    xmfpn  p  10    0.4   1   {gnn vsp gpn gpn}
-    xmfnn  n  5     0.45  1   {gpn vsn gnn VSS}
-    xmfpp  p  10    0.4   1   {gnp vsp gpp gpp}
-    xmfnp  n  5     0.45  1   {gpp vsn gnp VSS}
+    xmt    p  218.4 1     28  {tail vbp VDD VDD}
+    xm1    p  120   0.45  10  {foldn SUMP tail tail}
+    xm2    p  120   0.45  10  {foldp SUMN tail tail}
+    xmsfn  n  80.08 2     14  {foldn VBN VSS VSS}
+    xmscn  n  31.2  0.6   12  {foldn vbc VSS VSS}
+    xmsfp  n  80.08 2     14  {foldp VBN VSS VSS}
+    xmscp  n  31.2  0.6   12  {foldp vbc VSS VSS}
+    xmncn  n  148.5 0.5   18  {gnn VCN foldn VSS}
+    xmncp  n  148.5 0.5   18  {gnp VCN foldp VSS}
+    xmbn   p  109.2 1     14  {srcn vbp VDD VDD}
+    xmbp   p  109.2 1     14  {srcp vbp VDD VDD}
+    xmpcn  p  75    0.5   6   {gpn vcp srcn VDD}
+    xmpcp  p  75    0.5   6   {gpp vcp srcp VDD}
+    xmfpn  p  14    0.4   1   {gnn vsp gpn gpn}
+    xmfnn  n  7     0.45  1   {gpn vsn gnn VSS}
+    xmfpp  p  14    0.4   1   {gnp vsp gpp gpp}
+    xmfnp  n  7     0.45  1   {gpp vsn gnp VSS}
     xmop   p  96    0.5   12  {OUTP gpp VDD VDD}
-    xmon   n  64    0.6   8   {OUTP gnp VSS VSS}
+    xmon   n  64    0.65  8   {OUTP gnp VSS VSS}
     xmop2  p  96    0.5   12  {OUTN gpn VDD VDD}
-    xmon2  n  64    0.6   8   {OUTN gnn VSS VSS}
+    xmon2  n  64    0.65  8   {OUTN gnn VSS VSS}
     xms1   p  4.55  0.5   1   {sp1 sp1 VDD VDD}
     xms2   p  4     0.4   1   {vsp vsp sp1 sp1}
     xmsb   n  15.6  2     6   {vsp VBN VSS VSS}
-    xms3   n  3.05  0.6   1   {sn1 sn1 VSS VSS}
+    xms3   n  3.05  0.65  1   {sn1 sn1 VSS VSS}
     xms4   n  2     0.45  1   {vsn vsn sn1 VSS}
     xmst   p  15.6  1     2   {vsn vbp VDD VDD}
     xrsp   r  0.5   59    -   {SENSEP vcms VSS}
@@ -80,21 +80,21 @@ set devices {
     xrd2   r  0.5   295   -   {vref VSS VSS}
     xmc1   n  40    1     8   {dump vcms dg1 VSS}
     xmc2   n  40    1     8   {mirr vref dg2 VSS}
-    xrg1   r  0.5   6.9   -   {dg1 ctail VSS}
-    xrg2   r  0.5   6.9   -   {dg2 ctail VSS}
+    xrg1   r  0.5   10.35 -   {dg1 ctail VSS}
+    xrg2   r  0.5   10.35 -   {dg2 ctail VSS}
     xmct   n  46.8  2     18  {ctail VBN VSS VSS}
     xmpl1  p  11.6  1     1   {dump dump VDD VDD}
     xmpl2  p  11.6  1     1   {mirr mirr VDD VDD}
     xmco   p  11.6  1     1   {vbc mirr VDD VDD}
     xdcc   n  29.7  0.5   3   {vbc VCN vbcd VSS}
-    xmdc   n  10.4  1     2   {vbcd vbc VSS VSS}
-    xccpp  c  33.5  33.5  -   {ycpp OUTP}
+    xmdc   n  5.2   0.6   2   {vbcd vbc VSS VSS}
+    xccpp  c  33    33    -   {ycpp OUTP}
     xrzpp  r  2     2.2   -   {ycpp gpp VSS}
-    xccnp  c  33.5  33.5  -   {ycnp OUTP}
+    xccnp  c  33    33    -   {ycnp OUTP}
     xrznp  r  2     2.2   -   {ycnp gnp VSS}
-    xccpn  c  33.5  33.5  -   {ycpn OUTN}
+    xccpn  c  33    33    -   {ycpn OUTN}
     xrzpn  r  2     2.2   -   {ycpn gpn VSS}
-    xccnn  c  33.5  33.5  -   {ycnn OUTN}
+    xccnn  c  33    33    -   {ycnn OUTN}
     xrznn  r  2     2.2   -   {ycnn gnn VSS}
     xcxp   c  24    24    -   {ycnp xsp}
     xtgnp  n  10    0.45  2   {OUTP SPDB xsp VSS}

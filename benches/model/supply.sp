@@ -18,7 +18,7 @@ rspd  spdin speed 1k
 vcp   cp 0 1.2
 vcn   cn 0 1.2
 * CDS source, the p side raised so that its gain is lower by imbalance
-rsp   cp inp {1k + 4k*imbalance}
+rsp   cp inp {1k + 3k*imbalance}
 rsn   cn inn 1k
 
 xdut  vdd vss vddd speed inp inn outp outn mysardrive
