@@ -240,11 +240,11 @@ def fit_model(work, header, netlist, notes):
         parameters[mode]["sr"] = target * target / slew(work / "model_slew", mode)
     # The input-referred coupling of the drawn core has a notch near the
     # slow loop's crossover (5.6 MHz at tt), where two paths cancel; one
-    # zero and one pole cannot follow it, so each mode's fit ends at half
-    # its loop's crossover, and at 10 MHz at most.
+    # zero and one pole cannot follow it, so each mode's fit ends at a
+    # quarter of its loop's crossover, and at 10 MHz at most.
     folder = work / "model_supply"
     for mode in MODES:
-        fmax = min(COUPLING_FMAX, crossings[mode] / 2)
+        fmax = min(COUPLING_FMAX, crossings[mode] / 4)
         for supply in ("vdd", "vss"):
             frequency, target = coupling(transistor, supply, mode)
             _, through_unit = coupling(folder, supply, mode)

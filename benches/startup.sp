@@ -5,7 +5,7 @@ startup: VDD ramps of 1 us and 1 ms with VDDD present, absent and late
 .include benches/common/io.spice
 .include cells/core.spice
 .include cells/mysardrive.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 maxord=2 trtol=1
 
 * ramp time, VDDD delay and rise, VDDD on, outputs held at VDD until tstuck
 .param tramp=1u tdd=0 trd=1u don=1 tstuck=0

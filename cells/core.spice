@@ -155,13 +155,13 @@ xmdc   vbcd  vbc   VSS   VSS  sg13_hv_nmos  w=5.2u   l=0.6u   ng=2
 * 1.64 pF to each output gate through 320 ohm nulling, bottom plates on
 * the outputs; with the narrowed pair the size sets a 25 to 39 MHz fast
 * loop over the corners, which keeps noise_fast under its limit at ff_hot
-xccpp  ycpp  OUTP  cap_cmim  w=33u    l=33u
+xccpp  ycpp  OUTP  cap_cmim  w=32u    l=32u
 xrzpp  ycpp  gpp   VSS  rppd  w=2u  l=2.2u  b=0
-xccnp  ycnp  OUTP  cap_cmim  w=33u    l=33u
+xccnp  ycnp  OUTP  cap_cmim  w=32u    l=32u
 xrznp  ycnp  gnp   VSS  rppd  w=2u  l=2.2u  b=0
-xccpn  ycpn  OUTN  cap_cmim  w=33u    l=33u
+xccpn  ycpn  OUTN  cap_cmim  w=32u    l=32u
 xrzpn  ycpn  gpn   VSS  rppd  w=2u  l=2.2u  b=0
-xccnn  ycnn  OUTN  cap_cmim  w=33u    l=33u
+xccnn  ycnn  OUTN  cap_cmim  w=32u    l=32u
 xrznn  ycnn  gnn   VSS  rppd  w=2u  l=2.2u  b=0
 
 * slow-mode extra, 0.87 pF per side. In fast mode its output-side plate is

@@ -88,13 +88,13 @@ set devices {
     xmco   p  11.6  1     1   {vbc mirr VDD VDD}
     xdcc   n  29.7  0.5   3   {vbc VCN vbcd VSS}
     xmdc   n  5.2   0.6   2   {vbcd vbc VSS VSS}
-    xccpp  c  33    33    -   {ycpp OUTP}
+    xccpp  c  32    32    -   {ycpp OUTP}
     xrzpp  r  2     2.2   -   {ycpp gpp VSS}
-    xccnp  c  33    33    -   {ycnp OUTP}
+    xccnp  c  32    32    -   {ycnp OUTP}
     xrznp  r  2     2.2   -   {ycnp gnp VSS}
-    xccpn  c  33    33    -   {ycpn OUTN}
+    xccpn  c  32    32    -   {ycpn OUTN}
     xrzpn  r  2     2.2   -   {ycpn gpn VSS}
-    xccnn  c  33    33    -   {ycnn OUTN}
+    xccnn  c  32    32    -   {ycnn OUTN}
     xrznn  r  2     2.2   -   {ycnn gnn VSS}
     xcxp   c  24    24    -   {ycnp xsp}
     xtgnp  n  10    0.45  2   {OUTP SPDB xsp VSS}

@@ -80,8 +80,8 @@ model.
 | k, fz, fp of VDD and  | ``model/supply.sp``  | AC from VDD and from ground with the stated   |
 | of ground             |                      | imbalance below, divided by the model's       |
 |                       |                      | response to a unit coupling, fitted from      |
-|                       |                      | 1 kHz to half the mode's loop crossover, at   |
-|                       |                      | most 10 MHz (see below).                      |
+|                       |                      | 1 kHz to a quarter of the mode's loop         |
+|                       |                      | crossover, at most 10 MHz (see below).        |
 +-----------------------+----------------------+-----------------------------------------------+
 
 Matched halves have no differential supply coupling, so a fit on them would
@@ -99,10 +99,15 @@ notch near the slow loop's crossover: at tt it falls from 2.2e-4 at 1 kHz to
 resistor-imbalance path and the layout's remaining asymmetry cancel. One zero
 and one pole cannot follow a notch: fitted to 10 MHz, the slow VDD coupling
 missed by 3.79 dB and 46.5 deg, and the bench failed (``signoff sim
-signoff/mysardrive.toml model --corner tt``, commit 96f82f3). Each mode's fit
-now ends at half its measured differential crossover (about 3.8 MHz slow and
-10 MHz fast at tt), and the model's slow-mode supply coupling above that is
-not fitted.
+signoff/mysardrive.toml model --corner tt``, commit 96f82f3). A fit to half
+the crossover still missed by 2.82 dB and 26.5 deg at ff_cold with the
+planted bias fault, which moves the crossover up. Each mode's fit now ends at
+a quarter of its measured differential crossover (about 2 MHz slow and 7 MHz
+fast at tt). Refitted to that band, the saved transistor runs of the five
+corners on the first and the re-sized core, and of four corners under the
+bias fault, gave misfits of at most 0.74 dB and 4.9 deg, except the fast
+ground coupling under the bias fault at ss_hot, 1.95 dB and 17.7 deg. The
+model's supply coupling above a quarter of the crossover is not fitted.
 
 The loop fit must match the transistors within 2 dB and 15 degrees over its
 band, or the bench fails. The fit recovers every parameter of a synthetic loop
