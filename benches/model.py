@@ -41,7 +41,7 @@ WORKERS = 3
 # mismatch run of the feedback cell (make imbalance). Matched halves have no
 # differential supply coupling, so the transistor supply run carries this
 # imbalance and the model takes its coupling from it.
-IMBALANCE = 0.00178
+IMBALANCE = 0.00164
 
 # Highest frequency of the supply-coupling fit
 COUPLING_FMAX = 10e6

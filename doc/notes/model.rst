@@ -124,40 +124,8 @@ and the worst supply-coupling misfit 1.55 dB and 9.2 deg (slow mode, ground,
 ss_hot). The DC gain from the transfer sweep,
 which the model does not use, was 21,000 to 32,000.
 
-========== ====== ===== ========= ========= ========= ========= ========= =========
-Parameter  Mode   Unit  Run       tt        ss_hot    ss_cold   ff_cold   ff_hot   
-========== ====== ===== ========= ========= ========= ========= ========= =========
-a0         fast   -     loop      43232     38711     39156     46862     38798    
-gbw        fast   MHz   loop      51.5      41.7      42.5      64.9      63.7     
-fp2        fast   MHz   loop      216       200       197       229       229      
-fz         fast   MHz   loop      -673      -504      -480      -896      -886     
-ro         fast   ohm   loop      216       238       247       195       193      
-fcm        fast   MHz   loop      10.44     8.46      8.74      12.95     12.57    
-sr         fast   V/us  slew      54.4      49.2      37.7      61.3      80.7     
-vsw        fast   V     transfer  3.25      2.94      2.95      3.56      3.54     
-c3         fast   1/V2  transfer  -9.38e-04 4.52e-03  -6.90e-03 -3.08e-03 3.54e-03 
-kvdd       fast   dB    supply    -73.1     -73.8     -73.7     -72.5     -72.6    
-fzvdd      fast   MHz   supply    -0.70     -0.59     -0.61     -0.84     -0.82    
-fpvdd      fast   MHz   supply    48.1      39.3      40.3      61.8      58.9     
-kvss       fast   dB    supply    -73.0     -73.8     -73.7     -72.3     -72.4    
-fzvss      fast   MHz   supply    1.30      1.10      1.13      1.54      1.49     
-fpvss      fast   MHz   supply    22.4      17.9      18.6      29.1      27.7     
-a0         slow   -     loop      47080     39532     37612     57487     46146    
-gbw        slow   MHz   loop      16.0      12.6      13.2      20.9      19.9     
-fp2        slow   MHz   loop      87        78        76        99        101      
-fz         slow   MHz   loop      -143      -118      -105      -181      -187     
-ro         slow   ohm   loop      422       501       512       355       361      
-fcm        slow   MHz   loop      5.71      4.55      4.76      7.25      6.92     
-sr         slow   V/us  slew      11.2      10.1      7.7       13.1      16.7     
-vsw        slow   V     transfer  3.25      2.94      2.95      3.56      3.55     
-c3         slow   1/V2  transfer  -1.22e-02 -4.46e-02 -8.75e-02 1.46e-02  -2.59e-02
-kvdd       slow   dB    supply    -73.1     -73.8     -73.7     -72.4     -72.6    
-fzvdd      slow   MHz   supply    -0.34     -0.28     -0.29     -0.42     -0.40    
-fpvdd      slow   MHz   supply    52.4      30.5      38.4      114.6     69.6     
-kvss       slow   dB    supply    -73.0     -73.7     -73.6     -72.3     -72.4    
-fzvss      slow   MHz   supply    0.62      0.50      0.52      0.78      0.74     
-fpvss      slow   MHz   supply    19.2      12.6      15.2      32.4      24.0     
-========== ====== ===== ========= ========= ========= ========= ========= =========
+.. parameter table: begin
+.. parameter table: end
 
 The rejection terms are input-referred, so the rejection at the output is
 about 6 dB worse than ``kvdd`` and ``kvss`` at low frequency, close to the
@@ -175,19 +143,8 @@ figures of the run of section 3: the model's own loop, and thd_fast (the
 1.6 Vpp, 1 MHz tone of the transistor bench) on the model and on the
 transistors.
 
-====================== ====== ======== ======== ======== ======== ========
-Figure                 Unit   tt       ss_hot   ss_cold  ff_cold  ff_hot
-====================== ====== ======== ======== ======== ======== ========
-settling, transistors  ns     43.39    53.91    57.37    33.19    31.21
-settling, model        ns     39.54    50.01    53.38    29.97    27.59
-settle_err_pct         %      8.88     7.24     7.02     9.71     11.62
-model loop, fast       MHz    24.70    19.75    20.16    31.51    30.85
-model margin, fast     deg    74.3     75.6     75.0     72.4     72.7
-model loop, slow       MHz    7.57     5.86     6.16     10.04    9.53
-model margin, slow     deg    78.7     79.6     78.6     77.4     78.2
-thd_fast, model        dBc    -105.2   -84.1    -72.3    -89.4    -82.6
-thd_fast, transistors  dBc    -103.1   -79.9    -78.7    -108.2   -99.5
-====================== ====== ======== ======== ======== ======== ========
+.. agreement table: begin
+.. agreement table: end
 
 The model settles 3.2 to 4.0 ns before the transistors at every corner,
 although its loop matches theirs within 0.7 dB and 3.2 deg. On the 2 V step

@@ -1,0 +1,109 @@
+# ==============================================================================
+# test_results.py    README results table from a report
+# ==============================================================================
+import importlib.util
+import json
+
+import pytest
+
+from conftest import ROOT
+
+SPEC = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results)
+
+
+def test_parse_corner_row():
+    fields = results.parse("56.9808 ns (at most 80) at ss_cold; 5 values from 31.15 to 56.981")
+    assert fields["value"] == pytest.approx(56.9808)
+    assert fields["unit"] == "ns"
+    assert fields["limit"] == "at most 80"
+    assert fields["where"] == "ss_cold"
+    assert (fields["least"], fields["greatest"], fields["count"]) == (31.15, 56.981, 5)
+
+
+def test_parse_negative_and_sample():
+    fields = results.parse("-78.8618 dBc (at most -60) at ss_cold; 5 values from -109.1 to -78.862")
+    assert fields["value"] == pytest.approx(-78.8618)
+    assert fields["least"] == pytest.approx(-109.1)
+    fields = results.parse("60.9048 dB (at least 50) at tt sample 8; 30 values from 60.905 to 84.138")
+    assert fields["where"] == "tt sample 8"
+    assert fields["count"] == 30
+
+
+def test_parse_single_and_open_rows():
+    fields = results.parse("1.48661 mA (at most 2) at tt")
+    assert fields["value"] == pytest.approx(1.48661)
+    assert fields["least"] is None
+    fields = results.parse("0 (at most 0) at tt")
+    assert fields["unit"] == ""
+    fields = results.parse("104.096 mV (at most 1) at ss_cold; 5 values from 0.030271 to 104.1, "
+                           "2 outside [open: slewing at ss_cold]")
+    assert fields["value"] == pytest.approx(104.096)
+    assert fields["greatest"] == pytest.approx(104.1)
+    fields = results.parse("4.396633 mV (at most 2) at tt, sigma of 30 samples")
+    assert fields["where"] == "tt, sigma of 30 samples"
+
+
+def test_garbled_text_fails():
+    with pytest.raises(results.ResultsError):
+        results.parse("5 of 5 runs gave no value: at tt, the command of bench model exited with 1")
+
+
+def report(items, notes=()):
+    return {"checks": {"spec": {"items": items, "notes": list(notes)}}}
+
+
+def test_table_in_config_order_and_stretch_notes():
+    found = results.report_rows(report(
+        [{"name": "b", "status": "fail", "text": "3 mV (at most 1) at tt"},
+         {"name": "a", "status": "pass", "text": "0.5 mV (at most 1) at ss_cold; "
+                                                 "5 values from 0.1 to 0.5"}],
+        ["stretch row c, met on the schematic: 42 dB (at least 30) at tt sample 15; "
+         "30 values from 42 to 66"]))
+    lines = results.table([{"name": "a"}, {"name": "b"}, {"name": "c"}], found)
+    assert lines[2].startswith("| a | at most 1 | 0.5 | mV | ss_cold | 0.1 to 0.5 (5 runs) | met |")
+    assert lines[3].startswith("| b | at most 1 | 3 | mV | tt |  | missed |")
+    assert lines[4].endswith("| met (stretch) |")
+
+
+def test_open_row_named_as_listed():
+    found = results.report_rows(report(
+        [{"name": "a", "status": "fail", "text": "3 mV (at most 1) at tt [open: slewing]"}]))
+    assert results.table([{"name": "a"}], found)[2].endswith("| missed, listed in signoff/pending |")
+
+
+def test_missing_row_fails():
+    found = results.report_rows(report([{"name": "a", "status": "pass", "text": "1 (at most 2) at tt"}]))
+    with pytest.raises(results.ResultsError):
+        results.table([{"name": "a"}, {"name": "z"}], found)
+
+
+def test_readme_written_between_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "a"\n')
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report([{"name": "a", "status": "pass",
+                                        "text": "1.5 ns (at most 2) at tt"}])))
+    assert results.main(["--report", str(path), "--config", str(config), "--readme", str(readme),
+                         "--run", "signoff run x", "--commit", "abc1234"]) == 0
+    text = readme.read_text()
+    assert text.startswith("head\n") and text.endswith("tail\n")
+    assert "old" not in text
+    assert "| a | at most 2 | 1.5 | ns | tt |  | met |" in text
+    assert "at commit abc1234" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "a"\n')
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report([{"name": "a", "status": "pass",
+                                        "text": "1.5 ns (at most 2) at tt"}])))
+    assert results.main(["--report", str(path), "--config", str(config), "--readme", str(readme),
+                         "--run", "r", "--commit", "c"]) == 1
+    assert readme.read_text() == "no markers\n"
