@@ -152,14 +152,14 @@ bulk net, its gate strapped to its source inside the unit.
 The groups are listed below with the arrangement the current schematic gives
 (OUTP half, from the axis outward).
 
-=================== ============== ================= ================= ===============
-Group               Devices        Lower row         Upper row         Units a row
-=================== ============== ================= ================= ===============
-input pair          xm2, xm1       A B B A A, dummy  B A A B B, dummy  10 and 2 dummies
-folded sinks        xmsfp, xmsfn   A B B A A         B A A B B         18 and 2 dummies
-                    xmscp, xmscn   A B B A, dummy    B A A B, dummy
-branch sources      xmbp, xmbn     A B B A A, dummy  B A A B B, dummy  10 and 2 dummies
-=================== ============== ================= ================= ===============
+=================== ============== ======================== ======================== ================
+Group               Devices        Lower row                Upper row                Units a row
+=================== ============== ======================== ======================== ================
+input pair          xm2, xm1       A B B A A, dummy         B A A B B, dummy         10 and 2 dummies
+folded sinks        xmsfp, xmsfn   A B B A A B B            B A A B B A A            26 and 2 dummies
+                    xmscp, xmscn   A B B A A B, dummy       B A A B B A, dummy
+branch sources      xmbp, xmbn     A B B A A B B, dummy     B A A B B A A, dummy     14 and 2 dummies
+=================== ============== ======================== ======================== ================
 
 ``make layout-check`` extracts the flattened GDS in Magic and runs
 ``layout/centroid.py`` on the result. It finds each group from connectivity
