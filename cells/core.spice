@@ -133,12 +133,14 @@ xrd2   vref  VSS   VSS  rppd  w=0.5u  l=295u  b=0
 xcrp   vref  VDD   cap_cmim  w=18u  l=18u
 xcrn   vref  VSS   cap_cmim  w=18u  l=18u
 
-* error pair, 30 uA each; 2.7 kohm degeneration sets the common-mode loop
-* near 40 % of the differential loop's bandwidth with the 6x sinks
+* error pair, 30 uA each; 3.3 kohm degeneration sets the common-mode loop
+* near 70 % of the differential loop's bandwidth in slow mode with the 6x
+* sinks: 2.7 kohm left 2 deg less slow-mode margin at ff_cold, and more
+* raises the output common-mode error at ff_hot (8.4 mV at 3.3 kohm)
 xmc1   dump  vcms  dg1   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
 xmc2   mirr  vref  dg2   VSS  sg13_hv_nmos  w=40u    l=1u     ng=8
-xrg1   dg1   ctail VSS  rppd  w=0.5u  l=10.35u b=0
-xrg2   dg2   ctail VSS  rppd  w=0.5u  l=10.35u b=0
+xrg1   dg1   ctail VSS  rppd  w=0.5u  l=12.5u  b=0
+xrg2   dg2   ctail VSS  rppd  w=0.5u  l=12.5u  b=0
 xmct   ctail VBN   VSS   VSS  sg13_hv_nmos  w=46.8u  l=2u     ng=18
 
 * loads, and the 1:1 mirror into the vbc diode; the sinks take 6x, and

@@ -80,8 +80,8 @@ set devices {
     xrd2   r  0.5   295   -   {vref VSS VSS}
     xmc1   n  40    1     8   {dump vcms dg1 VSS}
     xmc2   n  40    1     8   {mirr vref dg2 VSS}
-    xrg1   r  0.5   10.35 -   {dg1 ctail VSS}
-    xrg2   r  0.5   10.35 -   {dg2 ctail VSS}
+    xrg1   r  0.5   12.5  -   {dg1 ctail VSS}
+    xrg2   r  0.5   12.5  -   {dg2 ctail VSS}
     xmct   n  46.8  2     18  {ctail VBN VSS VSS}
     xmpl1  p  11.6  1     1   {dump dump VDD VDD}
     xmpl2  p  11.6  1     1   {mirr mirr VDD VDD}
