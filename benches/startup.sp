@@ -5,6 +5,9 @@ startup: VDD ramps of 1 us and 1 ms with VDDD present, absent and late
 .include benches/common/io.spice
 .include cells/core.spice
 .include cells/mysardrive.spice
+* Gear of order 2 with a tight truncation-error tolerance cuts the step
+* before the shifter latch flips on the 1 ms ramps, where Newton otherwise
+* stalled at ss_cold (doc/failures/03-startup-time-step.rst)
 .option method=gear reltol=1e-4 maxord=2 trtol=1
 
 * ramp time, VDDD delay and rise, VDDD on, outputs held at VDD until tstuck

@@ -62,6 +62,18 @@ With the node shunt removed (the rppd bodies are folded into their
 resistors, so no extracted node floats), the redrawn core stopped at
 ss_cold on the 1 ms ramp with VDDD absent, at 515 us with "trouble with
 node speed", at the 0.5 us step (``signoff run signoff/mysardrive.toml``,
-commit 96f82f3). With a 0.25 us step on the 1 ms ramps all seven cases
-ran at ss_cold (``signoff sim signoff/mysardrive.toml startup --corner
-ss_cold``), in 42 s, so the bench takes 0.25 us there.
+commit 96f82f3). A 0.25 us step ran that core, but the re-sized core of
+``doc/design_notes.rst`` section 11 then stopped on the 1 ms ramp with
+VDDD present, at 524 us, with the same message. A copy of that one case
+ran to its end with a 0.1 us step, with trapezoidal integration, and with
+Gear integration of maximum order 2 and ``trtol=1`` (the truncation-error
+tolerance, 7 by default), so that the step is cut back by the local error
+before the latch flips rather than by Newton's failure after it.
+
+The bench now runs Gear of order 2 with ``trtol=1`` and the 0.25 us step.
+With it, every case ran at the five corners on the extracted re-sized core
+and, for the first time, on the schematic core at ss_cold too
+(``signoff sim signoff/mysardrive.toml startup --corner C`` with and
+without ``--schematic``, commit of the re-sized core), so the open row of
+the schematic start-up is closed. The cause at the latch is still a
+numerical one that was not traced further.
