@@ -73,9 +73,11 @@ xmsfp  foldp VBN   VSS   VSS  sg13_hv_nmos  w=80.08u l=2u     ng=14
 xmscp  foldp vbc   VSS   VSS  sg13_hv_nmos  w=31.2u  l=0.6u   ng=12
 
 * NMOS cascodes, 140 uA, drains at the lower output-gate nodes; 1.5x the
-* width of the 100 uA cascode keeps its saturation voltage
-xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=148.5u l=0.5u   ng=18
-xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=148.5u l=0.5u   ng=18
+* width of the 100 uA cascode keeps its saturation voltage; 12 wider units
+* rather than 18, whose drawing coupled gnp to foldp 6 % more than gnn to
+* foldn (4.2 % with 12)
+xmncn  gnn   VCN   foldn VSS  sg13_hv_nmos  w=148.5u l=0.5u   ng=12
+xmncp  gnp   VCN   foldp VSS  sg13_hv_nmos  w=148.5u l=0.5u   ng=12
 
 * branch sources, 140 uA (half the tail), so slewing is symmetric
 xmbn   srcn  vbp   VDD   VDD  sg13_hv_pmos  w=109.2u l=1u     ng=14

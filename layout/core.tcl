@@ -50,8 +50,8 @@ set devices {
     xmscn  n  31.2  0.6   12  {foldn vbc VSS VSS}
     xmsfp  n  80.08 2     14  {foldp VBN VSS VSS}
     xmscp  n  31.2  0.6   12  {foldp vbc VSS VSS}
-    xmncn  n  148.5 0.5   18  {gnn VCN foldn VSS}
-    xmncp  n  148.5 0.5   18  {gnp VCN foldp VSS}
+    xmncn  n  148.5 0.5   12  {gnn VCN foldn VSS}
+    xmncp  n  148.5 0.5   12  {gnp VCN foldp VSS}
     xmbn   p  109.2 1     14  {srcn vbp VDD VDD}
     xmbp   p  109.2 1     14  {srcp vbp VDD VDD}
     xmpcn  p  75    0.5   6   {gpn vcp srcn VDD}
