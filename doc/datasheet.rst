@@ -35,11 +35,11 @@ source's 1 kohm, so the loop has a feedback factor of one half.
    CDS source, 1 kohm per side, 1.2 V CM
       | INP, INN
       v
-   feedback: Rin = 3 x 1 kohm, Rf = 4 x 1 kohm (rppd) <-----------------+
+   feedback: Rin = 2 x 1 kohm, Rf = 3 x 1 kohm (rppd) <-----------------+
       | SUMP, SUMN                                                      | OUTP, OUTN
       v                                                                 |
    core (drawn): PMOS folded cascode -> Monticelli class-AB output -----+--> 200 ohm TG -> 2 pF
-         CMFB to VDD/2 (SENSEP, SENSEN), 1.69 pF Miller with nulling      bottom-plate switch
+         CMFB to VDD/2 (SENSEP, SENSEN), 1.54 pF Miller with nulling      bottom-plate switch
          speed switches at the bias masters, 0.87 pF slow-mode Miller     (SAR array)
       ^ VBN, VBNP, VCN, VBNC, 10 uA each      ^ SPD, SPDB
       |                                       |

@@ -339,77 +339,79 @@ stage. Its gain is in noise: 3 kohm frees 15 uV of the ff_hot budget for a
 faster loop. 2 kohm would free 30 uV, but it leaves 9 uA of slow-mode
 current margin at tt, and the tt figure moves with the CDS common mode. Rf
 of 3 kohm is chosen for the first stage of section 11, whose noise it
-pays for. The feedback cell stays at 4 kohm until that core is drawn.
+pays for, and the feedback cell took it with that stage.
 
 11 Slew and loop for the full-scale step
 ========================================
-
-This section records a re-sized first stage that meets settle_full and
-overrange on the schematic. It is not adopted yet: on the redrawn layout
-(size trial of commit 827d404) its extraction gave 50.5 deg of slow-mode
-common-mode margin at ff_hot and 24 mV of output common-mode error,
-because the odd unit counts of the branch sources and fixed sinks are
-drawn as twice as many half-width fingers, which the schematic does not
-show. Even unit counts and a CMFB island for the larger sinks come first.
-The driver keeps the first core's sizes and 4 kohm, and settle_full and
-overrange stay open.
 
 The full-scale step and the return from an overrange sample are slew
 limited at ss_cold. While the summing nodes are pulled apart, the input
 pair steers the whole tail to one side, and each output-gate pair moves
 with the branch current (half the tail) into its two Miller capacitors.
-The first core moved its outputs at about 18 V/us each cold and settled a
-1.6 V step in 73.8 ns on the schematic (section 10).
+The first core moved its outputs at about 18 V/us each cold: on its
+redrawn layout a 1.6 V step settled in 74.0 ns at ss_cold against 65 ns,
+and the sample after an overrange lay 104 mV off its line (``signoff run
+signoff/mysardrive.toml``, commit 9bc5460).
 
 The slew current was raised without raising the loop's bandwidth or the
-noise that comes with it. Every current of the first stage grew by 1.5
-(tail 300 uA, branch sources 150 uA, sinks 300 uA), and the input pair was
-narrowed from 150 um to 120 um, so its gm grew far less than its current
-and the fast loop spans 24.5 to 39.2 MHz over the corners. The Miller
-capacitors fell from 1.69 to 1.64 pF. The slow-mode current stays within
-its limit because Rf is 3 kohm and the slow-mode split of the masters is
-unchanged.
+noise that comes with it: every current of the first stage grew by 1.4
+(tail 280 uA, branch sources 140 uA, folded sinks 280 uA each), and the
+input pair was narrowed from 150 um to 120 um, so its gm grew far less
+than its current. The extra sink current goes to the CMFB-controlled part
+(180 of 280 uA, six times the vbc diode), because the fixed part does not
+track the PMOS currents over the corners. The CMFB sinks and their diode
+are 0.6 um long, so the vbc pole stays far above the common-mode loop
+despite the larger sinks. The output NMOS and its stack replica are
+0.65 um long, which raises the lower output-gate node and gives the NMOS
+cascodes their headroom in slow mode at ff_hot. Rf is 3 kohm (section 10),
+and the slow-mode VCN triode unit is 3.15 um, between the VBN master's
+margin at ss_cold and the cascodes' at ff_hot.
 
-The extra sink current goes to the CMFB-controlled part (180 of 300 uA, six
-times the vbc diode), because the fixed part does not track the PMOS
-currents over the corners. A larger fixed part left 11.5 mV of output
-common-mode error at ss_cold, and 4 % of nominal imbalance left 16 mV at
-tt. The CMFB-controlled sinks and their diode are 0.6 um long, so the vbc
-pole sits far above the common-mode loop despite the larger sinks, and the
-degeneration is 2.7 kohm, which sets the loop near 40 % of the
-differential bandwidth. At 0.5 um the sinks added 5 uV of flicker noise at
-ff_hot, and at 1 um the slow-mode common-mode margin fell to 51 deg at
-ff_cold. The output NMOS is 0.65 um long, which raises the lower
-output-gate node and gives the NMOS cascodes back their headroom in slow
-mode at ff_hot. The slow-mode VCN triode unit is 3.15 um, between the VBN
-master's margin at ss_cold and the cascodes' at ff_hot.
+Each step below was drawn by ``layout/core.tcl`` and run on its extraction
+(``make extract``), with ``signoff sim`` of the named bench at the named
+corner unless a full ``signoff run`` is named.
 
-A slow mode at a fifth of the fast-mode current, instead of a quarter,
-held the slow-mode current at 0.50 mA, but it left the PMOS cascodes with
-97 mV at ff_hot and the VBN master with 100 mV at ss_cold, so it was not
-taken. The sizes were chosen from a series of schematic runs of the short
-benches (settle_full, overrange, loop, noise, headroom and idd at their
-worst corners). The table gives the result at the five corners, on the
-schematic of commit 852d688 (``signoff sim signoff/mysardrive.toml ...
---schematic``), against the first core on its schematic.
+1. A 300 uA stage with Rf of 3 kohm met settle_full (52.7 ns) and overrange
+   (0.46 mV) on the schematic at ss_cold (commit 852d688). Its odd unit
+   counts (15 branch and fixed-sink units) were drawn as 30 half-width
+   units, which the schematic does not show: the extraction gave 24 mV of
+   output common-mode error and 50.5 deg of slow-mode common-mode margin
+   at ff_hot (commit 827d404). Not adopted.
+2. The same stage at 280 uA with even unit counts, so that every drawn half
+   holds whole units of the schematic's width: settle_full 56.1 ns and
+   overrange 1.34 mV at ss_cold, and 58.6 deg of slow-mode common-mode
+   margin at ff_cold. Overrange still missed; its last 25 mV decayed with
+   a 4.7 ns time constant, so the slewing had to end about 2 ns earlier.
+3. At 320 uA (tail and branch units 32 and 16): overrange 0.21 mV, but the
+   slow-mode common-mode margin fell to 51.8 deg at ff_cold and the fast
+   loop reached 39.5 MHz there. Not taken.
+4. At 280 uA with Miller capacitors of 1.54 pF instead of 1.64 pF: every
+   row of the driver met at every corner in a full ``signoff run``
+   (settle_full 51.7 ns and overrange 0.43 mV at ss_cold, noise_fast
+   192.8 uV at ff_hot), but the slow-mode common-mode margin was 57.6 deg
+   at ff_cold and 55.2 deg at the worst of its ten mismatch seeds.
+5. The CMFB degeneration raised from 2.7 to 3.3 kohm (12.5 um): 59.6 deg at
+   ff_cold and 57.3 deg at the worst seed, at the cost of the output
+   common-mode error at ff_hot, 8.4 mV against 7.5 mV (limit 10). Adopted,
+   with the NMOS cascodes drawn as 12 wider units instead of 18, whose
+   drawing coupled gnp to foldp 6 % more than gnn to foldn.
 
-=============================== =========== =========== =============== ==========
-Figure                          first core  this core   worst at        Limit
-=============================== =========== =========== =============== ==========
-settle_full (ns)                73.8        52.7        ss_cold         65
-overrange recovery (mV)         n/a         0.46        ss_cold         1
-settle_fast (ns)                57.1        41.6        ss_cold         80
-settle_slow (ns)                227.9       166.9       ss_cold         320
-fast loop, ss_cold (MHz)        20.3 [1]    24.8                        none
-fast loop, ff_cold (MHz)        n/a         39.2                        40 [2]
-pm_cm_slow (deg)                65.8        65.5        ff_cold         55
-pm_cm_fast (deg)                69.8        69.7        ff_hot          55
-noise_fast (uV rms)             182.8       189.2       ff_hot          200
-thd_fast (dBc)                  -79.1       -79.8       ss_cold         -60
-idd fast / slow, tt (mA)        1.49 / 0.51 1.68 / 0.58                 2.0 / 0.6
-headroom (mV)                   105.4       103.3       ss_cold         100
-output_cm (mV)                  7.2         8.6         ff_hot          10
-mode_change (ns)                96.3        86.4        ss_hot          200
-=============================== =========== =========== =============== ==========
+The table gives the adopted stage at the five corners on its extraction
+(``make test``, which runs ``signoff run signoff/mysardrive.toml``, at the
+commit of this stage) against the first core on its redrawn layout
+(``signoff run signoff/mysardrive.toml``, commit 9bc5460).
 
-[1] extracted first core. [2] model_ugf_fast caps the model's fast loop.
+.. stage table
+
+Figures that moved the wrong way: the offset over 30 mismatch samples at tt
+rose from 4.4 to 7.2 mV sigma, because the CMFB sinks now carry 180 uA at
+0.6 um, a third of the gate area they had at 120 uA and 1 um, and the pair
+is narrower; offset_sigma is a stretch row that was missed before. The
+worst VDD rejection sample fell from 60.9 to 55.4 dB, and the noise margin
+at ff_hot is 7 uV.
+
+Design targets on the extracted core, against their figures in the same
+run: settle_fast at most 50 ns at every corner (met, 40.0 ns at ss_cold);
+slow-mode common-mode margin at least 60 deg at every corner (not met,
+59.6 deg at ff_cold); worst-sample rejection from VDD at least 62 dB at tt
+(not met, 55.4 dB).

@@ -78,7 +78,7 @@ notes" is recorded in ``doc/design_notes.rst`` with its corner and commit.
        seeds, which turns VDD/2 ripple into 52 dB of differential error.
      - serious
      - Unit resistor of 10 um by 38.24 um (382 um2), Rin three units and Rf
-       four.
+       four; two and three since Rf of 3 kohm was chosen (T4).
      - ``psrr`` over 30 seeds; ``offset`` stretch row.
    * - R7
      - A spot flicker budget at 1 kHz forced an input pair so large that the
@@ -430,17 +430,17 @@ that belong to the driver.
        2.6 ns before the bottom plate opens; the outputs slewed at about
        18 V/us each cold.
      - serious
-     - Open. Rf of 3 kohm from a recorded study and a 300 uA first stage
-       meet it on the schematic (``doc/design_notes.rst`` sections 10 and
-       11), but they are not adopted until that stage is drawn.
-     - settle_full at every corner (65 ns), listed in ``signoff/pending``.
+     - Rf of 3 kohm from a recorded study and a first stage at 1.4 times
+       the current with a narrower pair and 1.54 pF Miller capacitors,
+       drawn and extracted (``doc/design_notes.rst`` sections 10 and 11).
+     - settle_full at every corner (65 ns).
    * - D2, T3
      - After a +-2.0 V overrange sample the next in-range sample was off
        its line by 11 to 129 mV at the slow corners, because the outputs
        were still slewing when the bottom plate opened.
      - serious
-     - Open, as D1; the slew current is half the tail current.
-     - overrange at every corner (1 mV), listed in ``signoff/pending``.
+     - As D1; the slew current is half the tail current.
+     - overrange at every corner (1 mV).
    * - D3, T2
      - The slow-mode common-mode margin at ff_cold was 55.85 deg on the
        extracted core and 53.06 deg at the worst of 30 seeds, because vbc
@@ -485,7 +485,8 @@ that belong to the driver.
    * - T4
      - Rf of 2 kohm lifts the slow-mode current to 0.591 mA at tt.
      - serious
-     - Rf of 3 kohm is chosen (0.536 mA on the present core).
+     - Rf of 3 kohm is chosen (0.536 mA on the first core at 4 kohm's
+       sizes, 0.568 mA with the re-sized first stage).
      - idd_slow, and the study of ``doc/design_notes.rst`` section 10.
    * - T8
      - A ``started`` register left out of reset passes the reset test,

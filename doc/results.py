@@ -8,10 +8,11 @@
 
 Rows come in the configuration's order. Each binding row takes its figure
 and status from the report's spec items; each stretch row from the report's
-"stretch row" notes. A row that the report does not hold, or a text that
+"stretch row" notes; the tt column from the run's values.csv. A row that the report does not hold, or a text that
 does not parse, stops the script: the table is never written in part.
 """
 import argparse
+import csv
 import json
 import re
 import sys
@@ -72,13 +73,30 @@ def report_rows(report):
     return rows
 
 
+def typical(path):
+    """name -> its figure at tt, from the run's values.csv."""
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+            raise ResultsError(f"{path}: no row, where and value columns")
+        for line in reader:
+            if line["where"] == "tt":
+                try:
+                    found[line["row"]] = float(line["value"])
+                except ValueError:
+                    raise ResultsError(f"{path}: unparsed value {line['value']!r} of "
+                                       f"{line['row']}") from None
+    return found
+
+
 def number(value):
     return f"{value:.4g}"
 
 
-def table(rows, found):
-    lines = ["| Row | Limit | Worst | Unit | Worst at | Range over the run | Status |",
-             "|---|---|---|---|---|---|---|"]
+def table(rows, found, at_tt):
+    lines = ["| Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         if name not in found:
@@ -90,7 +108,8 @@ def table(rows, found):
         spread = ("" if fields["least"] is None else
                   f"{number(fields['least'])} to {number(fields['greatest'])} "
                   f"({fields['count']} runs)")
-        lines.append(f"| {name} | {fields['limit']} | {number(fields['value'])} | "
+        tt = number(at_tt[name]) if name in at_tt else ""
+        lines.append(f"| {name} | {fields['limit']} | {tt} | {number(fields['value'])} | "
                      f"{fields['unit']} | {fields['where']} | {spread} | {status} |")
     return lines
 
@@ -99,6 +118,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--report", type=Path,
                         default=ROOT / "build/signoff/mysardrive/report.json")
+    parser.add_argument("--values", type=Path,
+                        default=ROOT / "build/signoff/mysardrive/spec/values.csv")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/mysardrive.toml")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     parser.add_argument("--run", required=True, help="the command that made the report")
@@ -106,7 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         report = json.loads(args.report.read_text())
-        lines = table(config_rows(args.config), report_rows(report))
+        lines = table(config_rows(args.config), report_rows(report), typical(args.values))
         readme = args.readme.read_text()
         if readme.count(BEGIN) != 1 or readme.count(END) != 1:
             raise ResultsError(f"{args.readme}: one {BEGIN} and one {END} are needed")

@@ -61,22 +61,22 @@ def test_table_in_config_order_and_stretch_notes():
                                                  "5 values from 0.1 to 0.5"}],
         ["stretch row c, met on the schematic: 42 dB (at least 30) at tt sample 15; "
          "30 values from 42 to 66"]))
-    lines = results.table([{"name": "a"}, {"name": "b"}, {"name": "c"}], found)
-    assert lines[2].startswith("| a | at most 1 | 0.5 | mV | ss_cold | 0.1 to 0.5 (5 runs) | met |")
-    assert lines[3].startswith("| b | at most 1 | 3 | mV | tt |  | missed |")
+    lines = results.table([{"name": "a"}, {"name": "b"}, {"name": "c"}], found, {"a": 0.25})
+    assert lines[2].startswith("| a | at most 1 | 0.25 | 0.5 | mV | ss_cold | 0.1 to 0.5 (5 runs) | met |")
+    assert lines[3].startswith("| b | at most 1 |  | 3 | mV | tt |  | missed |")
     assert lines[4].endswith("| met (stretch) |")
 
 
 def test_open_row_named_as_listed():
     found = results.report_rows(report(
         [{"name": "a", "status": "fail", "text": "3 mV (at most 1) at tt [open: slewing]"}]))
-    assert results.table([{"name": "a"}], found)[2].endswith("| missed, listed in signoff/pending |")
+    assert results.table([{"name": "a"}], found, {})[2].endswith("| missed, listed in signoff/pending |")
 
 
 def test_missing_row_fails():
     found = results.report_rows(report([{"name": "a", "status": "pass", "text": "1 (at most 2) at tt"}]))
     with pytest.raises(results.ResultsError):
-        results.table([{"name": "a"}, {"name": "z"}], found)
+        results.table([{"name": "a"}, {"name": "z"}], found, {})
 
 
 def test_readme_written_between_markers(tmp_path):
@@ -87,12 +87,16 @@ def test_readme_written_between_markers(tmp_path):
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report([{"name": "a", "status": "pass",
                                         "text": "1.5 ns (at most 2) at tt"}])))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\na,ss_cold,1.5,ns,x\na,tt,1.25,ns,x\n"
+                      "b,tt_sample_1,9,ns,x\n")
     assert results.main(["--report", str(path), "--config", str(config), "--readme", str(readme),
-                         "--run", "signoff run x", "--commit", "abc1234"]) == 0
+                         "--values", str(values), "--run", "signoff run x",
+                         "--commit", "abc1234"]) == 0
     text = readme.read_text()
     assert text.startswith("head\n") and text.endswith("tail\n")
     assert "old" not in text
-    assert "| a | at most 2 | 1.5 | ns | tt |  | met |" in text
+    assert "| a | at most 2 | 1.25 | 1.5 | ns | tt |  | met |" in text
     assert "at commit abc1234" in text
 
 
@@ -104,6 +108,15 @@ def test_readme_without_markers_fails(tmp_path):
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report([{"name": "a", "status": "pass",
                                         "text": "1.5 ns (at most 2) at tt"}])))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n")
     assert results.main(["--report", str(path), "--config", str(config), "--readme", str(readme),
-                         "--run", "r", "--commit", "c"]) == 1
+                         "--values", str(values), "--run", "r", "--commit", "c"]) == 1
     assert readme.read_text() == "no markers\n"
+
+
+def test_values_without_columns_fail(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("name,corner\na,tt\n")
+    with pytest.raises(results.ResultsError):
+        results.typical(values)

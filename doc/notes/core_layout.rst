@@ -216,20 +216,20 @@ capacitance of the first twin and of the second, and in brackets the larger
 over the smaller (a dash where both are under 1 fF). The worst neighbour
 leaves out those under 1 fF on both twins. Every pair agrees within 5 %.
 
-=============== ================== ================== ================== ============= ========= ==================== =======================
+=============== ================== ================== ================== ============= ========= ==================== ========================
 Twins           VDD (fF)           VSS (fF)           tail (fF)          ctail (fF)    twin (fF) total (fF)           worst neighbour
-=============== ================== ================== ================== ============= ========= ==================== =======================
-OUTP / OUTN     39.9 / 39.9 (1.00) 93.4 / 93.4 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       213.9 / 213.9 (1.00) VDD 39.9 / 39.9 (1.00)
-gpp / gpn       17.1 / 17.1 (1.00) 11.0 / 11.0 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       135.4 / 135.3 (1.00) VSS 11.0 / 11.0 (1.00)
-gnp / gnn       0.4 / 0.4 (-)      23.5 / 23.5 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       173.4 / 173.4 (1.00) VSS 23.5 / 23.5 (1.00)
-srcp / srcn     23.3 / 23.3 (1.00) 1.7 / 1.7 (1.00)   0.0 / 0.0 (-)      0.0 / 0.0 (-) 1.1       66.5 / 66.7 (1.00)   xsp 6.3 / 6.5 (1.02)
-foldp / foldn   1.6 / 1.6 (1.00)   57.5 / 57.6 (1.00) 30.8 / 30.8 (1.00) 0.0 / 0.0 (-) 1.3       211.1 / 211.3 (1.00) vbc 2.1 / 2.1 (1.02)
-ycpp / ycpn     0.7 / 0.7 (-)      10.2 / 10.2 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       42.2 / 42.2 (1.00)   OUTP 10.0 / 10.0 (1.00)
-ycnp / ycnn     2.7 / 2.7 (1.00)   13.2 / 13.2 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       101.6 / 101.6 (1.00) VSS 13.2 / 13.2 (1.00)
-xsp / xsn       3.0 / 3.0 (1.00)   21.4 / 21.4 (1.00) 0.6 / 0.6 (-)      0.0 / 0.0 (-) 0.3       91.3 / 91.4 (1.00)   SUMN 1.2 / 1.2 (1.03)
-SUMN / SUMP     0.3 / 0.3 (-)      1.7 / 1.7 (1.00)   12.8 / 12.8 (1.00) 0.0 / 0.0 (-) 4.8       39.7 / 39.6 (1.00)   xsp 1.2 / 1.2 (1.03)
-SENSEP / SENSEN 0.2 / 0.2 (-)      17.3 / 17.3 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       56.8 / 56.8 (1.00)   VSS 17.3 / 17.3 (1.00)
-=============== ================== ================== ================== ============= ========= ==================== =======================
+=============== ================== ================== ================== ============= ========= ==================== ========================
+OUTP / OUTN     45.7 / 45.8 (1.00) 89.3 / 89.3 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       214.5 / 214.5 (1.00) foldp 1.3 / 1.4 (1.01)
+gpp / gpn       17.6 / 17.6 (1.00) 11.4 / 11.4 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       138.2 / 138.2 (1.00) VSS 11.4 / 11.4 (1.00)
+gnp / gnn       0.4 / 0.4 (-)      21.4 / 21.6 (1.01) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       188.3 / 186.0 (1.01) foldp 64.2 / 61.7 (1.04)
+srcp / srcn     34.5 / 34.5 (1.00) 2.4 / 2.4 (1.00)   0.0 / 0.0 (-)      0.0 / 0.0 (-) 1.3       93.9 / 94.1 (1.00)   xsp 6.9 / 7.1 (1.02)
+foldp / foldn   1.3 / 1.3 (1.01)   77.9 / 77.5 (1.00) 25.7 / 25.7 (1.00) 0.0 / 0.0 (-) 0.8       351.5 / 348.4 (1.01) gnp 64.2 / 61.7 (1.04)
+ycpp / ycpn     0.7 / 0.7 (-)      10.1 / 10.1 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       40.1 / 40.1 (1.00)   VSS 10.1 / 10.1 (1.00)
+ycnp / ycnn     2.6 / 2.6 (1.00)   12.9 / 12.9 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       97.6 / 97.6 (1.00)   VSS 12.9 / 12.9 (1.00)
+xsp / xsn       4.4 / 4.4 (1.00)   25.1 / 25.2 (1.00) 1.1 / 1.1 (1.00)   0.0 / 0.0 (-) 0.3       77.8 / 77.9 (1.00)   SUMN 1.2 / 1.2 (1.03)
+SUMN / SUMP     0.3 / 0.3 (-)      1.6 / 1.6 (1.00)   10.9 / 10.9 (1.00) 0.0 / 0.0 (-) 4.5       36.7 / 36.6 (1.00)   xsp 1.2 / 1.2 (1.03)
+SENSEP / SENSEN 0.2 / 0.2 (-)      17.3 / 17.3 (1.00) 0.0 / 0.0 (-)      0.0 / 0.0 (-) 0.0       58.0 / 58.0 (1.00)   VSS 17.3 / 17.3 (1.00)
+=============== ================== ================== ================== ============= ========= ==================== ========================
 
 .. twins-after end
 
@@ -363,9 +363,10 @@ makes the core wider than the Miller band widens the cell.
 10 Results
 ==========
 
-The figures below come from ``signoff run signoff/core.toml -j 2`` at
-commit 827d404, after ``make layout-check`` and ``make twins`` (which runs
-``make extract``). It ends SIGNOFF PASS: DRC (Magic and the kit's KLayout
+The figures below come from ``signoff run signoff/core.toml`` of ``make
+test`` at commit d052752 (the re-sized first stage of
+``doc/design_notes.rst`` section 11), after ``make layout-check`` and ``make
+twins`` (which runs ``make extract``). It ends SIGNOFF PASS: DRC (Magic and the kit's KLayout
 deck), LVS in netgen, extraction, the LEF and the core_gain row pass, and
 the planted fault ``layout_crossed_finger`` fails LVS as it must. The
 results are listed below.
@@ -373,14 +374,17 @@ results are listed below.
 =============================== ==============================================
 Figure                          Value
 =============================== ==============================================
-bounding box                    244.2 um by 275.3 um, pins included
-``core.area_um2``               67,226 (first drawing 55,516)
-``core.wiring_fF``              4,095
+bounding box                    245.4 um by 275.9 um, pins included
+                                (244.2 um by 275.3 um with the first sizes)
+``core.area_um2``               67,711 (first sizes 67,226; first drawing
+                                55,516)
+``core.wiring_fF``              4,476 (first sizes 4,095)
 ``make layout``                 about 15 s
-sign-off run                    64 s
+sign-off run                    about 40 s on 8 cores
 ``make layout-check``           every group's centroids 0.000 um apart;
                                 every rail and output wide enough
-twin table (section 5)          every pair within 5 %, worst 2.7 %
+twin table (section 5)          every pair within 5 %, worst 4.2 % (gnp and
+                                gnn to the fold nodes)
 =============================== ==============================================
 
 The cell is 10 % taller than the 250 um aimed at. The mirror image needs a
@@ -392,26 +396,29 @@ tabs take their own height.
 The ``core_gain`` row (at least 80 dB) is measured by ``benches/core/gain.sp``
 on the extracted core in closed loop with the schematic feedback, bias and
 shifter cells, the CDS source and the array load, SPEED high. The table
-gives the gain at each corner in the same run; the first drawing gave
-88.46, 87.58, 87.57, 89.08 and 87.52 dB.
+gives the gain at each corner in the same run; with the first sizes the
+redrawn core gave 87.5 dB at worst (ff_hot), and the first drawing 88.46,
+87.58, 87.57, 89.08 and 87.52 dB. The re-sized stage loses about 6 dB: its
+CMFB sinks carry 180 uA at 0.6 um, against 120 uA at 1 um, which lowers the
+output resistance at the fold nodes; 1.4 dB of margin is left at ss_cold.
 
 ======== ============
 Corner   gain (dB)
 ======== ============
-tt       88.46
-ss_hot   87.58
-ss_cold  87.58
-ff_cold  89.08
-ff_hot   87.52
+tt       82.30
+ss_hot   81.51
+ss_cold  81.37
+ff_cold  82.77
+ff_hot   81.59
 ======== ============
 
-Without the node shunt, the gain bench's operating point converged by
-gmin stepping at four corners and only by ngspice's transient fallback
-(``optran`` in the configuration) at tt, which signoff notes. Which corner
-needs the fallback moves with small changes of the wiring: at commit
-623a1f5 none did, at commit c75f07a ss_hot and ff_cold did. The bench
-settles both input levels in a transient, so the figure does not rest on
-that operating point.
+Without the node shunt, the gain bench's operating point has converged by
+gmin stepping at some corners and only by ngspice's transient fallback
+(``optran`` in the configuration) at others, which signoff notes; which
+corners need it moves with small changes of the wiring (at commit 623a1f5
+none did, at commit c75f07a ss_hot and ff_cold did, and at commit d052752
+none did). The bench settles both input levels in a transient, so the
+figure does not rest on that operating point.
 
 The driver's loop and supply rejection were run on the redrawn core with
 ``signoff sim signoff/mysardrive.toml loop`` at the five corners and

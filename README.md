@@ -15,11 +15,11 @@ current. It runs from 3.0 to 3.6 V over -20 to 85 C.
  CDS source, 1 kohm per side, 1.2 V CM
     | INP, INN
     v
- feedback: Rin = 3 x 1 kohm, Rf = 4 x 1 kohm (rppd units) <---------------+
+ feedback: Rin = 2 x 1 kohm, Rf = 3 x 1 kohm (rppd units) <---------------+
     | SUMP, SUMN                                                          | OUTP, OUTN
     v                                                                     |
  core (drawn): PMOS folded cascode -> Monticelli class-AB output ---------+--> 200 ohm TG -> 2 pF
-       CMFB to VDD/2 (SENSEP, SENSEN), 1.69 pF Miller with rppd nulling      bottom-plate switch
+       CMFB to VDD/2 (SENSEP, SENSEN), 1.54 pF Miller with rppd nulling      bottom-plate switch
        speed switches at the bias masters, 0.87 pF slow-mode Miller          (SAR array, bench load)
     ^ VBN, VBNP, VCN, VBNC, 10 uA each      ^ SPD, SPDB
     |                                       |
@@ -44,59 +44,25 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 
 ## Results
 
-The figures below come from the `signoff run signoff/mysardrive.toml` of
-`.ci/run` on a clean clone of commit b510acc. Every transistor bench
-simulates the extracted core (`make extract`), with the bias, shifter and
-feedback cells as schematics, at the five corners of the specification: tt
-(3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V,
--20 C) and ff_hot (3.6 V, 85 C). Mismatch rows are 30 fixed seeds at tt. Rows
-marked "project" are the project's own. The datasheet, `doc/datasheet.rst`,
-gives every figure with its conditions and its typical curves.
+The table below is written by `doc/results.py` from the report and the
+values of one `signoff run signoff/mysardrive.toml`; its first lines name
+the run and the commit. Every transistor bench simulates the extracted core
+(`make extract`), with the bias, shifter and feedback cells as schematics,
+at the five corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V,
+85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V,
+85 C). Mismatch rows are 30 fixed seeds at tt (10 at ff_cold for
+pm_cm_slow_mismatch), and their tt column is empty. Rows after cosim_valid
+are the project's own, and rows marked stretch are the specification's
+stretch goals. The datasheet, `doc/datasheet.rst`, gives the figures with
+their conditions and its typical curves.
 
-| Row | Limit | tt | Worst | Worst at |
-|---|---|---|---|---|
-| settle_fast, 1 V step to 1 mV, fast | <= 80 ns | 43.38 ns | 57.3 ns | ss_cold |
-| settle_slow, 1 V step to 1 mV, slow | <= 320 ns | 170.1 ns | 232.1 ns | ss_cold |
-| thd_fast, 1.6 Vpp at 1 MHz | <= -60 dBc | -103.1 dBc | -78.7 dBc | ss_cold |
-| pm_dm_fast | >= 55 deg | 74.88 deg | 72.9 deg | ff_cold |
-| pm_cm_fast | >= 55 deg | 63.49 deg | 60.82 deg | ff_hot |
-| pm_dm_slow | >= 55 deg | 77.55 deg | 76.27 deg | ff_cold |
-| pm_cm_slow | >= 55 deg | 58.84 deg | 55.85 deg | ff_cold |
-| psrr_vdd, DC to 1 MHz | >= 50 dB | | 55.38 dB | worst of 30 samples at tt |
-| psrr_gnd, DC to 1 MHz | >= 50 dB | | 60.42 dB | worst of 30 samples at tt |
-| noise_fast, 1 kHz to 100 MHz | <= 200 uV rms | 161.3 uV | 183 uV | ff_hot |
-| idd_fast | <= 2.0 mA | 1.487 mA | | tt only |
-| idd_slow | <= 0.6 mA | 0.5098 mA | | tt only |
-| pixel_gain | <= 2 mV | 0.2737 mV | | tt only |
-| pixel_linear | <= 2 mV | 0.04739 mV | 0.3538 mV | ss_cold |
-| startup, reference current | >= 1 uA | 9.788 uA | 7.687 uA | ss_cold |
-| model_settle, model against transistors | <= 15 % | 8.88 % | 11.62 % | ff_hot |
-| ctrl_bench, controller testbench failures | 0 | 0 | | one run |
-| ctrl_reset, unknown outputs after reset | 0 | 0 | | one run |
-| ctrl_setup, routed setup slack, slow corner | >= 0 | 7.09 ns | | one run |
-| ctrl_hold, routed hold slack, fast corner | >= 0 | 0.1246 ns | | one run |
-| ctrl_drc, routing violations | 0 | 0 | | one run |
-| psrr_vdd_10m (stretch) | >= 30 dB | | 38.88 dB | worst of 30 samples at tt |
-| psrr_gnd_10m (stretch) | >= 30 dB | | 41.24 dB | worst of 30 samples at tt |
-| offset_sigma (stretch) | <= 2 mV | 3.93 mV | | missed, sigma of 30 samples at tt |
-| sfdr_fast, 4096 samples on the model (stretch) | none | 91.29 dB | 72.3 dB | ss_cold |
-| sfdr_slow, 4096 samples on the model (stretch) | none | 65.08 dB | 47.72 dB | ss_cold |
-| pixel_slow_gain (project) | <= 2 mV | 0.1409 mV | | tt only |
-| pixel_slow_linear (project) | <= 2 mV | 0.008553 mV | 0.666 mV | ss_cold |
-| mode_change (project) | <= 200 ns | 78.99 ns | 104.5 ns | ss_hot |
-| startup_vocm (project) | <= 100 mV | 3.764 mV | 7.204 mV | ff_hot |
-| startup_ready (project) | <= 10 us | 4.907 us | 6.13 us | ss_cold |
-| headroom (project) | >= 100 mV | 128.5 mV | 105.4 mV | ss_cold |
-| output_cm (project) | <= 10 mV | 3.764 mV | 7.204 mV | ff_hot |
-| model_ugf_fast, model's fast loop (project) | <= 40 MHz | 24.7 MHz | 31.51 MHz | ff_cold |
-| cosim_linear, controller in the run (project) | <= 2 mV | 0.1176 mV | 0.6425 mV | ss_cold |
-| cosim_gain, controller in the run (project) | <= 2 mV | 0.2603 mV | | tt only |
-| cosim_valid, samples marked valid (project) | 24 | 24 | 24 | every corner |
+<!-- results: begin -->
+<!-- results: end -->
 
 Supply current is limited at tt only. At ff_hot, where the constant-gm bias
-gives the most current, it is 2.10 mA in fast mode and 0.73 mA in slow mode
-(`signoff sim` of the idd bench at the five corners on the extracted core,
-commit c62ce66).
+gives the most current, it is 2.32 mA in fast mode and 0.81 mA in slow mode
+(`signoff sim signoff/mysardrive.toml idd --corner ff_hot` on the extracted
+re-sized core, commit d052752).
 The SFDR figures are the Verilog-A model's, on an unfitted knee of its
 current limit (`doc/notes/model.rst`, section 6).
 
@@ -104,8 +70,8 @@ The core alone is signed off by `signoff/core.toml`: DRC in Magic and
 KLayout, LVS in netgen, extraction, its LEF, and an open-loop gain of at
 least 80 dB (87.5 dB at worst, ff_hot). It is drawn as a mirror image about
 its vertical axis and is 244 um by 275 um (`doc/notes/core_layout.rst`,
-`doc/core_layout.png`). The driver's figures above were taken on the first
-drawing of the core. The mode controller is synthesisable SystemVerilog
+`doc/core_layout.png`). The driver's figures above were taken on that
+drawing with the re-sized first stage of `doc/design_notes.rst`, section 11. The mode controller is synthesisable SystemVerilog
 (`logic/mode_control.sv`, `doc/notes/mode_control.rst`), the core's
 macromodel is Verilog-A (`model/mysardrive_amp.va`, `doc/notes/model.rst`).
 Everything that is open, and why, stands in `signoff/pending`, which CI
