@@ -5,7 +5,7 @@ CONFIG  := signoff/mysardrive.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot ff_hot_low ss_passive_fast ff_passive_slow
 BLOCKS  := $(wildcard benches/block/*.sp)
 
-.PHONY: run plots test test-pytest $(SIGNOFF_RUNS) pytest pending blocks crossings pedestal imbalance layout extract layout-check twins layout-png cosim
+.PHONY: run plots test test-pytest $(SIGNOFF_RUNS) pytest pending blocks crossings pedestal imbalance compare layout extract layout-check twins layout-png cosim
 
 # ------------------------------------------------------------------------------
 # Main job: every bench of the driver at the typical corner
@@ -135,6 +135,16 @@ CROSSINGS := ff_hot,ff_hot_low,ss_passive_fast,ff_passive_slow
 crossings:
 	signoff sim benches/crossings/crossings.toml step_fast loop startup pixel headroom \
 		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# loop rows and supply rejection on the schematic core, against the last
+# signoff run of the driver, into the layout note
+COMPARE_DIR := build/compare
+compare:
+	test -f build/signoff/mysardrive/spec/values.csv
+	signoff sim $(CONFIG) loop psrr --schematic -j $(RUN_JOBS) --out $(COMPARE_DIR)
+	python3 layout/compare.py $(COMPARE_DIR)/spec/values.csv build/signoff/mysardrive/spec/values.csv \
+		--schematic-run "signoff sim $(CONFIG) loop psrr --schematic" \
+		--extracted-run "signoff run $(CONFIG)"
 
 # feedback-ratio imbalance over the tt mismatch run, stated in the model bench
 imbalance:

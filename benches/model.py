@@ -155,6 +155,17 @@ def coupling(folder, supply, mode):
     return table.scale, table.complex("v(outp)-v(outn)") / table.complex(node)
 
 
+def transfer(folder, mode, expression):
+    """One expression of the transfer sweep, input ascending: the downward half
+    (swept by vneg, the input's negative) reversed, then the upward half
+    without its zero."""
+    down = read(folder / f"transfer_{mode}_down.txt", "v-sweep")
+    up = read(folder / f"transfer_{mode}_up.txt", "v-sweep")
+    if down.scale[0] != 0 or up.scale[0] != 0:
+        raise MeasureError(f"transfer {mode}: a half does not start at zero input")
+    return np.concatenate([down.real(expression)[::-1], up.real(expression)[1:]])
+
+
 def step_settle(folder):
     """Settling time of each edge of the step bench, rising then falling."""
     table = read(folder / "step.txt", "time")
@@ -178,7 +189,7 @@ def fit_model(work, header, netlist, notes):
             (transistor, "step", build_deck("benches/step_fast.sp", header, netlist),
              ["step.txt"]),
             (transistor, "transfer", build_deck("benches/model/transfer.sp", header, netlist),
-             [f"transfer_{mode}.txt" for mode in MODES]),
+             [f"transfer_{mode}_{half}.txt" for mode in MODES for half in ("up", "down")]),
             (transistor, "supply",
              build_deck("benches/model/supply.sp", header, netlist,
                         params={"imbalance": IMBALANCE}),
@@ -215,9 +226,9 @@ def fit_model(work, header, netlist, notes):
         parameters[mode]["fcm"] = fit.common_mode_frequency(cm_frequency, cm_model,
                                                             START["fcm"], cm_ugf)
 
-        table = read(transistor / f"transfer_{mode}.txt", "v-sweep")
-        e1, e3, swing = fit.transfer_terms(table.real("v(outp)-v(outn)"),
-                                           table.real("v(xdut.sump)-v(xdut.sumn)"), 1.0)
+        e1, e3, swing = fit.transfer_terms(transfer(transistor, mode, "v(outp)-v(outn)"),
+                                           transfer(transistor, mode,
+                                                    "v(xdut.sump)-v(xdut.sumn)"), 1.0)
         parameters[mode]["vsw"] = swing
         parameters[mode]["c3"] = -e3 * parameters[mode]["a0"]
         notes.append(f"{mode} DC gain from the transfer sweep {-1 / e1:.4g}")

@@ -100,7 +100,12 @@ The table gives each figure at its worst and best corner and at tt. Unless
 the source column says otherwise, every figure comes from the driver with
 its extracted core (``build/extracted/core_merged.spice``) and the bias,
 shifter and feedback cells as schematics, in the ``signoff run`` of
-``.ci/run`` on a clean clone of commit b510acc. The model's figures come
+``.ci/run`` on a clean clone of commit b510acc. That run was on the first
+drawing of the core with its first sizes and Rf of 4 kohm; this table and
+the plots have not been run again since the core was redrawn and its first
+stage re-sized with Rf of 3 kohm (``doc/design_notes.rst`` section 11). The
+README's results table, written from a run of the present core, gives every
+row's present worst figure and its figure at tt. The model's figures come
 from the same run, where the Verilog-A model is fitted to the extracted core
 at each corner (``doc/notes/model.rst``). Minimum and maximum are taken over
 the five corners, or over the 30 samples of the mismatch run where the

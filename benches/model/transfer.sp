@@ -17,10 +17,11 @@ vddd  vddd  0 {vddd}
 vspd  spdin 0 {spd*vddd}
 rspd  spdin speed 1k
 
-* differential input about the CDS common mode
+* differential input about the CDS common mode, v(dif) - v(neg)
 vdif  dif 0 0
-bcp   cp 0 v=1.2+v(dif)/2
-bcn   cn 0 v=1.2-v(dif)/2
+vneg  neg 0 0
+bcp   cp 0 v=1.2+(v(dif)-v(neg))/2
+bcn   cn 0 v=1.2-(v(dif)-v(neg))/2
 xsrc  cp cn inp inn cds_source
 
 xdut  vdd 0 vddd speed inp inn outp outn mysardrive
@@ -29,14 +30,22 @@ xdut  vdd 0 vddd speed inp inn outp outn mysardrive
 xlp   outp tp bp vdd 0 vdd 0 vdd sar_load
 xln   outn tn bn vdd 0 vdd 0 vdd sar_load
 
+* Each mode is swept from zero outward, up with vdif and down with vneg,
+* so that every point starts from its converged neighbour: a sweep that
+* began at -4.4 V needed its first point from nothing, with the outputs
+* against the rails, and it failed there in slow mode at ss_cold.
 .control
 set wr_singlescale
 set wr_vecnames
-dc vdif -4.4 4.4 0.05
-wrdata transfer_fast.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
+dc vdif 0 4.4 0.05
+wrdata transfer_fast_up.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
+dc vneg 0 4.4 0.05
+wrdata transfer_fast_down.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
 alterparam spd = 0
 reset
-dc vdif -4.4 4.4 0.05
-wrdata transfer_slow.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
+dc vdif 0 4.4 0.05
+wrdata transfer_slow_up.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
+dc vneg 0 4.4 0.05
+wrdata transfer_slow_down.txt v(outp) v(outn) v(xdut.sump) v(xdut.sumn)
 .endc
 .end

@@ -420,32 +420,22 @@ none did, at commit c75f07a ss_hot and ff_cold did, and at commit d052752
 none did). The bench settles both input levels in a transient, so the
 figure does not rest on that operating point.
 
-The driver's loop and supply rejection were run on the redrawn core with
-``signoff sim signoff/mysardrive.toml loop`` at the five corners and
-``signoff sim signoff/mysardrive.toml psrr --corner tt --samples 30`` at
-commit 827d404, with the bias, shifter and feedback cells as schematics.
-They are not a sign-off of that configuration, whose other benches were not
-run. The table compares them with the schematic core (commit 9a73148) and
-the first drawing (CI at commit 78e495b), whose core schematic is the same.
-Each cell reads schematic / first drawing / redrawn.
+The driver's loop rows and supply rejection on the schematic core and on
+the drawn one are compared below, in the table that ``make compare`` writes
+(``layout/compare.py``): ``signoff sim signoff/mysardrive.toml loop psrr
+--schematic`` against the ``signoff run`` whose values it is given, with the
+bias, shifter and feedback cells as schematics in both. Each cell reads
+schematic / extracted.
 
-================== ================== ================== ================== ================== ==================
-Figure             tt                 ss_hot             ss_cold            ff_cold            ff_hot
-================== ================== ================== ================== ================== ==================
-pm_dm_fast (deg)   76.4 / 74.9 / 75.8 77.8 / 76.3 / 77.1 77.2 / 75.7 / 76.6 74.4 / 72.9 / 74.0 74.8 / 73.2 / 74.3
-pm_cm_fast (deg)   71.7 / 63.5 / 67.2 73.2 / 65.5 / 68.9 73.1 / 65.5 / 68.8 69.8 / 61.1 / 65.2 69.7 / 60.8 / 64.9
-pm_dm_slow (deg)   78.6 / 77.6 / 77.9 79.7 / 78.6 / 78.9 78.5 / 77.5 / 77.8 77.4 / 76.3 / 76.7 78.3 / 77.1 / 77.5
-pm_cm_slow (deg)   68.1 / 58.8 / 63.4 70.2 / 61.5 / 65.8 69.2 / 60.6 / 64.8 65.8 / 55.9 / 60.7 66.5 / 56.4 / 61.3
-================== ================== ================== ================== ================== ==================
+.. schematic against extracted: begin
+.. schematic against extracted: end
 
-Over the 30 mismatch samples at tt, the worst supply rejection to 1 MHz is
-65.4 / 55.4 / 60.9 dB from VDD and 62.5 / 60.4 / 61.1 dB from ground
-(schematic at commit 9c4251e / first drawing / redrawn), and at 10 MHz
-42.3 dB from VDD and 40.2 dB from ground on the redrawn core. The redrawn
-core recovers half of the VDD rejection and of the slow common-mode margin
-that the first drawing lost; pm_cm_slow keeps 5.7 deg above its 55 deg
-limit at ff_cold, where the first drawing kept 0.9 deg. The rest is the
-wiring of the CMFB's inner nodes and of the shield lines (section 7). On an
-intermediate state of this drawing with 0.34 um tracks, the VDD rejection
-read 58.0 dB, so the worst sample moves by a few dB with small changes of
-the wiring.
+With the first sizes, the first drawing had lost 9 to 10 deg of
+common-mode margin and 10 dB of the worst VDD rejection sample against its
+schematic (commit 78e495b), and the redrawn core won back about half of
+each (commit 827d404): pm_cm_slow at ff_cold read 65.8 / 55.9 / 60.7 deg and
+the worst VDD sample 65.4 / 55.4 / 60.9 dB (schematic / first drawing /
+redrawn). The rest is the wiring of the CMFB's inner nodes and of the
+shield lines (section 7). On an intermediate state of the drawing with
+0.34 um tracks, the VDD rejection read 58.0 dB, so the worst sample moves
+by a few dB with small changes of the wiring.

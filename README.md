@@ -140,8 +140,14 @@ Longer runs are make targets whose results are recorded in the notes.
 `make blocks` runs the block testbenches at every corner and crossing,
 `make crossings` runs the driver's short benches at the crossings of the
 specification's ranges, `make pedestal` runs the pixel bench with the
-bottom-plate switch held closed, and `make imbalance` runs the feedback
-cell's ratio over the 30-sample tt mismatch run that the model bench states.
+bottom-plate switch held closed, `make imbalance` runs the feedback
+cell's ratio over the 30-sample tt mismatch run that the model bench states,
+and `make compare`, after a `signoff run` of the driver, runs its loop and
+rejection benches on the schematic core and writes the schematic against
+extracted table into `doc/notes/core_layout.rst`. After a `signoff run` of
+the driver, `python3 doc/results.py` and `python3 model/note_tables.py`
+(each with `--run` and `--commit`) write the results table above and the
+model note's tables from its report and logs.
 
 ## Layout of the repository
 
