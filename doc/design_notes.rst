@@ -396,22 +396,50 @@ corner unless a full ``signoff run`` is named.
    with the NMOS cascodes drawn as 12 wider units instead of 18, whose
    drawing coupled gnp to foldp 6 % more than gnn to foldn.
 
-The table gives the adopted stage at the five corners on its extraction
-(``make test``, which runs ``signoff run signoff/mysardrive.toml``, at the
-commit of this stage) against the first core on its redrawn layout
-(``signoff run signoff/mysardrive.toml``, commit 9bc5460).
+The table gives the worst corner of each figure of the adopted stage on
+its extraction (``signoff run signoff/mysardrive.toml``, commit 2562aff)
+against the first sizes on the redrawn layout (the same command at commit
+9bc5460).
 
-.. stage table
+=============================== ============== ============== =============== ==========
+Figure                          first sizes    this stage     worst at        Limit
+=============================== ============== ============== =============== ==========
+settle_full (ns)                74.04          51.50          ss_cold         65
+overrange recovery (mV)         104.1          0.35           ss_cold         1
+settle_fast (ns)                56.98          39.91          ss_cold         80
+settle_slow (ns)                229.7          168.0          ss_cold         320
+pm_dm_fast (deg)                74.02          72.01          ff_cold         55
+pm_cm_fast (deg)                64.93          64.28          ff_hot          55
+pm_cm_slow (deg)                60.72          59.52          ff_cold         55
+pm_cm_slow_mismatch (deg)       59.79          58.52          ff_cold, seed   55
+noise_fast (uV rms)             181.8          192.8          ff_hot          200
+thd_fast (dBc)                  -78.86         -79.63         ss_cold         -60
+idd fast / slow, tt (mA)        1.487 / 0.510  1.644 / 0.568  tt              2.0 / 0.6
+headroom (mV)                   105.4          103.3          ss_cold         100
+output_cm (mV)                  7.33           8.55           ff_hot          10
+mode_change (ns)                113.0          101.9          ss_hot          200
+psrr_vdd, worst of 30 (dB)      60.90          54.49          tt              50
+psrr_gnd, worst of 30 (dB)      61.12          56.80          tt              50
+core_gain (dB)                  87.5           81.37          ss_cold         80
+offset_sigma, stretch (mV)      4.40           7.08           tt              2
+=============================== ============== ============== =============== ==========
+
+The fast loop now spans 24 to 39 MHz over the corners (model_ugf_fast is
+held to 40 MHz on the fitted model), and the core's open-loop gain lost
+6 dB, because the CMFB sinks at 0.6 um and 180 uA lower the output
+resistance at the fold nodes; core_gain is from ``signoff run
+signoff/core.toml`` of ``make test`` at commit d052752, the first sizes'
+from commit d71a2b3.
 
 Figures that moved the wrong way: the offset over 30 mismatch samples at tt
-rose from 4.4 to 7.2 mV sigma, because the CMFB sinks now carry 180 uA at
+rose from 4.4 to 7.1 mV sigma, because the CMFB sinks now carry 180 uA at
 0.6 um, a third of the gate area they had at 120 uA and 1 um, and the pair
 is narrower; offset_sigma is a stretch row that was missed before. The
-worst VDD rejection sample fell from 60.9 to 55.4 dB, and the noise margin
-at ff_hot is 7 uV.
+worst VDD rejection sample fell from 60.9 to 54.5 dB, the noise margin at
+ff_hot is 7 uV and the open-loop gain's margin 1.4 dB.
 
 Design targets on the extracted core, against their figures in the same
-run: settle_fast at most 50 ns at every corner (met, 40.0 ns at ss_cold);
+run: settle_fast at most 50 ns at every corner (met, 39.9 ns at ss_cold);
 slow-mode common-mode margin at least 60 deg at every corner (not met,
-59.6 deg at ff_cold); worst-sample rejection from VDD at least 62 dB at tt
-(not met, 55.4 dB).
+59.5 deg at ff_cold and 58.5 deg at the worst of ten seeds there);
+worst-sample rejection from VDD at least 62 dB at tt (not met, 54.5 dB).

@@ -70,7 +70,8 @@ model.
 |                       |                      | scaled once by the model's own slope in the   |
 |                       |                      | same run.                                     |
 +-----------------------+----------------------+-----------------------------------------------+
-| vsw, c3               | ``model/transfer.sp``| DC sweep to +-4.4 V differential input. The   |
+| vsw, c3               | ``model/transfer.sp``| DC sweep out to +-4.4 V differential input,   |
+|                       |                      | each half from zero. The                      |
 |                       |                      | summing-node error against the output is      |
 |                       |                      | fitted by a cubic within +-1 V, and           |
 |                       |                      | ``c3 = -e3 a0``. The swing is the largest     |
