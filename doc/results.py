@@ -12,7 +12,6 @@ and status from the report's spec items; each stretch row from the report's
 does not parse, stops the script: the table is never written in part.
 """
 import argparse
-import csv
 import json
 import re
 import sys
@@ -20,6 +19,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from doc.tables import TableError, between, read_values      # noqa: E402
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
@@ -32,7 +35,7 @@ STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>[a-z ]+?): (?P<tex
 STATUS = {"pass": "met", "fail": "missed"}
 
 
-class ResultsError(Exception):
+class ResultsError(TableError):
     pass
 
 
@@ -75,19 +78,7 @@ def report_rows(report):
 
 def typical(path):
     """name -> its figure at tt, from the run's values.csv."""
-    found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
-            raise ResultsError(f"{path}: no row, where and value columns")
-        for line in reader:
-            if line["where"] == "tt":
-                try:
-                    found[line["row"]] = float(line["value"])
-                except ValueError:
-                    raise ResultsError(f"{path}: unparsed value {line['value']!r} of "
-                                       f"{line['row']}") from None
-    return found
+    return {row: value for (row, where), value in read_values(path).items() if where == "tt"}
 
 
 def number(value):
@@ -128,16 +119,11 @@ def main(argv=None):
     try:
         report = json.loads(args.report.read_text())
         lines = table(config_rows(args.config), report_rows(report), typical(args.values))
-        readme = args.readme.read_text()
-        if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-            raise ResultsError(f"{args.readme}: one {BEGIN} and one {END} are needed")
-        head, rest = readme.split(BEGIN)
-        _, tail = rest.split(END)
-        body = [BEGIN,
-                f"<!-- written by doc/results.py from `{args.run}` at commit {args.commit}; "
-                "edit the generator, not the table -->", ""] + lines + ["", END]
-        args.readme.write_text(head + "\n".join(body) + tail)
-    except (OSError, ValueError, KeyError, ResultsError) as error:
+        origin = (f"<!-- written by doc/results.py from `{args.run}` at commit {args.commit}; "
+                  "edit the generator, not the table -->")
+        args.readme.write_text(between(args.readme.read_text(), BEGIN, END,
+                                       [origin, ""] + lines + [""]))
+    except (OSError, ValueError, KeyError, TableError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     print(f"results: {len(lines) - 2} rows written to {args.readme}")

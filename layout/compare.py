@@ -12,11 +12,14 @@ schematic / extracted. A row or corner missing from either run stops it: the
 note is never written in part.
 """
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from doc.tables import TableError, between, grid, read_values   # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LOOP_ROWS = ("pm_dm_fast", "pm_cm_fast", "pm_dm_slow", "pm_cm_slow")
 # mismatch rows and whether the worst sample is the least (True) or greatest
@@ -26,23 +29,13 @@ BEGIN = ".. schematic against extracted: begin"
 END = ".. schematic against extracted: end"
 
 
-class CompareError(Exception):
+class CompareError(TableError):
     pass
 
 
 def values(path):
     """(row, where) -> value of one run's values.csv."""
-    found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
-            raise CompareError(f"{path}: no row, where and value columns")
-        for line in reader:
-            try:
-                found[(line["row"], line["where"])] = float(line["value"])
-            except ValueError:
-                raise CompareError(f"{path}: unparsed value {line['value']!r}") from None
-    return found
+    return read_values(path)
 
 
 def worst(run, row, least, name):
@@ -57,13 +50,6 @@ def lookup(run, row, corner, name):
     if (row, corner) not in run:
         raise CompareError(f"{name} run holds no {row} at {corner}")
     return run[(row, corner)]
-
-
-def grid(header, rows):
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    line = lambda row: " ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
 def tables(schematic, extracted):
@@ -89,15 +75,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = tables(values(args.schematic), values(args.extracted))
-        text = args.doc.read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1:
-            raise CompareError(f"{args.doc}: one '{BEGIN}' and one '{END}' are needed")
-        head, rest = text.split(BEGIN)
-        _, tail = rest.split(END)
         origin = (f"   written by layout/compare.py from ``{args.schematic_run}`` and "
                   f"``{args.extracted_run}``; edit the generator, not the table")
-        args.doc.write_text(head + "\n".join([BEGIN, origin, ""] + lines + ["", END]) + tail)
-    except (OSError, CompareError) as error:
+        args.doc.write_text(between(args.doc.read_text(), BEGIN, END,
+                                    [origin, ""] + lines + [""]))
+    except (OSError, TableError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
     print(f"compare: table written to {args.doc}")

@@ -17,6 +17,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from doc.tables import TableError, between, grid                 # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LINE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*) = (\S+)$")
 MARKS = {"parameters": (".. parameter table: begin", ".. parameter table: end"),
@@ -51,7 +55,7 @@ AGREEMENT = [("settling, transistors", "ns", "model", "settle_transistor_ns", "{
              ("thd_fast, transistors", "dBc", "thd", "thd_dbc", "{:.1f}")]
 
 
-class NoteError(Exception):
+class NoteError(TableError):
     pass
 
 
@@ -77,15 +81,6 @@ def lookup(logs, corner, source, name):
         raise NoteError(f"{source} run at {corner} printed no {name}") from None
 
 
-def grid(header, rows):
-    """An RST simple table; the first len(header) - 5 columns are labels."""
-    widths = [max(len(str(row[i])) for row in [header] + rows) for i in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    line = lambda row: " ".join(str(cell).ljust(width) for cell, width in
-                                zip(row, widths)).rstrip()
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
-
 def parameter_table(logs):
     rows = []
     for mode in ("fast", "slow"):
@@ -105,11 +100,7 @@ def agreement_table(logs):
 
 def replace(text, key, lines, origin):
     begin, end = MARKS[key]
-    if text.count(begin) != 1 or text.count(end) != 1:
-        raise NoteError(f"the note needs one '{begin}' and one '{end}'")
-    head, rest = text.split(begin)
-    _, tail = rest.split(end)
-    return head + "\n".join([begin, f"   {origin}", ""] + lines + ["", end]) + tail
+    return between(text, begin, end, [f"   {origin}", ""] + lines + [""])
 
 
 def main(argv=None):
@@ -128,7 +119,7 @@ def main(argv=None):
         text = replace(text, "parameters", parameter_table(logs), origin)
         text = replace(text, "agreement", agreement_table(logs), origin)
         args.note.write_text(text)
-    except (OSError, NoteError) as error:
+    except (OSError, TableError) as error:
         print(f"note_tables: {error}", file=sys.stderr)
         return 1
     print(f"note_tables: both tables written to {args.note}")

@@ -118,5 +118,5 @@ def test_readme_without_markers_fails(tmp_path):
 def test_values_without_columns_fail(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("name,corner\na,tt\n")
-    with pytest.raises(results.ResultsError):
+    with pytest.raises(results.TableError):
         results.typical(values)

@@ -68,8 +68,8 @@ current limit (`doc/notes/model.rst`, section 6).
 
 The core alone is signed off by `signoff/core.toml`: DRC in Magic and
 KLayout, LVS in netgen, extraction, its LEF, and an open-loop gain of at
-least 80 dB (87.5 dB at worst, ff_hot). It is drawn as a mirror image about
-its vertical axis and is 244 um by 275 um (`doc/notes/core_layout.rst`,
+least 80 dB (81.4 dB at worst, ss_cold). It is drawn as a mirror image about
+its vertical axis and is 245 um by 276 um (`doc/notes/core_layout.rst`,
 `doc/core_layout.png`). The driver's figures above were taken on that
 drawing with the re-sized first stage of `doc/design_notes.rst`, section 11. The mode controller is synthesisable SystemVerilog
 (`logic/mode_control.sv`, `doc/notes/mode_control.rst`), the core's
