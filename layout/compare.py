@@ -40,7 +40,7 @@ def values(path):
 
 def worst(run, row, least, name):
     samples = [value for (key, where), value in run.items()
-               if key == row and where.startswith("tt_sample_")]
+               if key == row and where.startswith("tt sample ")]
     if not samples:
         raise CompareError(f"{name} run holds no tt samples of {row}")
     return min(samples) if least else max(samples)

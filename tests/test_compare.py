@@ -15,7 +15,7 @@ def write_values(path, offset, skip=None):
                 lines.append(f"{row},{corner},{60 + number + offset},deg,x")
     for row in compare.WORST_ROWS:
         for sample, value in ((1, 70.0), (2, 52.5 + offset), (3, 80.0)):
-            lines.append(f"{row},tt_sample_{sample},{value},dB,x")
+            lines.append(f"{row},tt sample {sample},{value},dB,x")
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -428,9 +428,31 @@ bias, shifter and feedback cells as schematics in both. Each cell reads
 schematic / extracted.
 
 .. schematic against extracted: begin
+   written by layout/compare.py from ``signoff sim signoff/mysardrive.toml loop psrr --schematic at commit 86a8aa8`` and ``signoff run signoff/mysardrive.toml of .ci/run on a clean clone of commit 86a8aa8``; edit the generator, not the table
+
+================ =========== =========== =========== =========== ===========
+Figure           tt          ss_hot      ss_cold     ff_cold     ff_hot
+================ =========== =========== =========== =========== ===========
+pm_dm_fast (deg) 75.3 / 73.9 76.8 / 75.3 75.9 / 74.5 73.3 / 72.0 74.0 / 72.6
+pm_cm_fast (deg) 71.9 / 66.4 73.2 / 67.9 73.1 / 67.9 70.5 / 64.6 70.3 / 64.3
+pm_dm_slow (deg) 77.0 / 75.7 78.1 / 76.9 76.7 / 75.5 75.8 / 74.5 76.8 / 75.4
+pm_cm_slow (deg) 68.2 / 61.7 69.9 / 63.8 69.1 / 63.1 66.5 / 59.5 66.8 / 59.7
+================ =========== =========== =========== =========== ===========
+
+========================= =====================
+Worst of 30 samples at tt schematic / extracted
+========================= =====================
+psrr_vdd (dB)             61.0 / 54.5
+psrr_gnd (dB)             64.5 / 56.8
+psrr_vdd_10m (dB)         51.5 / 41.9
+psrr_gnd_10m (dB)         50.3 / 39.2
+========================= =====================
+
 .. schematic against extracted: end
 
-With the first sizes, the first drawing had lost 9 to 10 deg of
+Against its schematic, the drawn re-sized core loses 1.2 to 1.5 deg of
+differential margin, 5.2 to 7.1 deg of common-mode margin, 6.5 dB of the
+worst VDD rejection sample and 7.7 dB of the worst ground sample. With the first sizes, the first drawing had lost 9 to 10 deg of
 common-mode margin and 10 dB of the worst VDD rejection sample against its
 schematic (commit 78e495b), and the redrawn core won back about half of
 each (commit 827d404): pm_cm_slow at ff_cold read 65.8 / 55.9 / 60.7 deg and

@@ -87,9 +87,9 @@ model.
 
 Matched halves have no differential supply coupling, so a fit on them would
 get a null input, and the fit fails on one. The transistor supply run raises
-the p side's source resistance by 4 kohm times 0.178 %, the worst imbalance of
+the p side's source resistance by 3 kohm times 0.164 %, the worst imbalance of
 Rf / (Rin + 1 kohm) between the two sides over the 30-sample tt mismatch run of
-the feedback cell (``make imbalance``, -0.178 % to 0.121 %). The model's
+the feedback cell (``make imbalance``, -0.164 % to 0.155 %). The model's
 rejection therefore stands for the resistor ratio at its worst sample. The
 core's own mismatch, which sets the worst psrr_vdd sample on the transistors,
 is not in it.
@@ -119,18 +119,58 @@ within 1 % (``tests/test_model_fit.py``).
 
 The table gives every parameter at every corner, with the block run it
 comes from (section 2). The figures are from the ``signoff run`` of
-``.ci/run`` on a clean clone of commit b510acc, on the extracted core. Every
-fit met its tolerance there: the worst loop misfit was 0.67 dB and 3.14 deg,
-and the worst supply-coupling misfit 1.55 dB and 9.2 deg (slow mode, ground,
-ss_hot). The DC gain from the transfer sweep,
-which the model does not use, was 21,000 to 32,000.
+``.ci/run`` on a clean clone of commit 86a8aa8, on the extracted re-sized
+core, and ``model/note_tables.py`` writes the table from that run's logs.
+Every fit met its tolerance there: the worst loop misfit was 0.71 dB (slow
+mode, ff_cold) and 6.33 deg (fast mode, ff_cold), and the worst
+supply-coupling misfit 0.89 dB and 3.37 deg (fast mode, VDD, ff_hot and
+ss_hot). The DC gain from the transfer sweep, which the model does not use,
+was 10,700 to 16,500; the first sizes gave 21,000 to 32,000 (commit
+b510acc).
 
 .. parameter table: begin
+   written by model/note_tables.py from ``signoff run signoff/mysardrive.toml of .ci/run on a clean clone`` at commit 86a8aa8; edit the generator, not the table
+
+========= ==== ==== ======== ========= ========= ========= ========= =========
+Parameter Mode Unit Run      tt        ss_hot    ss_cold   ff_cold   ff_hot
+========= ==== ==== ======== ========= ========= ========= ========= =========
+a0        fast -    loop     22675     20431     20359     24294     20970
+gbw       fast MHz  loop     64.3      52.3      53.0      80.6      79.5
+fp2       fast MHz  loop     280       257       250       303       307
+fz        fast MHz  loop     -636      -504      -473      -777      -787
+ro        fast ohm  loop     230       255       265       208       204
+fcm       fast MHz  loop     11.65     9.29      9.65      14.54     14.16
+sr        fast V/us slew     85.3      77.3      58.7      96.1      127.8
+vsw       fast V    transfer 3.23      2.91      2.93      3.54      3.53
+c3        fast 1/V2 transfer -5.53e-03 3.68e-04  -1.80e-02 -8.75e-03 1.32e-03
+kvdd      fast dB   supply   -73.8     -74.2     -74.3     -73.3     -73.4
+fzvdd     fast MHz  supply   4.36      3.65      3.56      5.66      5.39
+fpvdd     fast MHz  supply   3.0       2.6       2.5       3.7       3.5
+kvss      fast dB   supply   -73.8     -74.7     -74.4     -73.0     -73.2
+fzvss     fast MHz  supply   1.46      1.24      1.22      1.83      1.77
+fpvss     fast MHz  supply   1.7       1.5       1.4       2.2       2.1
+a0        slow -    loop     26302     21652     20419     31646     26192
+gbw       slow MHz  loop     20.9      16.6      17.2      27.0      26.0
+fp2       slow MHz  loop     101       89        86        116       118
+fz        slow MHz  loop     -135      -113      -99       -165      -177
+ro        slow ohm  loop     445       526       542       377       380
+fcm       slow MHz  loop     7.12      5.66      5.89      9.05      8.68
+sr        slow V/us slew     17.3      15.4      11.6      20.4      25.7
+vsw       slow V    transfer 3.23      2.92      2.93      3.54      3.53
+c3        slow 1/V2 transfer 4.83e-03  -5.80e-02 -1.28e-01 6.48e-02  -1.17e-02
+kvdd      slow dB   supply   -73.9     -74.5     -74.4     -73.3     -73.4
+fzvdd     slow MHz  supply   3.96      3.52      3.55      4.60      4.52
+fpvdd     slow MHz  supply   2.1       1.8       1.9       2.4       2.3
+kvss      slow dB   supply   -73.7     -74.3     -74.2     -73.0     -73.1
+fzvss     slow MHz  supply   1.28      1.09      1.12      1.50      1.46
+fpvss     slow MHz  supply   1.7       1.4       1.4       2.0       1.9
+========= ==== ==== ======== ========= ========= ========= ========= =========
+
 .. parameter table: end
 
 The rejection terms are input-referred, so the rejection at the output is
 about 6 dB worse than ``kvdd`` and ``kvss`` at low frequency, close to the
-0.25 e of section 2 for e = 0.178 %.
+0.25 e of section 2 for e = 0.164 %.
 
 4 Agreement
 ===========
@@ -145,16 +185,36 @@ figures of the run of section 3: the model's own loop, and thd_fast (the
 transistors.
 
 .. agreement table: begin
+   written by model/note_tables.py from ``signoff run signoff/mysardrive.toml of .ci/run on a clean clone`` at commit 86a8aa8; edit the generator, not the table
+
+===================== ==== ===== ====== ======= ======= ======
+Figure                Unit tt    ss_hot ss_cold ff_cold ff_hot
+===================== ==== ===== ====== ======= ======= ======
+settling, transistors ns   30.03 37.96  39.95   22.15   20.74
+settling, model       ns   28.66 36.69  38.34   21.19   19.88
+settle_diff_pct       %    -4.56 -3.35  -4.08   -4.35   -4.13
+model loop, fast      MHz  30.38 24.25  24.62   38.80   38.14
+model margin, fast    deg  73.7  75.1   74.3    71.8    72.4
+model loop, slow      MHz  9.69  7.53   7.79    12.80   12.31
+model margin, slow    deg  76.5  77.6   76.4    75.2    76.1
+thd_fast, model       dBc  -82.1 -82.7  -66.5   -80.0   -89.6
+thd_fast, transistors dBc  -99.7 -80.4  -79.6   -106.7  -98.4
+===================== ==== ===== ====== ======= ======= ======
+
 .. agreement table: end
 
-The model settles 3.2 to 4.0 ns before the transistors at every corner,
-although its loop matches theirs within 0.7 dB and 3.2 deg. On the 2 V step
+The model settles 0.9 to 1.6 ns (3.3 to 4.6 %) before the transistors at
+every corner in this run, although its loop matches theirs within 0.71 dB
+and 6.3 deg; on the first sizes the gap was 3.2 to 4.0 ns (commit
+b510acc). On the 2 V step
 of the slew run at ff_hot, in a development run of the bench, the
 transistors took 8.6 ns to go from 20 mV to 2 mV of their final value and
 the model about 6 ns, with a knee of 2, 3, 4 or 6 in its current limit. The difference therefore lies in a recovery after slewing
-that the small-signal fit does not see. The model's thd_fast lies within
-6.4 dB of the transistors' at tt and the slow corners, and 17 to 19 dB
-above it at the fast corners. Which term of the model sets its distortion at
+that the small-signal fit does not see. On the first sizes the model's
+thd_fast lay within 6.4 dB of the transistors' at tt and the slow corners,
+and 17 to 19 dB above it at the fast corners; on the re-sized core it is
+above it by 17.6 dB at tt, 13.1 dB at ss_cold, 26.7 dB at ff_cold and
+8.8 dB at ff_hot, and 2.3 dB below it at ss_hot. Which term of the model sets its distortion at
 the fast corners was not traced. The fitted model's loop is run again through
 ``loop.sp``, and the project row model_ugf_fast holds its fast-mode crossing
 to 40 MHz, the cap that the noise budget sets at 85 C. The planted fault

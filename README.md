@@ -57,6 +57,51 @@ stretch goals. The datasheet, `doc/datasheet.rst`, gives the figures with
 their conditions and its typical curves.
 
 <!-- results: begin -->
+<!-- written by doc/results.py from `signoff run signoff/mysardrive.toml of .ci/run on a clean clone` at commit 86a8aa8; edit the generator, not the table -->
+
+| Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |
+|---|---|---|---|---|---|---|---|
+| settle_fast | at most 80 | 30.02 | 39.91 | ns | ss_cold | 20.74 to 39.91 (5 runs) | met |
+| thd_fast | at most -60 | -99.67 | -79.63 | dBc | ss_cold | -106.7 to -79.63 (5 runs) | met |
+| pm_dm_fast | at least 55 | 73.94 | 72.01 | deg | ff_cold | 72.01 to 75.31 (5 runs) | met |
+| pm_cm_fast | at least 55 | 66.37 | 64.28 | deg | ff_hot | 64.28 to 67.94 (5 runs) | met |
+| pm_dm_slow | at least 55 | 75.75 | 74.51 | deg | ff_cold | 74.51 to 76.85 (5 runs) | met |
+| pm_cm_slow | at least 55 | 61.71 | 59.52 | deg | ff_cold | 59.52 to 63.82 (5 runs) | met |
+| psrr_vdd | at least 50 |  | 54.49 | dB | tt sample 19 | 54.49 to 87.95 (30 runs) | met |
+| psrr_gnd | at least 50 |  | 56.8 | dB | tt sample 13 | 56.8 to 76.47 (30 runs) | met |
+| settle_slow | at most 320 | 121.8 | 168 | ns | ss_cold | 85.74 to 168 (5 runs) | met |
+| noise_fast | at most 200 | 173.4 | 192.8 | uV rms | ff_hot | 156.7 to 192.8 (5 runs) | met |
+| idd_fast | at most 2 | 1.644 | 1.644 | mA | tt |  | met |
+| idd_slow | at most 0.6 | 0.5678 | 0.5678 | mA | tt |  | met |
+| psrr_vdd_10m | at least 30 |  | 41.89 | dB | tt sample 19 | 41.89 to 62.83 (30 runs) | met (stretch) |
+| psrr_gnd_10m | at least 30 |  | 39.24 | dB | tt sample 19 | 39.24 to 63.25 (30 runs) | met (stretch) |
+| offset_sigma | at most 2 |  | 7.078 | mV | tt, sigma of 30 samples |  | missed (stretch) |
+| pixel_gain | at most 2 | 0.2309 | 0.2309 | mV | tt |  | met |
+| pixel_linear | at most 2 | 0.01303 | 0.07984 | mV | ss_hot | 0.00264 to 0.07984 (5 runs) | met |
+| startup | at least 1 | 9.787 | 7.687 | uA | ss_cold | 7.687 to 13.09 (5 runs) | met |
+| model_settle | at most 15 | 4.562 | 4.562 | % | tt | 3.346 to 4.562 (5 runs) | met |
+| sfdr_fast | no limit | 77.76 | 77.76 | dB | tt | 65.66 to 100.9 (5 runs) | measured (stretch) |
+| sfdr_slow | no limit | 74.81 | 74.81 | dB | tt | 46.9 to 74.81 (5 runs) | measured (stretch) |
+| ctrl_bench | at most 0 | 0 | 0 |  | tt |  | met |
+| ctrl_reset | at most 0 | 0 | 0 |  | tt |  | met |
+| ctrl_setup | at least 0 | 7.09 | 7.09 |  | tt |  | met |
+| ctrl_hold | at least 0 | 0.1246 | 0.1246 |  | tt |  | met |
+| ctrl_drc | at most 0 | 0 | 0 |  | tt |  | met |
+| cosim_linear | at most 2 | 0.06905 | 0.112 | mV | ss_hot | 0.06905 to 0.112 (5 runs) | met |
+| cosim_gain | at most 2 | 0.231 | 0.231 | mV | tt |  | met |
+| cosim_valid | at least 24, at most 24 | 24 | 24 |  | tt | 24 to 24 (5 runs) | met |
+| overrange | at most 1 | 0.06256 | 0.3523 | mV | ss_cold | 0.007814 to 0.3523 (5 runs) | met |
+| settle_full | at most 65 | 38.12 | 51.5 | ns | ss_cold | 26.12 to 51.5 (5 runs) | met |
+| headroom | at least 100 | 126.1 | 103.3 | mV | ss_cold | 103.3 to 138.3 (5 runs) | met |
+| output_cm | at most 10 | 4.229 | 8.546 | mV | ff_hot | 1.505 to 8.546 (5 runs) | met |
+| pixel_slow_gain | at most 2 | 0.1117 | 0.1117 | mV | tt |  | met |
+| pixel_slow_linear | at most 2 | 0.01057 | 0.06822 | mV | ss_hot | 0.005747 to 0.06822 (5 runs) | met |
+| mode_change | at most 200 | 81.09 | 101.9 | ns | ss_hot | 62.47 to 101.9 (5 runs) | met |
+| startup_vocm | at most 100 | 4.229 | 8.546 | mV | ff_hot | 1.505 to 8.546 (5 runs) | met |
+| startup_ready | at most 10 | 4.886 | 6.114 | us | ss_cold | 2.512 to 6.114 (5 runs) | met |
+| pm_cm_slow_mismatch | at least 55 |  | 58.52 | deg | ff_cold sample 1 | 58.52 to 62.78 (10 runs) | met |
+| model_ugf_fast | at most 40 | 30.38 | 38.8 | MHz | ff_cold | 24.25 to 38.8 (5 runs) | met |
+
 <!-- results: end -->
 
 Supply current is limited at tt only. At ff_hot, where the constant-gm bias
