@@ -165,12 +165,11 @@ sets a count (`make test TEST_JOBS=2`).
 
 `.ci/run` checks for the tools and settings above, installs make, patch and
 the Python packages of `requirements.txt`, runs `make test` and prints its
-wall time. From a clean clone of commit b510acc with an empty HOME it took
-1425 s (23.8 min) on the 8-core machine: 3.5 min to install, draw, extract
-and run the unit tests and the core's sign-off, 13.8 min for the driver's
-benches and 6.5 min for the three planted faults of
-`signoff/mysardrive.toml`. That run built the core by a separate make call
-before `make test`.
+wall time. From a clean clone of commit 86a8aa8 with an empty HOME it took
+654 s (10.9 min) on the 8-core machine, and ended with SIGNOFF PASS for both
+configurations. The first sizes took 1425 s at commit b510acc, when the
+driver's benches were slower and the core was built by a separate make
+call.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
