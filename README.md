@@ -167,9 +167,8 @@ sets a count (`make test TEST_JOBS=2`).
 the Python packages of `requirements.txt`, runs `make test` and prints its
 wall time. From a clean clone of commit 86a8aa8 with an empty HOME it took
 654 s (10.9 min) on the 8-core machine, and ended with SIGNOFF PASS for both
-configurations. The first sizes took 1425 s at commit b510acc, when the
-driver's benches were slower and the core was built by a separate make
-call.
+configurations. The first sizes took 1425 s at commit b510acc, in a run that
+also built the core by a separate make call.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
