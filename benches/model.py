@@ -155,15 +155,16 @@ def coupling(folder, supply, mode):
     return table.scale, table.complex("v(outp)-v(outn)") / table.complex(node)
 
 
-def transfer(folder, mode, expression):
-    """One expression of the transfer sweep, input ascending: the downward half
+def transfer(folder, mode, *expressions):
+    """Expressions of the transfer sweep, input ascending: the downward half
     (swept by vneg, the input's negative) reversed, then the upward half
     without its zero."""
     down = read(folder / f"transfer_{mode}_down.txt", "v-sweep")
     up = read(folder / f"transfer_{mode}_up.txt", "v-sweep")
     if down.scale[0] != 0 or up.scale[0] != 0:
         raise MeasureError(f"transfer {mode}: a half does not start at zero input")
-    return np.concatenate([down.real(expression)[::-1], up.real(expression)[1:]])
+    return [np.concatenate([down.real(expression)[::-1], up.real(expression)[1:]])
+            for expression in expressions]
 
 
 def step_settle(folder):
@@ -226,9 +227,9 @@ def fit_model(work, header, netlist, notes):
         parameters[mode]["fcm"] = fit.common_mode_frequency(cm_frequency, cm_model,
                                                             START["fcm"], cm_ugf)
 
-        e1, e3, swing = fit.transfer_terms(transfer(transistor, mode, "v(outp)-v(outn)"),
-                                           transfer(transistor, mode,
-                                                    "v(xdut.sump)-v(xdut.sumn)"), 1.0)
+        output, error = transfer(transistor, mode, "v(outp)-v(outn)",
+                                 "v(xdut.sump)-v(xdut.sumn)")
+        e1, e3, swing = fit.transfer_terms(output, error, 1.0)
         parameters[mode]["vsw"] = swing
         parameters[mode]["c3"] = -e3 * parameters[mode]["a0"]
         notes.append(f"{mode} DC gain from the transfer sweep {-1 / e1:.4g}")

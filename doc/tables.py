@@ -5,6 +5,9 @@
 (doc/results.py, model/note_tables.py, layout/compare.py)."""
 import csv
 
+# the specification's five corners, in the order the tables give them
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
 
 class TableError(Exception):
     pass

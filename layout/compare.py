@@ -19,12 +19,11 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from doc.tables import TableError, between, grid, read_values   # noqa: E402
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+from doc.tables import CORNERS, TableError, between, grid, read_values   # noqa: E402
+
 LOOP_ROWS = ("pm_dm_fast", "pm_cm_fast", "pm_dm_slow", "pm_cm_slow")
-# mismatch rows and whether the worst sample is the least (True) or greatest
-WORST_ROWS = {"psrr_vdd": True, "psrr_gnd": True, "psrr_vdd_10m": True,
-              "psrr_gnd_10m": True}
+# mismatch rows, each worst at its least sample
+WORST_ROWS = ("psrr_vdd", "psrr_gnd", "psrr_vdd_10m", "psrr_gnd_10m")
 BEGIN = ".. schematic against extracted: begin"
 END = ".. schematic against extracted: end"
 
@@ -33,17 +32,12 @@ class CompareError(TableError):
     pass
 
 
-def values(path):
-    """(row, where) -> value of one run's values.csv."""
-    return read_values(path)
-
-
-def worst(run, row, least, name):
+def worst(run, row, name):
     samples = [value for (key, where), value in run.items()
                if key == row and where.startswith("tt sample ")]
     if not samples:
         raise CompareError(f"{name} run holds no tt samples of {row}")
-    return min(samples) if least else max(samples)
+    return min(samples)
 
 
 def lookup(run, row, corner, name):
@@ -58,9 +52,8 @@ def tables(schematic, extracted):
                                            for name, run in runs) for corner in CORNERS]
             for row in LOOP_ROWS]
     loop = grid(["Figure", *CORNERS], rows)
-    rows = [[f"{row} (dB)", " / ".join(f"{worst(run, row, least, name):.1f}"
-                                       for name, run in runs)]
-            for row, least in WORST_ROWS.items()]
+    rows = [[f"{row} (dB)", " / ".join(f"{worst(run, row, name):.1f}" for name, run in runs)]
+            for row in WORST_ROWS]
     rejection = grid(["Worst of 30 samples at tt", "schematic / extracted"], rows)
     return loop + [""] + rejection
 
@@ -74,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path, default=ROOT / "doc/notes/core_layout.rst")
     args = parser.parse_args(argv)
     try:
-        lines = tables(values(args.schematic), values(args.extracted))
+        lines = tables(read_values(args.schematic), read_values(args.extracted))
         origin = (f"   written by layout/compare.py from ``{args.schematic_run}`` and "
                   f"``{args.extracted_run}``; edit the generator, not the table")
         args.doc.write_text(between(args.doc.read_text(), BEGIN, END,

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from doc.tables import TableError, between, grid                 # noqa: E402
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+from doc.tables import CORNERS, TableError, between, grid        # noqa: E402
+
 LINE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*) = (\S+)$")
 MARKS = {"parameters": (".. parameter table: begin", ".. parameter table: end"),
          "agreement": (".. agreement table: begin", ".. agreement table: end")}

@@ -51,4 +51,4 @@ def test_garbled_value_fails(tmp_path):
     path = tmp_path / "v.csv"
     path.write_text("row,where,value\npm_dm_fast,tt,n/a\n")
     with pytest.raises(compare.TableError):
-        compare.values(path)
+        compare.read_values(path)
