@@ -413,8 +413,8 @@ ran cases that the benches did not run: the full-scale step, overrange
 samples, the slow-mode common-mode loop over mismatch at ff_cold, and the
 extracted core with the coupling of each twin net averaged with its twin's.
 The third round of the plan review (T1 to T9) followed from it. The table
-gives the findings of the drawn core (D1 to D7) and the third-round cases
-that belong to the driver.
+gives the findings of the drawn core (D1 to D7) and the third-round cases,
+those of the reference buffer (T5 to T7) included.
 
 .. list-table::
    :header-rows: 1
@@ -495,11 +495,34 @@ that belong to the driver.
      - Not built yet: the flow script is to check that every flip-flop of
        the routed netlist is a reset type.
      - Listed in ``signoff/pending``.
-   * - T5, T6, T7
-     - Reference buffer span, output devices and decay condition.
+   * - T5
+     - A span equal to the driver's nominal 1.6 Vpp clips full-scale pixels
+       by 14 to 27 LSB at the resistor corners, and by 54 to 67 LSB with
+       VREF at 1.1 V.
      - serious
-     - Not built yet: they belong to the reference buffer.
-     - Listed in ``signoff/pending``.
+     - The span is 0.708 VREF, 0.85 V at 1.2 V, from a ratio of 17 to 24
+       rppd units, with VREF trimmed to 1 %.
+     - ref_span and ref_span_tt in ``signoff/refbuf.toml`` (VREF swept
+       from 1.1 to 1.3 V). ref_span_tt is not met and is listed in
+       ``signoff/pending``.
+   * - T6
+     - An NMOS follower on VREFP needs its gate at 3.2 to 3.4 V at 3.0 V and
+       -20 C, and a PMOS follower on VREFN needs it near ground.
+     - serious
+     - Common-source PMOS pull-up on VREFP and NMOS pull-down on VREFN
+       inside fast local loops (``cells/refbuf_out.spice``), chosen by the
+       study of ``doc/notes/refbuf_study.rst``.
+     - ref_headroom at every corner, every output device and loop device
+       at least 100 mV in saturation.
+   * - T7
+     - A local loop that passes an Rout x Cd rule rings with Cd and is
+       52 mV off at the decision.
+     - serious
+     - A decay and damping condition on the pin's pole pair, the phase of
+       the output impedance in the study, and the decision error simulated
+       on a converting array.
+     - ref_damping and the four ref_pm rows (``ref_loop``), and ref_kick.
+       ref_kick is not met and is listed in ``signoff/pending``.
    * - T9
      - The model settles 6.5 % faster on a 0.1 V step.
      - minor

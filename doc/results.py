@@ -23,8 +23,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from doc.tables import TableError, between, read_values      # noqa: E402
-BEGIN = "<!-- results: begin -->"
-END = "<!-- results: end -->"
+MARKER = "results"
+BEGIN = f"<!-- {MARKER}: begin -->"
+END = f"<!-- {MARKER}: end -->"
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 TEXT = re.compile(
@@ -113,6 +114,8 @@ def main(argv=None):
                         default=ROOT / "build/signoff/mysardrive/spec/values.csv")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/mysardrive.toml")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--marker", default=MARKER,
+                        help="name of the README region, <!-- NAME: begin --> to <!-- NAME: end -->")
     parser.add_argument("--run", required=True, help="the command that made the report")
     parser.add_argument("--commit", required=True, help="the commit it ran on")
     args = parser.parse_args(argv)
@@ -121,7 +124,8 @@ def main(argv=None):
         lines = table(config_rows(args.config), report_rows(report), typical(args.values))
         origin = (f"<!-- written by doc/results.py from `{args.run}` at commit {args.commit}; "
                   "edit the generator, not the table -->")
-        args.readme.write_text(between(args.readme.read_text(), BEGIN, END,
+        begin, end = f"<!-- {args.marker}: begin -->", f"<!-- {args.marker}: end -->"
+        args.readme.write_text(between(args.readme.read_text(), begin, end,
                                        [origin, ""] + lines + [""]))
     except (OSError, ValueError, KeyError, TableError) as error:
         print(f"results: {error}", file=sys.stderr)

@@ -120,3 +120,22 @@ def test_values_without_columns_fail(tmp_path):
     values.write_text("name,corner\na,tt\n")
     with pytest.raises(results.TableError):
         results.typical(values)
+
+
+def test_named_region_leaves_the_other_alone(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results.BEGIN}\nkeep\n{results.END}\n"
+                      "<!-- refbuf-results: begin -->\nstale-row\n<!-- refbuf-results: end -->\n")
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "a"\n')
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report([{"name": "a", "status": "fail",
+                                        "text": "3 mV (at most 2) at ss_cold"}])))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\na,tt,2.5,mV,x\n")
+    assert results.main(["--report", str(path), "--config", str(config), "--readme", str(readme),
+                         "--values", str(values), "--run", "signoff run y", "--commit", "abc1234",
+                         "--marker", "refbuf-results"]) == 0
+    text = readme.read_text()
+    assert "\nkeep\n" in text and "stale-row" not in text
+    assert "| a | at most 2 | 2.5 | 3 | mV | ss_cold |  | missed |" in text

@@ -9,6 +9,12 @@ charge-redistribution SAR ADC. A speed pin selects a fast mode, which
 settles a 1 V step to 1 mV in 80 ns, or a slow mode at a third of the
 current. It runs from 3.0 to 3.6 V over -20 to 85 C.
 
+The project holds a second top cell, `refbuf`, the reference buffer of the
+same SAR array. It makes VREFP and VREFN at VDD/2 +- 0.354 VREF, a span of
+0.85 V at VREF = 1.2 V, from the chip's bandgap voltage, and holds them
+while the array converts, with a fast local loop on each pin under a slow
+outer loop that regulates a quarter-scale replica.
+
 ## Block diagram
 
 ```
@@ -29,6 +35,10 @@ current. It runs from 3.0 to 3.6 V over -20 to 85 C.
                                             |
  mode_control (VDDD, 100 MHz bit clock): request synchroniser, array frame,
        ready flag -> track and ready to the SAR logic
+
+ refbuf: VREF (bandgap, 10 kohm) -> buffer -> 17/24 rppd ratio -> outer loop -> replica
+         targets TP, TN -> local loops, CS pull-up and pull-down, 7.5 pF each -> VREFP, VREFN
+         bias: its own beta multiplier                                         -> SAR array
 ```
 
 OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
@@ -41,6 +51,14 @@ OUTP - OUTN = -(INP - INN). The output common mode is held at VDD/2.
 | SPEED | in | VDDD logic | 1 = fast, 0 = slow; slow without VDDD; hold low while VDDD ramps |
 | INP, INN | in | 1.2 V CM, 1.6 Vpp differential | from the CDS, each through its 1 kohm |
 | OUTP, OUTN | out | VDD/2 CM | to the SAR sampling switches |
+
+The reference buffer `refbuf` has these ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | as the driver's |
+| VREF | in | 1.2 V (1.1 to 1.3 V) | from the bandgap, draws no DC current |
+| VREFP, VREFN | out | VDD/2 +- 0.354 VREF | to the array's reference switches |
 
 ## Results
 
@@ -121,6 +139,19 @@ drawing with the re-sized first stage of `doc/design_notes.rst`, section 11. The
 macromodel is Verilog-A (`model/mysardrive_amp.va`, `doc/notes/model.rst`).
 Everything that is open, and why, stands in `signoff/pending`, which CI
 prints.
+
+### Reference buffer
+
+The table below is written by `doc/results.py --marker refbuf-results` from
+the report and the values of one `signoff run signoff/refbuf.toml`; its
+first line names the run and the commit. The buffer is simulated as
+schematics at the driver's five corners, and its rows are the project's
+own, since no locked limit names it. Rows that are not met stand in
+`signoff/pending` with their reasons; `doc/notes/refbuf.rst` gives the
+design and `doc/failures/08` to `10` the attempts.
+
+<!-- refbuf-results: begin -->
+<!-- refbuf-results: end -->
 
 ## Sign-off
 
