@@ -128,17 +128,17 @@ xrfb16   rfb15 rfb16 VSS  rppd  w=2u  l=58.4u  b=0
 xrfb17   rfb16 RP    VSS  rppd  w=2u  l=58.4u  b=0
 
 * ------------------------------------------------------------------------------
-* Folded cascode, 40 uA pair
+* Folded cascode, 40 uA pair, long devices for low flicker noise
 * ------------------------------------------------------------------------------
 xft     ft    pbr   VDD   VDD  sg13_hv_pmos  w=64u     l=2u     ng=16
-xfa     fa    sa    ft    VDD  sg13_hv_pmos  w=20u    l=4u     ng=2
-xfb     fb    sb    ft    VDD  sg13_hv_pmos  w=20u    l=4u     ng=2
+xfa     fa    sa    ft    VDD  sg13_hv_pmos  w=40u    l=8u     ng=4
+xfb     fb    sb    ft    VDD  sg13_hv_pmos  w=40u    l=8u     ng=4
 * fold sinks, 20 uA fixed and 20 uA from the CMFB, one to one, so the
 * CMFB pair's whole gm acts on the output common mode
-xsfa    fa    IBR   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
-xsfb    fb    IBR   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
-xsca    fa    vcm   VSS   VSS  sg13_hv_nmos  w=4u     l=2u     ng=2
-xscb    fb    vcm   VSS   VSS  sg13_hv_nmos  w=4u     l=2u     ng=2
+xsfa    fa    IBR   VSS   VSS  sg13_hv_nmos  w=16u    l=8u     ng=2
+xsfb    fb    IBR   VSS   VSS  sg13_hv_nmos  w=16u    l=8u     ng=2
+xsca    fa    vcm   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
+xscb    fb    vcm   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
 xnca    TN    IBC   fa    VSS  sg13_hv_nmos  w=8u     l=1u     ng=2
 xncb    TP    IBC   fb    VSS  sg13_hv_nmos  w=8u     l=1u     ng=2
 * PMOS cascoded sources, 20 uA
@@ -154,7 +154,7 @@ xcta    TN    VSS   cap_cmim  w=36u  l=36u
 xctb    TP    VSS   cap_cmim  w=36u  l=36u
 
 * ------------------------------------------------------------------------------
-* CMFB: span-string tap against VDD/2, 40 uA
+* CMFB: replica string tap against VDD/2, 40 uA
 * ------------------------------------------------------------------------------
 xrh1    VDD   vh    VSS   rppd  w=0.5u  l=295u  b=0
 xrh2    vh    VSS   VSS   rppd  w=0.5u  l=295u  b=0

@@ -33,9 +33,16 @@ xr1n    gn    dn    VSS   rppd  w=0.5u  l=100u  b=0
 xon     RN    gn    VSS   VSS  sg13_hv_nmos  w=0.75u  l=0.45u  ng=1
 
 * ------------------------------------------------------------------------------
-* Replica string, a quarter of the main string's current
+* Replica string, four of the main string's bars in series on each half,
+* so that the quarter current holds over the span and the corners
 * ------------------------------------------------------------------------------
-xrsp    RP    RMID  VSS   rppd  w=1u  l=42.9u  b=0
-xrsn    RMID  RN    VSS   rppd  w=1u  l=42.9u  b=0
+xrsp1   RP    rsp1  VSS   rppd  w=2u  l=21.5u  b=0
+xrsp2   rsp1  rsp2  VSS   rppd  w=2u  l=21.5u  b=0
+xrsp3   rsp2  rsp3  VSS   rppd  w=2u  l=21.5u  b=0
+xrsp4   rsp3  RMID  VSS   rppd  w=2u  l=21.5u  b=0
+xrsn1   RMID  rsn1  VSS   rppd  w=2u  l=21.5u  b=0
+xrsn2   rsn1  rsn2  VSS   rppd  w=2u  l=21.5u  b=0
+xrsn3   rsn2  rsn3  VSS   rppd  w=2u  l=21.5u  b=0
+xrsn4   rsn3  RN    VSS   rppd  w=2u  l=21.5u  b=0
 
 .ends refbuf_replica

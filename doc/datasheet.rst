@@ -535,3 +535,76 @@ Start-up on the 1 us and 1 ms VDD ramps:
 The long-record spectrum on the model in both frames:
 
 .. image:: plots/sfdr.png
+
+11 Reference buffer
+===================
+
+11.1 Description
+----------------
+
+``refbuf`` is the reference buffer of the same SAR array, a second top cell
+on the driver's supply and corners. It makes VREFP and VREFN at VDD/2 +-
+0.354 VREF from the chip's bandgap voltage, so the span VREFP - VREFN is
+0.708 VREF (0.85 V at 1.2 V) and covers the driver's full scale at the
+resistor corners. Each pin has a common-source output inside a fast local
+loop, and a slow outer loop sets the loops' targets by regulating a
+quarter-scale replica. The design is described in ``doc/notes/refbuf.rst``.
+
+11.2 Ports
+----------
+
+The top cell ``refbuf`` has the ports below.
+
+=========== ========= ===================== ==========================================
+Port        Direction Level                 Function
+=========== ========= ===================== ==========================================
+VDD         supply    3.0 to 3.6 V          analog supply, shared with the driver
+VSS         supply    0 V                   ground, shared with the bandgap
+VREF        in        1.2 V (1.1 to 1.3 V)  from the bandgap; draws no DC current
+VREFP       out       VDD/2 + 0.354 VREF    to the array's reference switches
+VREFN       out       VDD/2 - 0.354 VREF    to the array's reference switches
+=========== ========= ===================== ==========================================
+
+11.3 Electrical characteristics
+-------------------------------
+
+The table gives each row's limit, its figure at tt and its worst figure
+with the corner where it occurs, from ``signoff run signoff/refbuf.toml``
+on the cells as schematics at commit 6f54bd0 (the README's reference
+buffer table holds the same run). The benches feed VREF at 1.2 V through
+10 kohm from a source on VSS, and the array is the kick bench's 2 pF per
+side. The mismatch rows are 30 fixed seeds at tt.
+
+================= =========================================== ========== ======= ======= ========== ======
+Parameter         Condition                                   Limit      tt      Worst   Worst at   Unit
+================= =========================================== ========== ======= ======= ========== ======
+Span error        VREF 1.1 to 1.3 V, against 0.708 VREF       0.1 at tt  0.074   0.129   ss_hot     %
+                                                              0.5
+Centre error      against VDD/2, VREF 1.1 to 1.3 V            10         0.71    6.14    ss_hot     mV
+Decision error    nine codes converted in the fast frame,     0.415      1.05    9.02    ss_hot     mV
+                  9 ns after each switching edge
+Damping           output pole pair, Cd at the corner's MIM    >= 0.5     0.86    0.77    ff_cold
+Phase margin      VREFP local loop                            >= 55      74.5    71.6    ff_cold    deg
+Phase margin      VREFN local loop                            >= 55      78.4    76.2    ff_cold    deg
+Phase margin      outer loop, span and centre                 >= 55      75.3    72.5    ff_hot     deg
+Saturation margin output devices, loops, replica, VREF buffer >= 100     156     124     ss_cold    mV
+Noise             VREFP - VREFN, 1 kHz to 100 MHz             100        133     145     ff_hot     uV rms
+Rejection         from VDD or ground, DC to 1 MHz             >= 50              43.3    sample 6   dB
+Start-up          span within 0.1 % after VDD in range        10         4.86    5.99    ss_cold    us
+Supply current    idle                                        1.0        0.94    0.94    tt         mA
+Supply current    converting at 5 MS/s                                   0.95                       mA
+================= =========================================== ========== ======= ======= ========== ======
+
+The decision error, the noise and the rejection are not met. They stand
+in ``signoff/pending`` with their causes and recorded attempts
+(``doc/failures/10-refbuf-kick.rst`` and
+``doc/failures/11-refbuf-noise-rejection.rst``).
+
+11.4 Decision error
+-------------------
+
+The plot shows VREFP - VREFN against its idle value through the conversion
+with the worst decision at tt, and the error at every decision of the
+nine conversions, from the kick bench of the same run.
+
+.. image:: plots/ref_kick.png

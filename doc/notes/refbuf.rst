@@ -106,8 +106,12 @@ The span network's ground-side resistor returns to VSS, the bandgap's
 ground, so a ground step moves VREF and the network together.
 
 The recorded study of the two output candidates, the common-source loop
-above and a level-shifted flipped voltage follower, is in
-``doc/notes/refbuf_study.rst``.
+above (A) and a level-shifted flipped voltage follower (B), is in
+``doc/notes/refbuf_study.rst``. It was run on the cell as drawn here, with
+ideal targets, and it prefers B: four to five times lower output impedance
+and the decay condition met in five of six cases, against one of six for
+A, for about 0.12 mA more and with ideal current sources in B. B is the
+next step for the kick row (section 6).
 
 5 Results
 =========
@@ -118,26 +122,27 @@ row's figure from the last ``signoff run`` of that configuration, and the
 datasheet's section 11 gives them with their conditions. Rows that are not
 met stand in ``signoff/pending`` with their figures and reasons. In short,
 the span, centre, loop, damping, headroom, start-up and current rows are
-met, and the kick, noise, rejection and the tight span row at tt are not.
+met, and the kick, noise and rejection rows are not.
 
 6 Open points
 =============
 
-The worst decision error is about 1 mV at tt and grows at the slow
-corners, where the local loops are slower. The kick needs about twice the
-local loops' decay rate, which means more gm in the error amplifiers and a
-faster inner node, so more current than the 1.0 mA row leaves.
+The worst decision error is about 1 mV at tt and 9 to 10 mV at ss_hot,
+where the local loops are slowest, against 0.415 mV
+(``doc/failures/10-refbuf-kick.rst``). The kick needs about twice the local
+loops' decay rate. Candidate B of the study reaches it with ideal bias,
+and its real bias and replica must fit the 1.0 mA row, which the present
+cell meets with 0.94 mA.
 
-The span noise is about 140 uV rms. Below 100 kHz it is the flicker noise
-of the replica's small devices and of the VREF buffer, which the outer loop
-passes to the targets, and the thermal noise of the 8 kohm span network
-within the outer loop's bandwidth.
+The span noise is 126 to 148 uV rms against 100 uV. Below 1 MHz it is the
+flicker noise of the replica's small devices and of the folded cascode,
+which the outer loop passes to the targets, and the thermal noise of the
+8 kohm span network within the outer loop's bandwidth. Above 1 MHz it is
+the local loops' white noise.
 
-The rejection from VDD is about 44 dB. The local loops' offsets move with
-the common mode, which follows VDD/2, and differently on the PMOS and NMOS
-sides. The replica cancels this at low frequency, but at 1 MHz the outer
-loop has no gain left, so the main pins keep the difference.
-
-The span at tt is 0.15 to 0.17 % high over the VREF sweep, against 0.1 %.
-The ratio of 17 to 24 units is 0.047 % high by itself, and the rest is
-the offset difference between the main loops and the replica.
+The rejection from VDD is 43.3 dB at the worst of 30 seeds. The pins'
+common mode follows VDD/2 through the CMFB up to about 8 MHz, and the local
+loops' offsets move with it, differently on the PMOS and NMOS sides. The
+replica cancels this only where the outer loop has gain, so the main pins
+keep it at 1 MHz. Holding the common mode still at 1 MHz gains 4 to 8 dB
+(``doc/failures/11-refbuf-noise-rejection.rst``).

@@ -227,7 +227,7 @@ model note's tables from its report and logs.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block; `core.spice` is the drawn cell |
+| `cells/` | one hand-written SPICE subcircuit per block; `core.spice` is the drawn cell; `refbuf*.spice` and `bias.spice` make the reference buffer |
 | `layout/` | Magic script of the core, EXTBlock, body folding, unit joining, centroid, twin and current-density checks, picture |
 | `logic/` | the mode controller in SystemVerilog, its testbench and reset test, and their runner |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow, and its script |
@@ -236,7 +236,9 @@ model note's tables from its report and logs.
 | `benches/model/` | block runs of the model bench, the long record and the feedback-ratio run |
 | `benches/cosim/` | the bench-side wrapper of the controller for d_cosim |
 | `benches/block/` | block testbenches, run by `benches/block/run.sh` at a corner of `corners/` |
+| `benches/refbuf/` | decks of the reference buffer and the generator of the array's switch controls; `benches/common/sar_array.spice` is one side of the array |
+| `benches/refbuf_study/` | the recorded study of the reference buffer's output candidates |
 | `measure/` | settling, THD, rejection, loop-gain, pixel, overrange, SFDR and valid-sample measurements (numpy, scipy) |
 | `tests/` | pytest cases of the measurement, fitting, layout and flow code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | datasheet, design review, design notes, block, layout, model and controller notes, failure notes, plots |
+| `doc/` | datasheet, design review, design notes, block, layout, model, controller and reference-buffer notes, failure notes, plots |
