@@ -99,7 +99,7 @@ sweep (0.01 MHz) means that \|Z\| only falls with frequency. The error is
 signed, negative when the span is short.
 
 .. study table: begin
-   written by benches/refbuf_study/run.py at commit 1718da5 with benches/refbuf_study/fvf_out.spice, benches/refbuf_study/run.py not yet committed; edit the script, not the table
+   written by benches/refbuf_study/run.py at commit 34de971; edit the script, not the table
 
 ===== ======= ===== ======= ========= ========== ========= ======== ======== ======== =========== ========
 Cand. Corner  Cd pF Damping Decay /us Needed /us Condition Peak ohm Peak MHz Peak deg 100 MHz deg Error mV

@@ -151,6 +151,27 @@ own, since no locked limit names it. Rows that are not met stand in
 design and `doc/failures/08` to `10` the attempts.
 
 <!-- refbuf-results: begin -->
+<!-- written by doc/results.py from `signoff run signoff/refbuf.toml` at commit 34de971; edit the generator, not the table -->
+
+| Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |
+|---|---|---|---|---|---|---|---|
+| ref_kick | at most 0.415 | 1.054 | 9.017 | mV | ss_hot | 0.141 to 9.017 (5 runs) | missed |
+| ref_startup | at most 10 | 4.856 | 5.987 | us | ss_cold | 3.744 to 5.987 (5 runs) | met |
+| ref_span_tt | at most 0.1 | 0.0735 | 0.0735 | % | tt |  | met |
+| ref_span | at most 0.5 | 0.0735 | 0.1288 | % | ss_hot | 0.07351 to 0.1288 (5 runs) | met |
+| ref_centre | at most 10 | 0.7148 | 6.139 | mV | ss_hot | 0.7148 to 6.139 (5 runs) | met |
+| ref_damping | at least 0.5 | 0.859 | 0.774 |  | ff_cold | 0.774 to 0.9395 (5 runs) | met |
+| ref_pm_local_p | at least 55 | 74.51 | 71.64 | deg | ff_cold | 71.64 to 77.66 (5 runs) | met |
+| ref_pm_local_n | at least 55 | 78.42 | 76.25 | deg | ff_cold | 76.25 to 80.75 (5 runs) | met |
+| ref_pm_outer_dm | at least 55 | 80.15 | 78.65 | deg | ff_cold | 78.65 to 81.44 (5 runs) | met |
+| ref_pm_outer_cm | at least 55 | 75.35 | 72.47 | deg | ff_hot | 72.47 to 77.5 (5 runs) | met |
+| ref_headroom | at least 100 | 156.5 | 124.1 | mV | ss_cold | 124.1 to 162.2 (5 runs) | met |
+| ref_noise | at most 100 | 133.4 | 145.1 | uV rms | ff_hot | 124 to 145.1 (5 runs) | missed |
+| ref_psrr_vdd | at least 50 |  | 43.32 | dB | tt sample 6 | 43.31 to 48.27 (30 runs) | missed |
+| ref_psrr_gnd | at least 50 |  | 43.32 | dB | tt sample 6 | 43.31 to 48.27 (30 runs) | missed |
+| ref_idd | at most 1 | 0.9381 | 0.9381 | mA | tt |  | met |
+| ref_idd_converting | no limit | 0.9508 | 0.9508 | mA | tt |  | measured (stretch) |
+
 <!-- refbuf-results: end -->
 
 ## Sign-off
