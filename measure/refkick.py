@@ -1,13 +1,12 @@
 # ==============================================================================
 # refkick.py    reference span error at the SAR bit decisions
 # ==============================================================================
-import math
 import sys
 
 import numpy as np
 
 from measure import cli
-from measure.wrdata import MeasureError, read
+from measure.wrdata import MeasureError, numeric_rows, read, steady_mean, text_lines
 
 DECISION_COLUMNS = ("frame", "code", "bit", "hold_ns", "edge_ns", "decision_ns", "sign")
 
@@ -18,14 +17,7 @@ DECISION_COLUMNS = ("frame", "code", "bit", "hold_ns", "edge_ns", "decision_ns",
 
 def read_decisions(path):
     """Rows of the generator's decision list as a dict of arrays, times in s."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-
+    lines = text_lines(path)
     numbered = [(index + 1, line) for index, line in enumerate(lines)
                 if line.strip() and not line.lstrip().startswith("#")]
     if not numbered:
@@ -36,22 +28,10 @@ def read_decisions(path):
         raise MeasureError(f"{path}: line {header_line} is not the header "
                            f"{' '.join(DECISION_COLUMNS)!r}")
 
-    rows = []
-    for line_number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {line_number} has {len(fields)} fields, "
-                               f"the header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {line_number} is not numeric: "
-                               f"{line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}: line {line_number} holds a value that is not finite")
+    rows = numeric_rows(path, numbered[1:], len(names))
+    for (line_number, _), values in zip(numbered[1:], rows):
         if values[-1] not in (-1.0, 1.0):
             raise MeasureError(f"{path}: line {line_number}: sign must be -1 or 1")
-        rows.append(values)
     if not rows:
         raise MeasureError(f"{path}: no decisions")
 
@@ -83,15 +63,7 @@ def idle_span(time, span, start, end, tolerance):
         raise MeasureError(f"the idle window ends ({end:g} s) before it starts "
                            f"({start:g} s)")
     inside(time, np.array([start, end]), "the idle window")
-    within = (time > start) & (time < end)
-    window_time = np.concatenate(([start], time[within], [end]))
-    window = np.interp(window_time, time, span)
-    movement = window.max() - window.min()
-    if movement > tolerance:
-        raise MeasureError(f"the span moves by {movement * 1e3:.4g} mV in the idle window "
-                           f"{start * 1e9:g} ns to {end * 1e9:g} ns, more than the "
-                           f"{tolerance * 1e3:g} mV tolerance")
-    return np.trapezoid(window, window_time) / (end - start)
+    return steady_mean(time, span, start, end, tolerance, "the span in the idle window")
 
 
 def wrong_decisions(comparator, expected):

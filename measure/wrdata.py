@@ -101,6 +101,50 @@ def signed_terms(expression):
 # Reader
 # ------------------------------------------------------------------------------
 
+def text_lines(path):
+    """Lines of an ASCII text file, or a MeasureError that says why not."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+
+def numeric_rows(path, numbered, width):
+    """Rows of floats from (line number, text) pairs, each of width finite values."""
+    rows = []
+    for line_number, line in numbered:
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {line_number} has {len(fields)} fields, "
+                               f"the header has {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {line_number} is not numeric: "
+                               f"{line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: line {line_number} holds a value that is not "
+                               "finite")
+        rows.append(values)
+    return rows
+
+
+def steady_mean(time, signal, start, end, tolerance, what):
+    """Time-weighted mean over start to end, refused if it moves more than tolerance."""
+    within = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[within], [end]))
+    window = np.interp(window_time, time, signal)
+    movement = window.max() - window.min()
+    if movement > tolerance:
+        raise MeasureError(f"{what} moves by {movement * 1e3:.4g} mV from "
+                           f"{start * 1e9:g} ns to {end * 1e9:g} ns, more than the "
+                           f"{tolerance * 1e3:g} mV tolerance")
+    return np.trapezoid(window, window_time) / (end - start)
+
+
 def read(path, expected=None):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
@@ -108,14 +152,7 @@ def read(path, expected=None):
     part first. Any line that does not hold one finite number per column fails,
     and so does a scale other than the expected one ("time" or "frequency").
     """
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text table") from None
-
+    lines = text_lines(path)
     numbered = [(index + 1, line) for index, line in enumerate(lines) if line.strip()]
     if not numbered:
         raise MeasureError(f"{path}: empty file")
@@ -126,21 +163,7 @@ def read(path, expected=None):
         raise MeasureError(f"{path}: line {header_line} is not a header of vector names "
                            "(set wr_vecnames)")
 
-    rows = []
-    for line_number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {line_number} has {len(fields)} fields, "
-                               f"the header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {line_number} is not numeric: "
-                               f"{line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}: line {line_number} holds a value that is not "
-                               "finite")
-        rows.append(values)
+    rows = numeric_rows(path, numbered[1:], len(names))
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows of data")
     data = np.array(rows)
