@@ -570,8 +570,8 @@ VREFN       out       VDD/2 - 0.354 VREF    to the array's reference switches
 
 The table gives each row's limit, its figure at tt and its worst figure
 with the corner where it occurs, from ``signoff run signoff/refbuf.toml``
-on the cells as schematics at commit 34de971 (the README's reference
-buffer table holds the same run). The benches feed VREF at 1.2 V through
+in ``.ci/run`` on a clean clone of commit 8598265, on the cells as
+schematics (the README's reference buffer table holds the same run). The benches feed VREF at 1.2 V through
 10 kohm from a source on VSS, and the array is the kick bench's 2 pF per
 side. The mismatch rows are 30 fixed seeds at tt.
 

@@ -503,8 +503,7 @@ those of the reference buffer (T5 to T7) included.
      - The span is 0.708 VREF, 0.85 V at 1.2 V, from a ratio of 17 to 24
        rppd units, with VREF trimmed to 1 %.
      - ref_span and ref_span_tt in ``signoff/refbuf.toml`` (VREF swept
-       from 1.1 to 1.3 V). ref_span_tt is not met and is listed in
-       ``signoff/pending``.
+       from 1.1 to 1.3 V).
    * - T6
      - An NMOS follower on VREFP needs its gate at 3.2 to 3.4 V at 3.0 V and
        -20 C, and a PMOS follower on VREFN needs it near ground.

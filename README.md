@@ -151,7 +151,7 @@ own, since no locked limit names it. Rows that are not met stand in
 design and `doc/failures/08` to `10` the attempts.
 
 <!-- refbuf-results: begin -->
-<!-- written by doc/results.py from `signoff run signoff/refbuf.toml` at commit 34de971; edit the generator, not the table -->
+<!-- written by doc/results.py from `signoff run signoff/refbuf.toml of .ci/run on a clean clone` at commit 8598265; edit the generator, not the table -->
 
 | Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |
 |---|---|---|---|---|---|---|---|
@@ -217,9 +217,12 @@ sets a count (`make test TEST_JOBS=2`).
 
 `.ci/run` checks for the tools and settings above, installs make, patch and
 the Python packages of `requirements.txt`, runs `make test` and prints its
-wall time. From a clean clone of commit 86a8aa8 with an empty HOME it took
-654 s (10.9 min) on the 8-core machine, and ended with SIGNOFF PASS for both
-configurations. The first sizes took 1425 s at commit b510acc, in a run that
+wall time. From a clean clone of commit 8598265 with an empty HOME it took
+850 s (14.2 min) on the 8-core machine. It ended with SIGNOFF PASS for the
+core and the driver and SIGNOFF OPEN for the reference buffer, whose unmet
+rows stand in `signoff/pending`; the reference buffer's configuration took
+about 3 minutes of it. The clean-clone run of commit 86a8aa8, before the
+reference buffer, took 654 s. The first sizes took 1425 s at commit b510acc, in a run that
 also built the core by a separate make call.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
