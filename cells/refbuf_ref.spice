@@ -2,11 +2,11 @@
 * refbuf_ref.spice    outer loop: span from VREF, centre at VDD/2
 * ==============================================================================
 * The outer loop sets the local loops' targets TP and TN. A fully
-* differential folded cascode compares the pins against the buffered VREF
-* through an rppd ratio of 17/24 units, so VREFP - VREFN = 0.7083 VREF
-* whatever the common mode, and its CMFB holds the span string's tap at
-* VDD/2. The ground-side input resistor returns to VSS, the ground of the
-* bandgap that makes VREF.
+* differential folded cascode compares the replica's pins RP and RN against
+* the buffered VREF through an rppd ratio of 17/24 units, so RP - RN =
+* 0.7083 VREF whatever the common mode, and its CMFB holds the replica
+* string's tap at VDD/2. The ground-side input resistor returns to VSS, the
+* ground of the bandgap that makes VREF.
 
 .subckt refbuf_ref VDD VSS VREF RP RN RMID TP TN IBR IBC
 
@@ -14,28 +14,29 @@
 * Bias, 10 uA in on each of IBR and IBC
 * ------------------------------------------------------------------------------
 * The cascode holds the IBR diode's drain at the fold nodes' level, so the
-* fixed fold sinks copy it exactly and the CMFB makes up no systematic error.
-xknr    IBR   IBC   rdn   VSS  sg13_hv_nmos  w=4u     l=1u     ng=1
-xdnr    rdn   IBR   VSS   VSS  sg13_hv_nmos  w=4u     l=4u     ng=1
-xmnp    pbr   IBR   VSS   VSS  sg13_hv_nmos  w=4u     l=4u     ng=1
-xdpr    pbr   pbr   VDD   VDD  sg13_hv_pmos  w=16u     l=2u     ng=4
+* fixed fold sinks copy it at their own drain voltage and the CMFB makes up
+* little systematic error.
+xknr    IBR   IBC   rdn   VSS  sg13_hv_nmos  w=4u    l=1u     ng=1
+xdnr    rdn   IBR   VSS   VSS  sg13_hv_nmos  w=4u    l=4u     ng=1
+xmnp    pbr   IBR   VSS   VSS  sg13_hv_nmos  w=4u    l=4u     ng=1
+xdpr    pbr   pbr   VDD   VDD  sg13_hv_pmos  w=16u    l=2u     ng=4
 
 * cascode gates: IBC through a long NMOS diode, mirrored into a long PMOS
 * diode, each about one saturation voltage beyond the devices it biases
-xdcn    IBC   IBC   VSS   VSS  sg13_hv_nmos  w=1u     l=4u     ng=1
-xmcp    vcp   IBR   VSS   VSS  sg13_hv_nmos  w=4u     l=4u     ng=1
-xdcp    vcp   vcp   VDD   VDD  sg13_hv_pmos  w=2u     l=2.5u   ng=1
+xdcn    IBC   IBC   VSS   VSS  sg13_hv_nmos  w=1u    l=4u     ng=1
+xmcp    vcp   IBR   VSS   VSS  sg13_hv_nmos  w=4u    l=4u     ng=1
+xdcp    vcp   vcp   VDD   VDD  sg13_hv_pmos  w=2u    l=2.5u   ng=1
 
 * ------------------------------------------------------------------------------
 * VREF buffer, two stages, 10 uA each
 * ------------------------------------------------------------------------------
-xbt     bt    pbr   VDD   VDD  sg13_hv_pmos  w=16u     l=2u     ng=4
+xbt     bt    pbr   VDD   VDD  sg13_hv_pmos  w=16u    l=2u     ng=4
 xba     ba    vb    bt    VDD  sg13_hv_pmos  w=20u    l=2u     ng=2
 xbb     bo1   VREF  bt    VDD  sg13_hv_pmos  w=20u    l=2u     ng=2
-xbma    ba    ba    VSS   VSS  sg13_hv_nmos  w=2u     l=2u     ng=1
-xbmb    bo1   ba    VSS   VSS  sg13_hv_nmos  w=2u     l=2u     ng=1
-xbo     vb    bo1   VSS   VSS  sg13_hv_nmos  w=4u     l=2u     ng=1
-xbl     vb    pbr   VDD   VDD  sg13_hv_pmos  w=16u     l=2u     ng=4
+xbma    ba    ba    VSS   VSS  sg13_hv_nmos  w=2u    l=2u     ng=1
+xbmb    bo1   ba    VSS   VSS  sg13_hv_nmos  w=2u    l=2u     ng=1
+xbo     vb    bo1   VSS   VSS  sg13_hv_nmos  w=4u    l=2u     ng=1
+xbl     vb    pbr   VDD   VDD  sg13_hv_pmos  w=16u    l=2u     ng=4
 xbc     bo1   bz    cap_cmim  w=20u  l=20u
 xbz     bz    vb    VSS   rppd  w=0.5u  l=30u  b=0
 
@@ -130,22 +131,22 @@ xrfb17   rfb16 RP    VSS  rppd  w=2u  l=58.4u  b=0
 * ------------------------------------------------------------------------------
 * Folded cascode, 40 uA pair, long devices for low flicker noise
 * ------------------------------------------------------------------------------
-xft     ft    pbr   VDD   VDD  sg13_hv_pmos  w=64u     l=2u     ng=16
+xft     ft    pbr   VDD   VDD  sg13_hv_pmos  w=64u    l=2u     ng=16
 xfa     fa    sa    ft    VDD  sg13_hv_pmos  w=40u    l=8u     ng=4
 xfb     fb    sb    ft    VDD  sg13_hv_pmos  w=40u    l=8u     ng=4
 * fold sinks, 20 uA fixed and 20 uA from the CMFB, one to one, so the
 * CMFB pair's whole gm acts on the output common mode
 xsfa    fa    IBR   VSS   VSS  sg13_hv_nmos  w=16u    l=8u     ng=2
 xsfb    fb    IBR   VSS   VSS  sg13_hv_nmos  w=16u    l=8u     ng=2
-xsca    fa    vcm   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
-xscb    fb    vcm   VSS   VSS  sg13_hv_nmos  w=8u     l=4u     ng=2
-xnca    TN    IBC   fa    VSS  sg13_hv_nmos  w=8u     l=1u     ng=2
-xncb    TP    IBC   fb    VSS  sg13_hv_nmos  w=8u     l=1u     ng=2
+xsca    fa    vcm   VSS   VSS  sg13_hv_nmos  w=8u    l=4u     ng=2
+xscb    fb    vcm   VSS   VSS  sg13_hv_nmos  w=8u    l=4u     ng=2
+xnca    TN    IBC   fa    VSS  sg13_hv_nmos  w=8u    l=1u     ng=2
+xncb    TP    IBC   fb    VSS  sg13_hv_nmos  w=8u    l=1u     ng=2
 * PMOS cascoded sources, 20 uA
-xsa     pa    pbr   VDD   VDD  sg13_hv_pmos  w=32u     l=2u     ng=8
-xsb     pb    pbr   VDD   VDD  sg13_hv_pmos  w=32u     l=2u     ng=8
-xpca    TN    vcp   pa    VDD  sg13_hv_pmos  w=8u     l=1u     ng=2
-xpcb    TP    vcp   pb    VDD  sg13_hv_pmos  w=8u     l=1u     ng=2
+xsa     pa    pbr   VDD   VDD  sg13_hv_pmos  w=32u    l=2u     ng=8
+xsb     pb    pbr   VDD   VDD  sg13_hv_pmos  w=32u    l=2u     ng=8
+xpca    TN    vcp   pa    VDD  sg13_hv_pmos  w=8u    l=1u     ng=2
+xpcb    TP    vcp   pb    VDD  sg13_hv_pmos  w=8u    l=1u     ng=2
 * dominant poles: the differential capacitor sets the span loop's and holds
 * the targets against the pairs' kick-back, which is differential too; the
 * capacitors to VSS set the common-mode loop's
@@ -160,10 +161,10 @@ xrh1    VDD   vh    VSS   rppd  w=0.5u  l=295u  b=0
 xrh2    vh    VSS   VSS   rppd  w=0.5u  l=295u  b=0
 xch1    vh    VDD   cap_cmim  w=18u  l=18u
 xch2    vh    VSS   cap_cmim  w=18u  l=18u
-xct     ct    pbr   VDD   VDD  sg13_hv_pmos  w=64u     l=2u     ng=16
+xct     ct    pbr   VDD   VDD  sg13_hv_pmos  w=64u    l=2u     ng=16
 xca     vcm   vh    ct    VDD  sg13_hv_pmos  w=40u    l=0.5u   ng=4
 xcb     cd    RMID  ct    VDD  sg13_hv_pmos  w=40u    l=0.5u   ng=4
-xcda    vcm   vcm   VSS   VSS  sg13_hv_nmos  w=4u     l=2u     ng=2
-xcdb    cd    cd    VSS   VSS  sg13_hv_nmos  w=4u     l=2u     ng=2
+xcda    vcm   vcm   VSS   VSS  sg13_hv_nmos  w=4u    l=2u     ng=2
+xcdb    cd    cd    VSS   VSS  sg13_hv_nmos  w=4u    l=2u     ng=2
 
 .ends refbuf_ref
