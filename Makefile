@@ -75,11 +75,11 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Mixed-signal run: mode controller and CDS pattern for d_cosim
 # ------------------------------------------------------------------------------
-cosim: build/cosim/driver_cosim.vvp
+cosim: build/cosim/driver_cosim.vvp build/cosim/speed_edge_cosim.vvp
 
-build/cosim/driver_cosim.vvp: benches/cosim/driver_cosim.sv logic/mode_control.sv
+build/cosim/%.vvp: benches/cosim/%.sv logic/mode_control.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ benches/cosim/driver_cosim.sv logic/mode_control.sv
+	iverilog -g2012 -o $@ $< logic/mode_control.sv
 
 # ------------------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
