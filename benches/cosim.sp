@@ -42,18 +42,21 @@ atopb dtrack dtopb top_delay_inverted
 .model top_delay          d_buffer   rise_delay=2n fall_delay=2n
 .model top_delay_inverted d_inverter rise_delay=2n fall_delay=2n
 
-adacd [dspeed dready] [spdin ready] vddd_level
+* SPEED is a register output: 0.2 ns edges into a kit buffer on VDDD
+adacr [dspeed] [spdreg] register_level
+adacd [dready] [ready] vddd_level
 adaca [dtrack dtop dtopb] [track pht phtb] vdd_level
 adacc [dcode2 dcode1 dcode0] [code2 code1 code0] unit_level
-.model vddd_level dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
-.model vdd_level  dac_bridge out_low=0 out_high={vdd}  t_rise=1n t_fall=1n
-.model unit_level dac_bridge out_low=0 out_high=1      t_rise=1n t_fall=1n
+.model register_level dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+.model vddd_level     dac_bridge out_low=0 out_high={vddd} t_rise=1n   t_fall=1n
+.model vdd_level      dac_bridge out_low=0 out_high={vdd}  t_rise=1n   t_fall=1n
+.model unit_level     dac_bridge out_low=0 out_high=1      t_rise=1n   t_fall=1n
+
+xspd  speed spdreg vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Driver
 * ------------------------------------------------------------------------------
-rspd  spdin speed 1k
-
 * CDS stand-in: code 0 to 7 is -0.8 V to +0.8 V differential at 1.2 V
 bcp   cp 0 v=1.2 + 0.4*((4*v(code2) + 2*v(code1) + v(code0))*2/7 - 1)
 bcn   cn 0 v=1.2 - 0.4*((4*v(code2) + 2*v(code1) + v(code0))*2/7 - 1)

@@ -20,8 +20,9 @@ supply. A beta-multiplier bias makes every current track 1/R, so the loop
 bandwidth follows the rppd and MIM corners. The SPEED pin selects a fast mode,
 which settles a 1 V step to 1 mV in 80 ns at a 5 MS/s array rate, or a slow
 mode at a third of the current. A small controller in the converter's 1.2 V
-domain, ``mode_control``, changes the mode only between samples and flags
-the samples that are valid.
+domain, ``mode_control``, changes the mode one bit-clock cycle after the
+array has sampled, never on the sampling edge, and flags the samples that
+are valid.
 
 2 Block diagram
 ===============
@@ -402,13 +403,16 @@ track       out    1 during the track phase (array switches closed)
 ready       out    1 at the track start of every valid sample
 =========== ====== ===========================================================
 
-The controller synchronises the request in two flip-flops and changes SPEED
-only at the start of a hold phase. ``ready`` falls with each change and stays
-low for 30 cycles (300 ns), which covers the 200 ns limit of the recovery
-after a SPEED change. It then rises only at the start of the next track
-phase, so no sample whose track phase began during a change is marked
-valid. The frame follows SPEED and changes only while ``ready`` is low. The
-timing is given below.
+The controller synchronises the request in two flip-flops and decides a
+change only at the start of a hold phase. SPEED moves one cycle later, when
+the array's switches have opened, so the sample taken on that edge is kept
+and stays valid. The array's bottom-plate switch must therefore open within
+one cycle (10 ns) of the edge on which ``track`` falls. ``ready`` falls with
+SPEED and stays low for at least 30 cycles (300 ns), which covers the 200 ns
+limit of the recovery after a SPEED change. It then rises only at the start
+of the next track phase, so no sample whose track phase began during a
+change is marked valid. The frame follows SPEED and changes only while
+``ready`` is low. The timing is given below.
 
 ===================================== ==================== ===========================
 Timing                                Fast                 Slow
@@ -416,7 +420,7 @@ Timing                                Fast                 Slow
 Track phase                           8 cycles, 80 ns      32 cycles, 320 ns
 Hold phase                            12 cycles, 120 ns    12 cycles, 120 ns
 Frame                                 20 cycles, 200 ns    44 cycles, 440 ns
-ready low after a change into mode    32 cycles, 320 ns    56 cycles, 560 ns
+ready low after a change into mode    31 cycles, 310 ns    55 cycles, 550 ns
 ready low after reset                 -                    at least 1200 cycles, 12 us
 ===================================== ==================== ===========================
 

@@ -379,8 +379,8 @@ benches. The table gives the findings M1 to M13.
      - The testbench could not tell the request synchroniser's depth: a
        one-flip-flop and a three-flip-flop synchroniser both passed.
      - minor
-     - On every hold start after the start-up count, SPEED must equal the
-       request sampled two edges before.
+     - After the start-up count, SPEED one edge after every hold start
+       must equal the request sampled two edges before that hold start.
      - ctrl_sim; both mutants now fail (``doc/notes/mode_control.rst``).
    * - M11
      - No instance put a hold or track start near the expiry of the
@@ -398,12 +398,18 @@ benches. The table gives the findings M1 to M13.
        every offset from 0 to 78 cycles in both directions.
      - ctrl_sim.
    * - M13
-     - A change count of 12 or less would let the frame change while
-       ``ready`` is high, and nothing stopped it.
+     - A change count shorter than the hold phase would let the frame
+       change while ``ready`` is high, and nothing stopped it.
      - minor
-     - Elaboration-time errors for CHANGE_CYCLES of 12 or less and
+     - Elaboration-time errors for CHANGE_CYCLES below 12 and
        STARTUP_CYCLES below 1, in Icarus and in Yosys.
      - ``tests/test_logic_simulate.py``.
+   * - M14
+     - SPEED moved on the sampling edge, and from a kit buffer it shifted
+       the valid sample by 4.5 mV at ff_hot.
+     - serious
+     - SPEED applied one cycle into the hold phase.
+     - speed_edge at every corner, and ctrl_sim.
 
 5 Drawn core
 ============

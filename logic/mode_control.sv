@@ -26,10 +26,10 @@ module mode_control #(
     // Parameter checks
     // -------------------------------------------------------------------------
 
-    // A change count no longer than the hold phase would let ready rise at the
+    // A change count shorter than the hold phase would let ready rise at the
     // first track start of the new frame.
-    if (CHANGE_CYCLES <= HOLD) begin : change_count_check
-        $error("CHANGE_CYCLES must be larger than the 12-cycle hold phase");
+    if (CHANGE_CYCLES < HOLD) begin : change_count_check
+        $error("CHANGE_CYCLES must be at least the 12-cycle hold phase");
     end
 
     if (STARTUP_CYCLES < 1) begin : startup_count_check
@@ -91,21 +91,28 @@ module mode_control #(
     logic [WAIT_BITS-1:0] wait_left;
     logic                 started;
     logic                 change;
+    logic                 change_due;
 
     assign change = hold_start && started && request != speed;
 
+    // A change is decided at the hold start and applied one cycle later.
+    // SPEED moved on the hold-start edge itself would race the array's
+    // bottom-plate switch and shift the sample just taken by up to 4.5 mV.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            speed     <= 1'b0;
-            ready     <= 1'b0;
-            started   <= 1'b0;
-            wait_left <= WAIT_BITS'(STARTUP_CYCLES - 1);
+            speed      <= 1'b0;
+            ready      <= 1'b0;
+            started    <= 1'b0;
+            change_due <= 1'b0;
+            wait_left  <= WAIT_BITS'(STARTUP_CYCLES - 1);
         end else begin
             if (wait_left != '0) wait_left <= wait_left - 1'b1;
             else                 started   <= 1'b1;
 
-            if (change) begin
-                speed     <= request;
+            change_due <= change;
+
+            if (change_due) begin
+                speed     <= !speed;
                 ready     <= 1'b0;
                 wait_left <= WAIT_BITS'(CHANGE_CYCLES - 1);
             end else if (track_start && wait_left == '0) begin

@@ -66,8 +66,8 @@ def elaborate(tool, tmp_path, change, startup):
 
 @pytest.mark.parametrize("tool", ["iverilog", "yosys"])
 @pytest.mark.parametrize("change, startup, message", [
-    (12, 1200, "CHANGE_CYCLES must be larger"),
-    (5, 1200, "CHANGE_CYCLES must be larger"),
+    (11, 1200, "CHANGE_CYCLES must be at least"),
+    (5, 1200, "CHANGE_CYCLES must be at least"),
     (30, 0, "STARTUP_CYCLES must be at least 1"),
 ])
 def test_count_out_of_range_is_refused(tool, tmp_path, change, startup, message):
@@ -77,7 +77,7 @@ def test_count_out_of_range_is_refused(tool, tmp_path, change, startup, message)
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "yosys"])
-@pytest.mark.parametrize("change, startup", [(13, 1), (30, 1200)])
+@pytest.mark.parametrize("change, startup", [(12, 1), (30, 1200)])
 def test_smallest_and_default_counts_build(tool, tmp_path, change, startup):
     returncode, text = elaborate(tool, tmp_path, change, startup)
     assert returncode == 0, text

@@ -43,7 +43,7 @@ CHANGE_CYCLES   30      300 ns mode_change row, 200 ns
 STARTUP_CYCLES  1200    12 us  startup_ready row, 10 us
 =============== ======= ====== ==============================================
 
-CHANGE_CYCLES must be larger than the 12-cycle hold phase, so that the first
+CHANGE_CYCLES must be at least the 12-cycle hold phase, so that the first
 track phase of a new frame always begins with ``ready`` low, and
 STARTUP_CYCLES must be at least 1. Both rules are checked at elaboration by
 an ``$error`` in a generate block, which stops Icarus and Yosys (through
@@ -74,15 +74,23 @@ release and the first track start the 46th.
 4.1 Normal operation
 --------------------
 
-SPEED changes only at the start of a hold phase, on the edge where ``track``
-falls, and only when the synchronised request differs from SPEED. The
+A change is decided at the start of a hold phase, on the edge where
+``track`` falls, when the synchronised request differs from SPEED. The
 synchronised request is the request as sampled two rising edges before the
-hold start. ``ready``
-falls on the same edge and the change count starts. Once the count has
-expired, ``ready`` rises at the start of the next track phase, together with
-``track``. A sample is valid when ``ready`` was high at the start of its
-track phase. A track phase whose length differs from the one before
-therefore never holds a valid sample.
+hold start. SPEED moves one cycle later, 10 ns into the hold phase, when the
+array's bottom-plate and top switches have opened. ``ready`` falls on that
+edge and the change count starts. Once the count has expired, ``ready``
+rises at the start of the next track phase, together with ``track``. A
+sample is valid when ``ready`` was high at the start of its track phase, so
+the sample taken at the hold start of a change is valid when its frame
+was. A track phase whose length differs from the one before never holds a
+valid sample.
+
+SPEED must not move on the hold-start edge itself. The core's speed
+switches move the outputs within about 0.5 ns of the SPEED pin, and a kit
+buffer drives that pin faster than the array's gates open, so the sample
+just taken would carry part of the change (speed_edge bench,
+``doc/failures/12-speed-on-sampling-edge.rst``).
 
 A request that arrives while a count runs is applied at the next hold start
 and starts the count again. A request shorter than a frame moves SPEED only
@@ -90,20 +98,20 @@ if the synchronised request still differs from SPEED at a hold start, and is
 then undone by the next hold start like any other request.
 
 The sketch shows a change from slow to fast with the default counts, one
-character per cycle after the change.
+character per cycle from the hold start.
 
 ::
 
     cycle          0           12      20          32
                    |           |       |           |
     track    ==...=\___________/=======\___________/=======\_____
-    speed    ______/=============================================
-    ready    ======\_______________________________/=============
-                   ^ SPEED changes at a hold start ^ ready rises at
-                     and the count starts            a track start
+    speed    _______/============================================
+    ready    =======\______________________________/=============
+                   ^^ SPEED moves, the count starts ^ ready rises at
+                   hold start                         a track start
 
-After a change to fast, ``ready`` rises 32 cycles (320 ns) after SPEED
-moves. After a change to slow it rises 56 cycles (560 ns) after, because
+After a change to fast, ``ready`` rises 31 cycles (310 ns) after SPEED
+moves. After a change to slow it rises 55 cycles (550 ns) after, because
 the second track start of the slow frame comes later. Both cover the
 30-cycle count.
 
@@ -112,7 +120,7 @@ the second track start of the slow frame comes later. Both cover the
 
 After reset, SPEED is held low until the start-up count has expired,
 whatever the request, because startup_ready is measured in slow mode. A fast
-request pending then is applied at the next hold start as an ordinary change
+request pending then is decided at the next hold start as an ordinary change
 with its own change count. Without a pending request, ``ready`` rises at the
 first track start after the count. In the testbench run of section 8,
 ``ready`` rose 12.33 us after the release of ``rst_n`` with the request low.
@@ -121,8 +129,8 @@ With the request held high through reset, SPEED rose after 12.22 us and
 
 The start-up count runs from the synchronised release and expires
 STARTUP_CYCLES rising edges after it. ``ready`` can rise at a track start on
-the expiry edge or later, while SPEED can change only at a hold start after
-the expiry edge. The count covers the startup_ready figure only if ``rst_n``
+the expiry edge or later, while a change can be decided only at a hold start
+after the expiry edge. The count covers the startup_ready figure only if ``rst_n``
 is released no earlier than the instant that figure is measured from, VDD
 within 1 % of its final value. The datasheet must state this as the reset
 condition.
@@ -168,10 +176,11 @@ clock edge:
   track phase lasts 8 cycles in fast mode and 32 in slow mode, and every
   hold phase 12 cycles;
 - SPEED is low up to and including the expiry edge of the start-up count,
-  changes only at a hold start, and after the expiry edge equals at every
-  hold start the request sampled two rising edges before it, so a change
-  with one or three synchroniser stages fails, as does a request that is
-  not followed;
+  changes only one edge after a hold start, and after the expiry edge
+  equals, one edge after every hold start, the request sampled two rising
+  edges before that hold start, so a change with one or three synchroniser
+  stages fails, as does a request that is not followed or a change on the
+  hold start itself;
 - ``ready`` falls only with a SPEED change and always with one, and rises
   only at a track start;
 - at every track start, ``ready`` is high exactly when the start-up count
@@ -185,29 +194,30 @@ start-up count, a request at every cycle of the slow and the fast frame in
 both directions at three offsets within the cycle, and requests from 0.3 ns
 to 39 cycles long at every cycle of both frames. A second request follows a
 change at every offset from 0 to 78 cycles after its hold start, in both
-directions, which runs past the rise of ``ready`` 32 and 56 cycles after the
+directions, which runs past the rise of ``ready`` 31 and 55 cycles after the
 change. The first request is placed 3.3 ns into a track phase, so the
-change always falls on the hold start that ends it. The sequence closes with
+change is always decided at the hold start that ends it. The sequence closes with
 3000 random requests and resets at random times.
 
 The six other instances are placed so that each count ends on, one cycle
 before or one cycle after a frame edge, as listed below. A change count of
-32 or 56 cycles ends exactly on the second track start after a change to
-fast or to slow. A start-up count of 32 expires on the first hold start and
-one of 44 on the first track start.
+31 or 55 cycles ends exactly on the second track start after a change to
+fast or to slow, and one of 12 one cycle after the first track start. A
+start-up count of 32 expires on the first hold start and one of 44 on the
+first track start.
 
 ============= ============== ================================================
 CHANGE_CYCLES STARTUP_CYCLES Start-up expiry
 ============= ============== ================================================
-13            31             one edge before the first hold start
-32            32             on the first hold start
-33            33             one edge after the first hold start
-56            43             one edge before the first track start
-57            44             on the first track start
+12            31             one edge before the first hold start
+31            32             on the first hold start
+32            33             one edge after the first hold start
+55            43             one edge before the first track start
+56            44             on the first track start
 30            45             one edge after the first track start
 ============= ============== ================================================
 
-The change count of 13 is the smallest that the RTL accepts. Each of these
+The change count of 12 is the smallest that the RTL accepts. Each of these
 instances has its own clock and runs 16 rounds of a reset followed by 250
 random requests. The request is held through each reset and the start-up
 count, high in even rounds and low in odd ones, so that both the first
@@ -233,62 +243,51 @@ asserted, and every X or Z counts as one unknown. The command bench is
 
 The parameter checks of section 2 are tested by
 ``tests/test_logic_simulate.py``, which elaborates the RTL in Icarus and in
-Yosys through ``read_slang`` with CHANGE_CYCLES of 5 and 12 and
+Yosys through ``read_slang`` with CHANGE_CYCLES of 5 and 11 and
 STARTUP_CYCLES of 0, each of which must stop with its message, and with the
-smallest accepted counts (13 and 1) and the defaults, which must build.
+smallest accepted counts (12 and 1) and the defaults, which must build.
 
 8 Results
 =========
 
 The figures below were printed by ``python3 logic/simulate.py bench`` and
-``python3 logic/simulate.py reset``, run directly on the uncommitted
-working tree over commit fffcb4a. The bench took 37 s to 45 s of run time
-on the shared machine.
+``python3 logic/simulate.py reset``, run on the working tree over commit
+b4ec023 with the present RTL and testbench.
 
 =============== ========== ====== ================================
 Bench           Figure     Value  Extent
 =============== ========== ====== ================================
-ctrl_sim        failures   0      2,276,313 checks
-ctrl_reset      unknowns   0      7,638 output samples
+ctrl_sim        failures   0      2,289,452 checks
+ctrl_reset      unknowns   0      7,698 output samples
 =============== ========== ====== ================================
 
 Each row of the table below is a copy of the RTL with one deliberate change,
-built with the testbench of commit fffcb4a and with the present one by the
-same ``iverilog -g2012`` and ``vvp`` commands that the bench runs.
+built with the present testbench by the same ``iverilog -g2012`` and
+``vvp`` commands that the bench runs, on the same working tree.
 
-======================================== ================= ================
-RTL change                               Earlier testbench Present testbench
-======================================== ================= ================
-request synchroniser of one flip-flop    0 failures        523 failures
-request synchroniser of three flip-flops 0 failures        523 failures
-``started`` raised 10 cycles early       0 failures        24 failures
-``started`` raised 1 cycle early         0 failures        8 failures
-start-up count one cycle long            0 failures        25 failures
-start-up count one cycle short           0 failures        25 failures
-======================================== ================= ================
+=============================================== ================
+RTL change                                      Failures
+=============================================== ================
+request synchroniser of one flip-flop           523
+request synchroniser of three flip-flops        523
+``started`` raised 10 cycles early              24
+``started`` raised 1 cycle early                8
+start-up count one cycle long                   25
+start-up count one cycle short                  25
+SPEED and ``ready`` applied on the hold start   14,777
+``ready`` raised as soon as a count expires     10,450
+=============================================== ================
 
-A printout of the second-request offsets from the same two testbenches
-showed that the earlier one never placed a second request 4, 11, 18, 25, 32,
-39, 46 or 53 cycles after a change from fast to slow, nor 49 or 51 to 78
-cycles after a change from slow to fast, while the present one places one
-at every offset from 0 to 78 cycles in both directions. A copy of
-the RTL that drops a request arriving 4 cycles into a change to slow failed
-both testbenches (21 and 33 failures), because the random requests reach
-that offset too.
+The last two rows are the planted faults
+``tests/faults/speed_on_hold_start.patch`` and
+``tests/faults/ready_at_expiry.patch``, applied here by hand. The faults
+check of ``signoff run`` applies them in CI.
 
-The planted fault ``tests/faults/ready_at_expiry.patch`` raises ``ready``
-as soon as a count expires. Applied with ``patch -p1`` to a copy of the
-tree, it made ``python3 logic/simulate.py bench`` print 10,450 failures over
-2,265,957 checks. The faults check of ``signoff run`` was not rerun with the
-present testbench.
-
-With the parameter checks in place, ``yosys -p "read_slang
-logic/mode_control.sv; synth -top mode_control"`` finishes without an error
-or warning from the reader and gives the same 82-cell generic netlist as
-the RTL of commit fffcb4a. The same holds with the reader arguments of the
-stock flow (``-D SYNTHESIS --keep-hierarchy --compat=vcs
---ignore-assertions``), under which a CHANGE_CYCLES of 12 still stops with
-its message. The flow itself was not rerun.
+``yosys -p "read_slang logic/mode_control.sv; synth -top mode_control"``
+finishes with no error or warning from the reader and an 86-cell generic
+netlist. With the reader arguments of the stock flow (``-D SYNTHESIS
+--keep-hierarchy --compat=vcs --ignore-assertions``), a CHANGE_CYCLES of 11
+still stops with its message.
 
 9 Flow
 ======
@@ -311,13 +310,12 @@ metrics.
 ================= ========== =================================================
 Figure            Value      Note
 ================= ========== =================================================
-setup_slack_ns    7.09 ns    slow corner, ``track`` to its output port
-hold_slack_ns     0.1246 ns  fast corner, between the request flip-flops
+setup_slack_ns    7.06 ns    slow corner
+hold_slack_ns     0.1178 ns  fast corner
 violations        0          after detailed routing
-area              2003.1 um2 standard cells, fill left out
-cells             107        standard cells, fill left out
+area              2086.6 um2 standard cells, fill left out
+cells             114        standard cells, fill left out
 ================= ========== =================================================
 
-The figures are from ``signoff sim`` of the ctrl_flow bench, which ran
-``flow/run.py`` and the whole flow on the same working tree in about
-70 s of flow time.
+The figures are from ``signoff sim`` of the ctrl_flow bench on the same
+RTL, which ran ``flow/run.py`` and the whole flow.

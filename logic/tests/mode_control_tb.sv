@@ -74,6 +74,9 @@ module mode_control_scoreboard #(
     bit  previous_speed;
     bit  previous_track;
     bit  previous_ready;
+    bit  fell_before;
+    bit  expected_known;
+    bit  expected_speed;
     bit  [REQUEST_EDGES:0] request_value;
     bit  [REQUEST_EDGES:0] request_clean;
 
@@ -121,6 +124,8 @@ module mode_control_scoreboard #(
         previous_speed = speed;
         previous_track = track;
         previous_ready = ready;
+        fell_before    = 0;
+        expected_known = 0;
     end
 
     // Outputs move only on a rising clock edge or at reset
@@ -157,21 +162,28 @@ module mode_control_scoreboard #(
         ready_fell  = !ready &&  previous_ready;
 
         // SPEED
-        if (edges <= EXPIRY_EDGE)
-            check(!speed, "SPEED high before the start-up count expired");
+        // A change needs a hold start after the expiry edge and moves SPEED
+        // one edge later.
+        if (edges <= EXPIRY_EDGE + 1)
+            check(!speed, "SPEED high before a change could follow the start-up count");
 
+        // SPEED moves one edge after a hold start, never on the hold start
+        // itself, where the array's bottom-plate switch opens.
         if (speed_moved) begin
             changes++;
-            check(track_fell, "SPEED changed outside a hold start");
+            check(fell_before, "SPEED changed other than one cycle after a hold start");
             check(!ready, "ready still high after a SPEED change");
             change_time = t;
             changed     = 1;
         end
 
-        if (track_fell && edges > EXPIRY_EDGE && request_clean[REQUEST_EDGES])
-            check(speed == request_value[REQUEST_EDGES],
+        if (fell_before && expected_known)
+            check(speed == expected_speed,
                   speed_moved ? "SPEED changed against the request two edges before the hold start"
                               : "SPEED did not follow the request two edges before the hold start");
+
+        expected_known = track_fell && edges > EXPIRY_EDGE && request_clean[REQUEST_EDGES];
+        expected_speed = request_value[REQUEST_EDGES];
 
         // ready
         if (ready_fell)
@@ -219,6 +231,7 @@ module mode_control_scoreboard #(
         previous_speed = speed;
         previous_track = track;
         previous_ready = ready;
+        fell_before    = track_fell;
     end
 
 endmodule
@@ -333,17 +346,19 @@ module mode_control_tb;
         .speed(speed), .track(track), .ready(ready)
     );
 
-    // Change counts of 32 and 56 cycles end exactly on the second track start
-    // after a change to fast and to slow, and 33 and 57 one cycle after it.
+    // SPEED moves one cycle after the hold start, so change counts of 31 and
+    // 55 cycles end exactly on the second track start after a change to fast
+    // and to slow, and 32 and 56 one cycle after it. A count of 12, the
+    // smallest allowed, ends one cycle after the first track start.
     // The first hold start comes 34 edges after the release of rst_n and the
     // first track start 46, so start-up counts of 31, 32 and 33 expire one
     // edge before, on and one edge after that hold start, and 43, 44 and 45
     // do the same around that track start.
-    count_case #(.CHANGE_CYCLES(13), .STARTUP_CYCLES(31), .SEED(11)) counts_13_31 (.done(done[0]));
-    count_case #(.CHANGE_CYCLES(32), .STARTUP_CYCLES(32), .SEED(12)) counts_32_32 (.done(done[1]));
-    count_case #(.CHANGE_CYCLES(33), .STARTUP_CYCLES(33), .SEED(13)) counts_33_33 (.done(done[2]));
-    count_case #(.CHANGE_CYCLES(56), .STARTUP_CYCLES(43), .SEED(14)) counts_56_43 (.done(done[3]));
-    count_case #(.CHANGE_CYCLES(57), .STARTUP_CYCLES(44), .SEED(15)) counts_57_44 (.done(done[4]));
+    count_case #(.CHANGE_CYCLES(12), .STARTUP_CYCLES(31), .SEED(11)) counts_12_31 (.done(done[0]));
+    count_case #(.CHANGE_CYCLES(31), .STARTUP_CYCLES(32), .SEED(12)) counts_31_32 (.done(done[1]));
+    count_case #(.CHANGE_CYCLES(32), .STARTUP_CYCLES(33), .SEED(13)) counts_32_33 (.done(done[2]));
+    count_case #(.CHANGE_CYCLES(55), .STARTUP_CYCLES(43), .SEED(14)) counts_55_43 (.done(done[3]));
+    count_case #(.CHANGE_CYCLES(56), .STARTUP_CYCLES(44), .SEED(15)) counts_56_44 (.done(done[4]));
     count_case #(.CHANGE_CYCLES(30), .STARTUP_CYCLES(45), .SEED(16)) counts_30_45 (.done(done[5]));
 
     // -------------------------------------------------------------------------
@@ -430,7 +445,7 @@ module mode_control_tb;
         end
 
         // A second request at every cycle of a change, both ways. The first
-        // request comes early in a track phase and is applied at its end.
+        // request comes early in a track phase and is decided at its end.
         for (gap = 0; gap <= CHANGE_CYCLES + SLOW_FRAME + 4; gap++) begin
             for (n = 0; n < 2; n++) begin
                 speed_req = n;
@@ -490,15 +505,15 @@ module mode_control_tb;
         wait (&done);
 
         checks   = board.checks
-                 + counts_13_31.board.checks + counts_32_32.board.checks + counts_33_33.board.checks
-                 + counts_56_43.board.checks + counts_57_44.board.checks + counts_30_45.board.checks;
+                 + counts_12_31.board.checks + counts_31_32.board.checks + counts_32_33.board.checks
+                 + counts_55_43.board.checks + counts_56_44.board.checks + counts_30_45.board.checks;
         failures = board.failures + stalls
-                 + counts_13_31.board.failures + counts_32_32.board.failures + counts_33_33.board.failures
-                 + counts_56_43.board.failures + counts_57_44.board.failures + counts_30_45.board.failures;
+                 + counts_12_31.board.failures + counts_31_32.board.failures + counts_32_33.board.failures
+                 + counts_55_43.board.failures + counts_56_44.board.failures + counts_30_45.board.failures;
         empty    = (board.valid == 0)
-                 + (counts_13_31.board.valid == 0) + (counts_32_32.board.valid == 0)
-                 + (counts_33_33.board.valid == 0) + (counts_56_43.board.valid == 0)
-                 + (counts_57_44.board.valid == 0) + (counts_30_45.board.valid == 0);
+                 + (counts_12_31.board.valid == 0) + (counts_31_32.board.valid == 0)
+                 + (counts_32_33.board.valid == 0) + (counts_55_43.board.valid == 0)
+                 + (counts_56_44.board.valid == 0) + (counts_30_45.board.valid == 0);
 
         $display("changes: %0d, samples: %0d, valid: %0d (default counts)", board.changes, board.samples, board.valid);
         if (empty != 0) begin

@@ -69,8 +69,8 @@ the run and the commit. Every transistor bench simulates the extracted core
 at the five corners of the specification: tt (3.3 V, 27 C), ss_hot (3.0 V,
 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V,
 85 C). Mismatch rows are 30 fixed seeds at tt (10 at ff_cold for
-pm_cm_slow_mismatch), and their tt column is empty. Rows after cosim_valid
-are the project's own, and rows marked stretch are the specification's
+pm_cm_slow_mismatch), and their tt column is empty. Rows from cosim_linear
+on are the project's own, and rows marked stretch are the specification's
 stretch goals. The datasheet, `doc/datasheet.rst`, gives the figures with
 their conditions and its typical curves.
 
@@ -230,8 +230,8 @@ also built the core by a separate make call.
 matched groups and the current-density check of the rails and outputs,
 `make extract` writes the extracted core that the benches simulate, `make
 twins` holds the twin nets' extracted coupling within 5 % and writes its
-table into the layout note, `make cosim` builds the controller for
-ngspice's d_cosim, and `make layout-png` renders `doc/core_layout.png`. `make plots` runs the
+table into the layout note, `make cosim` builds the controller's two
+wrappers for ngspice's d_cosim, and `make layout-png` renders `doc/core_layout.png`. `make plots` runs the
 benches at tt and draws the datasheet's curves into `doc/plots/`.
 
 Longer runs are make targets whose results are recorded in the notes.
@@ -258,11 +258,11 @@ model note's tables from its report and logs.
 | `model/` | the Verilog-A macromodel of the core, its wrapper and the fitting code |
 | `benches/` | ngspice decks of the driver, one per bench; `common/` holds the CDS source and the array load |
 | `benches/model/` | block runs of the model bench, the long record and the feedback-ratio run |
-| `benches/cosim/` | the bench-side wrapper of the controller for d_cosim |
+| `benches/cosim/` | the bench-side wrappers of the controller for d_cosim, in the mixed-signal run and the speed_edge bench |
 | `benches/block/` | block testbenches, run by `benches/block/run.sh` at a corner of `corners/` |
 | `benches/refbuf/` | decks of the reference buffer and the generator of the array's switch controls; `benches/common/sar_array.spice` is one side of the array |
 | `benches/refbuf_study/` | the recorded study of the reference buffer's output candidates |
-| `measure/` | settling, THD, rejection, loop-gain, pixel, overrange, SFDR and valid-sample measurements (numpy, scipy) |
+| `measure/` | settling, THD, rejection, loop-gain, pixel, overrange, SFDR, valid-sample and speed-change measurements (numpy, scipy) |
 | `tests/` | pytest cases of the measurement, fitting, layout and flow code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `doc/` | datasheet, design review, design notes, block, layout, model, controller and reference-buffer notes, failure notes, plots |
