@@ -271,7 +271,7 @@ condition says so.
      - mV
      - extracted
    * - Output common mode against VDD/2
-     - both modes, idle and at +-0.8 V
+     - both modes, idle and at +-0.8 V, without mismatch
      - 1.2
      - 3.8
      - 7.2
@@ -347,6 +347,12 @@ condition says so.
      - 66.8
      - dB
      - model
+
+The output common mode is given without mismatch. With the 30 fixed seeds
+at tt it lies up to 81.5 mV from VDD/2, beyond the project's own 10 mV limit
+for it, which the specification does not set (``signoff sim
+signoff/mysardrive.toml headroom --corner tt --samples 30`` on the extracted
+core, commit 37b82ab).
 
 Supply current is limited at tt only. Its maximum over the corners lies at
 ff_hot, where the constant-gm bias gives the most current: 2.10 mA in fast
@@ -484,14 +490,18 @@ twin nets' coupling and the wiring capacitance of the critical nets are in
 ================================
 
 One row of the specification is not met. It is a stretch row and gates
-nothing.
+nothing. The table gives its figure from the run of the README's results
+table, the sigma of the 30 fixed seeds at tt on the extracted core.
 
 ================= ======== ========== =================================================
 Row               Limit    Figure     Reason
 ================= ======== ========== =================================================
-offset_sigma      2 mV     3.93 mV    The input pair dominates. It would need about five
-                                      times its area, which breaks the 0.4 pF
-                                      summing-node budget. The design has no trim.
+offset_sigma      2 mV     7.078 mV   The CMFB-controlled sinks of the re-sized first
+                                      stage dominate. They carry 180 uA at 0.6 um, a
+                                      third of the gate area they had at 120 uA and
+                                      1 um, and the input pair is narrower
+                                      (``doc/design_notes.rst`` section 11). The
+                                      design has no trim.
 ================= ======== ========== =================================================
 
 Three points stay open in ``signoff/pending`` with every row met. Two
@@ -582,9 +592,10 @@ side. The mismatch rows are 30 fixed seeds at tt.
 ================= =========================================== ========== ======= ======= ========== ======
 Parameter         Condition                                   Limit      tt      Worst   Worst at   Unit
 ================= =========================================== ========== ======= ======= ========== ======
-Span error        VREF 1.1 to 1.3 V, against 0.708 VREF       0.1 at tt  0.074   0.129   ss_hot     %
-                                                              0.5
-Centre error      against VDD/2, VREF 1.1 to 1.3 V            10         0.71    6.14    ss_hot     mV
+Span error        VREF 1.1 to 1.3 V, against 0.708 VREF,      0.1 at tt  0.074   0.129   ss_hot     %
+                  without mismatch                            0.5
+Centre error      against VDD/2, VREF 1.1 to 1.3 V, without   10         0.71    6.14    ss_hot     mV
+                  mismatch
 Decision error    nine codes converted in the fast frame,     0.415      1.05    9.02    ss_hot     mV
                   9 ns after each switching edge
 Damping           output pole pair, Cd at the corner's MIM    >= 0.5     0.86    0.77    ff_cold
@@ -598,6 +609,12 @@ Start-up          span within 0.1 % after VDD in range        10         4.86   
 Supply current    idle                                        1.0        0.94    0.94    tt         mA
 Supply current    converting at 5 MS/s                                   0.95                       mA
 ================= =========================================== ========== ======= ======= ========== ======
+
+The span and centre errors are given without mismatch. With the 30 fixed
+seeds at tt the span lies up to 2.79 % off 0.708 VREF and the centre up to
+14.6 mV off VDD/2, beyond the project's own limits of 0.5 % and 10 mV for
+them (``signoff sim signoff/refbuf.toml ref_dc --corner tt --samples 30``,
+commit 37b82ab).
 
 The decision error, the noise and the rejection are not met. They stand
 in ``signoff/pending`` with their causes and recorded attempts
