@@ -7,8 +7,8 @@ import numpy as np
 
 from measure import cli
 from measure.pixel import sample
-from measure.valid_samples import crossings, frames
-from measure.wrdata import MeasureError, read
+from measure.valid_samples import crossings, frame_parser, read_frames
+from measure.wrdata import MeasureError
 
 
 # ------------------------------------------------------------------------------
@@ -38,44 +38,26 @@ def change_frame(moment, starts, ends, rises, early):
 # ------------------------------------------------------------------------------
 
 def measure(argv):
-    parser = cli.Parser(prog="measure.speed_edge",
-                        description="Held sample of each frame in which SPEED changes, "
-                                    "against the valid frame before it at the same input.")
-    parser.add_argument("file")
-    parser.add_argument("--held", required=True, help="held sample, signed sum of columns")
-    parser.add_argument("--input", required=True, help="input, signed sum of columns")
-    parser.add_argument("--track", required=True, help="track-phase signal, a column")
-    parser.add_argument("--ready", required=True, help="ready flag, a column")
+    parser = frame_parser("measure.speed_edge",
+                          "Held sample of each frame in which SPEED changes, against "
+                          "the valid frame before it at the same input.")
     parser.add_argument("--speed", required=True, help="SPEED pin, a column")
-    parser.add_argument("--track-level", required=True, type=cli.positive)
-    parser.add_argument("--ready-level", required=True, type=cli.positive)
-    parser.add_argument("--speed-level", required=True, type=cli.positive)
-    parser.add_argument("--ready-after", type=cli.positive, default=5e-9,
-                        help="ready is read this long after track rises")
-    parser.add_argument("--input-before", type=cli.positive, default=5e-9,
-                        help="the input is read this long before track falls")
-    parser.add_argument("--read-after", type=cli.positive, default=110e-9,
-                        help="the held sample is read this long after track falls")
+    parser.add_argument("--speed-level", required=True, type=cli.positive,
+                        help="threshold of the SPEED pin in volts")
     parser.add_argument("--early", type=cli.positive, default=5e-9,
                         help="a SPEED edge this long before track falls belongs to that hold")
     parser.add_argument("--input-tolerance", type=cli.positive, default=1e-3,
                         help="largest input difference between a change's frame and the one before")
     args = parser.parse_args(argv)
 
-    table = read(args.file, "time")
+    table, starts, ends, read_times, valid, _ = read_frames(args)
+    if len(starts) < 2:
+        raise MeasureError(f"{args.file}: fewer than two complete frames")
     time = table.scale
     held_signal = table.real(args.held)
     input_signal = table.real(args.input)
-    track = table.real(args.track)
-    ready = table.real(args.ready)
     speed = table.real(args.speed)
-
-    found, _ = frames(time, track, args.track_level, args.read_after)
-    if len(found) < 2:
-        raise MeasureError(f"{args.file}: fewer than two complete frames")
-    starts, ends, read_times = (np.array(column) for column in zip(*found))
-    valid = sample(time, ready, starts + args.ready_after) > args.ready_level
-    rises_of_track = crossings(time, track, args.track_level, rising=True)
+    rises_of_track = crossings(time, table.real(args.track), args.track_level, rising=True)
 
     rises = crossings(time, speed, args.speed_level, rising=True)
     falls = crossings(time, speed, args.speed_level, rising=False)

@@ -49,13 +49,12 @@ def frames(time, track, level, read_after):
 
 
 # ------------------------------------------------------------------------------
-# Command line
+# Framed records
 # ------------------------------------------------------------------------------
 
-def measure(argv):
-    parser = cli.Parser(prog="measure.valid_samples",
-                        description="Held samples of the frames marked valid, against "
-                                    "the differential input.")
+def frame_parser(prog, description):
+    """Parser with the file, signals, thresholds and read times of a framed record."""
+    parser = cli.Parser(prog=prog, description=description)
     parser.add_argument("file")
     parser.add_argument("--held", required=True, help="held sample, signed sum of columns")
     parser.add_argument("--input", required=True, help="input, signed sum of columns")
@@ -71,27 +70,49 @@ def measure(argv):
                         help="the input is read this long before track falls")
     parser.add_argument("--read-after", type=cli.positive, default=110e-9,
                         help="the held sample is read this long after track falls")
+    return parser
+
+
+def read_frames(args):
+    """Table, complete frames and their ready flags of the record that args name.
+
+    Returns the table, the track starts, track ends and read times of the
+    complete frames as arrays, whether ready was high at each track start,
+    and the number of frames that the record cuts short.
+    """
+    table = read(args.file, "time")
+    track = table.real(args.track)
+    found, cut = frames(table.scale, track, args.track_level, args.read_after)
+    if not found:
+        raise MeasureError(f"{args.file}: track never completes a frame")
+    starts, ends, read_times = (np.array(column) for column in zip(*found))
+    ready = table.real(args.ready)
+    ready_at_start = sample(table.scale, ready, starts + args.ready_after) > args.ready_level
+    return table, starts, ends, read_times, ready_at_start, cut
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def measure(argv):
+    parser = frame_parser("measure.valid_samples",
+                          "Held samples of the frames marked valid, against the "
+                          "differential input.")
     parser.add_argument("--gain", type=cli.number, default=-1.0)
     args = parser.parse_args(argv)
     if args.gain == 0:
         raise MeasureError("the ideal gain must not be zero")
 
-    table = read(args.file, "time")
+    table, starts, ends, read_times, ready_at_start, cut = read_frames(args)
     time = table.scale
     held_signal = table.real(args.held)
     input_signal = table.real(args.input)
-    track = table.real(args.track)
-    ready = table.real(args.ready)
-
-    found, cut = frames(time, track, args.track_level, args.read_after)
-    if not found:
-        raise MeasureError(f"{args.file}: track never completes a frame")
-    starts, ends, read_times = (np.array(column) for column in zip(*found))
-    ready_at_start = sample(time, ready, starts + args.ready_after) > args.ready_level
+    found = len(starts)
     valid = np.nonzero(ready_at_start)[0]
     if not len(valid):
         raise MeasureError(f"{args.file}: no valid sample, ready is low at every one of "
-                           f"{len(found)} track starts")
+                           f"{found} track starts")
     if len(valid) < 3:
         raise MeasureError(f"{args.file}: only {len(valid)} valid samples, at least three "
                            "are needed")
@@ -110,7 +131,7 @@ def measure(argv):
     return [("error_mv", error * 1e3),
             ("fit_error_mv", fit_error * 1e3),
             ("valid_samples", float(len(valid))),
-            ("invalid_samples", float(len(found) - len(valid)))], notes
+            ("invalid_samples", float(found - len(valid)))], notes
 
 
 def main(argv=None):
