@@ -263,6 +263,13 @@ condition says so.
      - 104.5
      - ns
      - extracted
+   * - Valid sample at a SPEED change
+     - +-0.8 V, both ways, against the frame before
+     - 0.001
+     - 0.003
+     - 0.023
+     - mV
+     - extracted, CI run of 445e561
    * - Saturation margin, least device
      - signal path, CMFB and bias mirrors, both modes
      - 105.4
@@ -363,9 +370,10 @@ model's, on a knee of its current limit that is fitted to no transistor run
 the continuous-time driver, since ngspice has no periodic noise analysis and
 its devices are silent in transient. The gain is exactly 1 only at the
 typical sheet resistance, because the CDS source's 1 kohm is fixed while
-the on-chip resistors move by +-10 %. At the resistor corners it lies within
-about +-3 %, which is why the held samples are held to minus the input at tt
-only.
+the on-chip resistors move by +-10 %. The pixel bench's gain error lies
+between -3.79 % (ff_cold) and +3.41 % (ss_hot) over the five corners, in the
+``signoff run`` of ``.ci/run`` on a clean clone of commit 445e561, which is
+why the held samples are held to minus the input at tt only.
 
 6 Modes and the mode controller
 ===============================
@@ -431,28 +439,37 @@ ready low after reset                 -                    at least 1200 cycles,
 ===================================== ==================== ===========================
 
 A sample is valid when ``ready`` was high at the start of its track phase.
-The table gives the controller's figures from the CI run of section 5.
+The table gives the controller's figures from the ``signoff run`` of
+``.ci/run`` on a clean clone of commit 445e561, the run of the README's
+results table.
 
 =============================== =========== =================================================
 Figure                          Value       Run
 =============================== =========== =================================================
-testbench failures              0           ctrl_sim, 2,276,313 checks
+testbench failures              0           ctrl_sim, 2,289,452 checks
 unknown outputs after reset     0           ctrl_reset, Icarus
-setup slack                     7.09 ns     ctrl_flow, slow corner (1.08 V, 125 C), 5 % derate
-hold slack                      0.1246 ns   ctrl_flow, fast corner (1.32 V, -40 C), 5 % derate
+setup slack                     7.06 ns     ctrl_flow, slow corner (1.08 V, 125 C), 5 % derate
+hold slack                      0.1178 ns   ctrl_flow, fast corner (1.32 V, -40 C), 5 % derate
 routing violations              0           ctrl_flow, after detailed routing
-standard cells                  107         2003 um2, fill left out
+standard cells                  114         2087 um2, fill left out
 =============================== =========== =================================================
 
 In the mixed-signal run (``cosim``), the controller runs in Icarus through
 ngspice's d_cosim in front of the transistor driver with its extracted core
-and the sampling array, through a change from fast to slow and back. It
-marks 24 samples valid at every corner, eight in each segment, and leaves
-the first frame after each change out. The worst valid sample lies within
-0.64 mV of the straight line fitted to its run (ss_cold) and within 0.26 mV
-of minus the input at tt, against the 2 mV pixel limit. The run shortens the
+and the sampling array, through a change from fast to slow and back. SPEED
+reaches the pin through a kit buffer (``sg13g2_buf_2``) on VDDD, and the
+array's gates switch with 1 ns edges. The run marks 24 samples valid at
+every corner, eight in each segment, and leaves the first frame after each
+change out. In the same CI run the worst valid sample lies within 0.112 mV
+of the straight line fitted to its run (ss_hot) and within 0.231 mV of minus
+the input at tt, against the 2 mV pixel limit. The run shortens the
 start-up count to 16 cycles, because it starts from the driver's operating
 point rather than from a supply ramp.
+
+The speed_edge bench holds the full-scale input (+0.8 V and -0.8 V) over
+each change and changes SPEED both ways at both signs, with the same kit
+buffer and gate edges. The valid sample taken at each change lies within
+0.023 mV of the valid sample one frame before (ss_hot), against 1 mV.
 
 7 Power-up
 ==========

@@ -92,7 +92,7 @@ buffer drives that pin faster than the array's gates open, so the sample
 just taken would carry part of the change (speed_edge bench,
 ``doc/failures/12-speed-on-sampling-edge.rst``).
 
-A request that arrives while a count runs is applied at the next hold start
+A request that arrives while a count runs is decided at the next hold start
 and starts the count again. A request shorter than a frame moves SPEED only
 if the synchronised request still differs from SPEED at a hold start, and is
 then undone by the next hold start like any other request.
@@ -124,7 +124,7 @@ request pending then is decided at the next hold start as an ordinary change
 with its own change count. Without a pending request, ``ready`` rises at the
 first track start after the count. In the testbench run of section 8,
 ``ready`` rose 12.33 us after the release of ``rst_n`` with the request low.
-With the request held high through reset, SPEED rose after 12.22 us and
+With the request held high through reset, SPEED rose after 12.23 us and
 ``ready`` after 12.54 us.
 
 The start-up count runs from the synchronised release and expires
@@ -175,12 +175,12 @@ clock edge:
 - the first hold start is the 34th rising edge after the release, every
   track phase lasts 8 cycles in fast mode and 32 in slow mode, and every
   hold phase 12 cycles;
-- SPEED is low up to and including the expiry edge of the start-up count,
-  changes only one edge after a hold start, and after the expiry edge
-  equals, one edge after every hold start, the request sampled two rising
-  edges before that hold start, so a change with one or three synchroniser
-  stages fails, as does a request that is not followed or a change on the
-  hold start itself;
+- SPEED is low up to and including the edge after the expiry edge of the
+  start-up count, changes only one edge after a hold start, and after the
+  expiry edge equals, one edge after every hold start, the request sampled
+  two rising edges before that hold start, so a change with one or three
+  synchroniser stages fails, as does a request that is not followed or a
+  change on the hold start itself;
 - ``ready`` falls only with a SPEED change and always with one, and rises
   only at a track start;
 - at every track start, ``ready`` is high exactly when the start-up count
@@ -195,8 +195,8 @@ both directions at three offsets within the cycle, and requests from 0.3 ns
 to 39 cycles long at every cycle of both frames. A second request follows a
 change at every offset from 0 to 78 cycles after its hold start, in both
 directions, which runs past the rise of ``ready`` 31 and 55 cycles after the
-change. The first request is placed 3.3 ns into a track phase, so the
-change is always decided at the hold start that ends it. The sequence closes with
+change. The first request is placed 3.3 ns into a track phase, so the change
+is always decided at the hold start that ends it. The sequence closes with
 3000 random requests and resets at random times.
 
 The six other instances are placed so that each count ends on, one cycle

@@ -75,7 +75,7 @@ stretch goals. The datasheet, `doc/datasheet.rst`, gives the figures with
 their conditions and its typical curves.
 
 <!-- results: begin -->
-<!-- written by doc/results.py from `signoff run signoff/mysardrive.toml of .ci/run on a clean clone` at commit 86a8aa8; edit the generator, not the table -->
+<!-- written by doc/results.py from `signoff run signoff/mysardrive.toml of .ci/run on a clean clone` at commit 445e561; edit the generator, not the table -->
 
 | Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,12 +102,14 @@ their conditions and its typical curves.
 | sfdr_slow | no limit | 74.81 | 74.81 | dB | tt | 46.9 to 74.81 (5 runs) | measured (stretch) |
 | ctrl_bench | at most 0 | 0 | 0 |  | tt |  | met |
 | ctrl_reset | at most 0 | 0 | 0 |  | tt |  | met |
-| ctrl_setup | at least 0 | 7.09 | 7.09 |  | tt |  | met |
-| ctrl_hold | at least 0 | 0.1246 | 0.1246 |  | tt |  | met |
+| ctrl_setup | at least 0 | 7.06 | 7.06 |  | tt |  | met |
+| ctrl_hold | at least 0 | 0.1178 | 0.1178 |  | tt |  | met |
 | ctrl_drc | at most 0 | 0 | 0 |  | tt |  | met |
-| cosim_linear | at most 2 | 0.06905 | 0.112 | mV | ss_hot | 0.06905 to 0.112 (5 runs) | met |
+| cosim_linear | at most 2 | 0.06924 | 0.1116 | mV | ss_hot | 0.06924 to 0.1116 (5 runs) | met |
 | cosim_gain | at most 2 | 0.231 | 0.231 | mV | tt |  | met |
 | cosim_valid | at least 24, at most 24 | 24 | 24 |  | tt | 24 to 24 (5 runs) | met |
+| speed_edge | at most 1 | 0.002994 | 0.02314 | mV | ss_hot | 0.001094 to 0.02314 (5 runs) | met |
+| speed_edge_changes | at least 4, at most 4 | 4 | 4 |  | tt | 4 to 4 (5 runs) | met |
 | overrange | at most 1 | 0.06256 | 0.3523 | mV | ss_cold | 0.007814 to 0.3523 (5 runs) | met |
 | settle_full | at most 65 | 38.12 | 51.5 | ns | ss_cold | 26.12 to 51.5 (5 runs) | met |
 | headroom | at least 100 | 126.1 | 103.3 | mV | ss_cold | 103.3 to 138.3 (5 runs) | met |
@@ -151,7 +153,7 @@ own, since no locked limit names it. Rows that are not met stand in
 design and `doc/failures/08` to `10` the attempts.
 
 <!-- refbuf-results: begin -->
-<!-- written by doc/results.py from `signoff run signoff/refbuf.toml of .ci/run on a clean clone` at commit 8598265; edit the generator, not the table -->
+<!-- written by doc/results.py from `signoff run signoff/refbuf.toml of .ci/run on a clean clone` at commit 445e561; edit the generator, not the table -->
 
 | Row | Limit | tt | Worst | Unit | Worst at | Range over the run | Status |
 |---|---|---|---|---|---|---|---|
@@ -217,13 +219,14 @@ sets a count (`make test TEST_JOBS=2`).
 
 `.ci/run` checks for the tools and settings above, installs make, patch and
 the Python packages of `requirements.txt`, runs `make test` and prints its
-wall time. From a clean clone of commit 8598265 with an empty HOME it took
-850 s (14.2 min) on the 8-core machine. It ended with SIGNOFF PASS for the
+wall time. From a clean clone of commit 445e561 with an empty HOME it took
+1901 s (31.7 min) on the 8-core machine. It ended with SIGNOFF PASS for the
 core and the driver and SIGNOFF OPEN for the reference buffer, whose unmet
-rows stand in `signoff/pending`; the reference buffer's configuration took
-about 3 minutes of it. The clean-clone run of commit 86a8aa8, before the
-reference buffer, took 654 s. The first sizes took 1425 s at commit b510acc, in a run that
-also built the core by a separate make call.
+rows stand in `signoff/pending`. The driver's configuration took 948 s for
+its rows and 375 s for its planted faults. The clean-clone runs of commits
+8598265 and 86a8aa8 took 850 s and 654 s. The rise since 8598265 is larger
+than the new speed_edge bench's share, about 560 s of run time over its
+five corners spread over eight cores, and its cause was not traced.
 
 `make layout` draws the core with `layout/core.tcl` in Magic into
 `build/layout/`, `make layout-check` adds the common-centroid check of the
