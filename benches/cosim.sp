@@ -3,6 +3,7 @@ cosim: mode controller in d_cosim, fast to slow and back, held samples
 * cosim.sp    mode controller driving the driver and sampling array
 * ==============================================================================
 .include benches/common/io.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include cells/core.spice
 .include cells/mysardrive.spice
 .option method=gear reltol=1e-4

@@ -3,6 +3,7 @@ speed_edge: SPEED from a logic cell at each change, held samples at full scale
 * speed_edge.sp    held sample at each SPEED change
 * ==============================================================================
 .include benches/common/io.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include cells/core.spice
 .include cells/mysardrive.spice
 .option method=gear reltol=1e-4
